@@ -1,0 +1,60 @@
+# ============================================================================
+# Makefile: build and check targets
+# ============================================================================
+
+IVERILOG ?= iverilog
+VVP      ?= vvp
+PYTHON   ?= python3
+BUILD    ?= build
+
+RTL         := rtl/adc_digital.sv
+CASES       := tests/cases/calibration_trim.txt
+RTL_BUILD   := $(BUILD)/rtl
+COSIM_BUILD := $(BUILD)/cosim
+
+.PHONY: test rtl-check logic-figures cosim clean
+
+# ----------------------------------------------------------------------------
+# Tests: measurement code and logic
+# ----------------------------------------------------------------------------
+
+test: rtl-check
+	$(PYTHON) -m pytest -q
+
+# ----------------------------------------------------------------------------
+# Logic testbenches
+# ----------------------------------------------------------------------------
+
+rtl-check: $(RTL_BUILD)/tb_adc_digital.vvp $(RTL_BUILD)/tb_adc_digital_reset.vvp $(CASES)
+	$(VVP) -n $(RTL_BUILD)/tb_adc_digital.vvp +cases=$(CASES)
+	$(VVP) -n $(RTL_BUILD)/tb_adc_digital_reset.vvp
+
+# Prints the figures of both benches and leaves judging them to the sign-off
+# rows, so a failing bench still reports its failure count.
+logic-figures: $(RTL_BUILD)/tb_adc_digital.vvp $(RTL_BUILD)/tb_adc_digital_reset.vvp $(CASES)
+	-$(VVP) -n $(RTL_BUILD)/tb_adc_digital.vvp +cases=$(CASES)
+	-$(VVP) -n $(RTL_BUILD)/tb_adc_digital_reset.vvp
+
+$(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(RTL) $<
+
+$(CASES): tests/rtl/calibration_cases.py python/rawcurrent/calibration.py
+	PYTHONPATH=python $(PYTHON) tests/rtl/calibration_cases.py $@
+
+# ----------------------------------------------------------------------------
+# Logic for ngspice d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM_BUILD)/adc_digital.vvp
+
+$(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s adc_digital_cosim -o $@ $(RTL) $<
+
+# ----------------------------------------------------------------------------
+# Housekeeping
+# ----------------------------------------------------------------------------
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,32 @@
+Converter on a 0.9375 MHz sine at 20 MS/s after start-up calibration
+* ------------------------------------------------------------------------------
+* sine.sp   calibration, then 64 conversions of a sine, and power
+* ------------------------------------------------------------------------------
+.param vdd=1.8
+.param tstart=200n trelease=310n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
+* sine starts 104 periods after reset release, once calibration has finished
+.param tsine={tstart+106*50n}
+.param amplitude=30u
+.include include_logic.sp
+
+* ---- input: Norton sources, 1 Mohm || 0.5 pF on each pin ------------------------------
+Iinp    0     inp   sin(0 {amplitude} 0.9375meg {tsine})
+Iinn    0     inn   sin(0 {-amplitude} 0.9375meg {tsine})
+Rinp    inp   0     1meg
+Cinp    inp   0     0.5p
+Rinn    inn   0     1meg
+Cinn    inn   0     0.5p
+
+.save v(clkl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(done)
++ v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) i(Vvdd)
+.tran 0.5n {tsine+72*50n}
+.meas tran supply_a avg i(Vvdd) from={tsine} to={tsine+64*50n}
+.meas tran power_mw param='-1000*supply_a*vdd'
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata sine.data v(clkl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
+.endc
+.end

@@ -1,0 +1,76 @@
+.. ============================================================================
+.. design_failures.rst: failures met during design, with cause and fix
+.. ============================================================================
+
+==============================
+rawcurrent-adc design failures
+==============================
+
+Each failure below was met in a simulation of this project. The cause and the
+fix are given so that the same trap is not walked into twice.
+
+1. Model bin errors on multi-finger PMOS
+========================================
+
+A pfet_01v8 of W = 6.4 um in four fingers stopped ngspice with "Vsat at
+current temperature is not positive" in the kit's bin 13. Finger widths from
+about 1.2 to 1.75 um at L = 1 um hit that bin whenever nf > 1. Devices were
+redrawn with 2 um fingers or as single fingers.
+
+2. Reference pin left off the reference diode
+=============================================
+
+The first bias cell put its reference diode on vbn, not on iref, so no current
+flowed anywhere and every line floated. The diode now sits on iref, and the line
+is taken through a poly resistor with a MIM capacitor, which also filters it.
+
+3. PMOS DAC switches off at ss -40 C
+====================================
+
+The residue DAC units were first steered by pfet_01v8_lvt switches with their
+body at vdd. With the mirror inputs near 0.85 V at ss -40 C 1.71 V, body effect
+left them off and the jump fell from 64 to about 17 uA. The switches are now
+NMOS lvt devices, whose sources sit below the mirror input.
+
+4. Residue mirror gain off by up to 8 %
+=======================================
+
+With cascodes of the same size as the mirror devices, the gain at trim code 16
+was +4.8 % at tt, -1.9 % at ss -40 C and +8 % at ff 125 C. The mirror devices
+sat near the edge of saturation (0.25 V) and the diode-side cascode went into
+triode at ff 125 C, where the lvt threshold is small. All cascodes of the mirror,
+the replica and the trim DAC were made twice as wide at L = 0.35 um, which gave
+-0.8 %, -1.1 % and +0.8 %.
+
+5. Sample-and-hold copy gain 0.977
+==================================
+
+A plain diode with its drain on the pin and a memory copy whose drain is held by
+a cascode see different drain voltages, so output conductance cost 2.3 % of
+full scale. Each diode now reaches its pin through a cascode matched to the copy
+cascodes on vcn, and the copy gain is within 0.26 % at five corners.
+
+6. Half-size dummy short by a few percent
+=========================================
+
+An exactly half-size dummy left 0.1 to 0.15 % of gain on the memory gate. It is
+drawn 0.52 um wide against the 1 um switch.
+
+7. Logic clocked twice per edge in co-simulation
+================================================
+
+With an unknown band between in_low and in_high, adc_bridge passed 0-x-1 and
+Icarus counted two rising edges. The bridges now switch at vdd/2 with no band.
+
+8. Power measure failed on a supply current
+===========================================
+
+A measure of par('v(vdd)*i(Vvdd)') stopped ngspice with "unknown controlling
+source". The bench now averages i(Vvdd) and forms the power in a param measure.
+
+9. Converter transient limited to 0.1 ns steps
+==============================================
+
+ngspice caps the time step at the print step, so a print step of 0.1 ns made the
+first converter run take over 20 minutes. The print step is 0.5 ns, and only the
+nodes that the post script reads are saved.

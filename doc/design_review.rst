@@ -1,0 +1,138 @@
+.. ============================================================================
+.. design_review.rst: findings on the plan and what covers them
+.. ============================================================================
+
+=============================
+rawcurrent-adc design review
+=============================
+
+1. Findings on the plan
+=======================
+
+The plan was read against the requirements before any circuit was drawn, and
+each finding below came with a failing case. The table gives the case, its
+severity, the change made and the test or run that covers it. Results name the
+run that made them. Where no run exists yet the row says so and the item stays
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - DR1
+     - Common-mode error doubles at every stage; at trim code 0 the flash
+       branch is cut off.
+     - high
+     - Each residue cell returns the common mode of its own outputs through a
+       replica (scaled copies, halved) into cascoded sinks.
+     - Residue DC sweep, schematic, tt/ss/ff: output common mode within
+       3 to 6 uA of zero at trim 16. The trim 0 and 31 run with the flash's
+       lowest branch current is not built yet.
+   * - DR2
+     - Full scale neither budgeted nor trimmed; a leaky reference and copy
+       drain mismatch lose codes 1 and 62.
+     - high
+     - Reference through 100 Mohm in every bench; the residue DAC units copy
+       the reference diode through L = 10 um devices; S/H diode and copy drains
+       held equal by matched cascodes.
+     - S/H bench (schematic): copy gain within 0.26 % at five corners without
+       mismatch. Residue DC sweep: DAC jump 62.3 uA against 64 at tt. Open:
+       staircase rows.
+   * - DR3
+     - Calibration resolves about three trim steps and can sit on a
+       transition.
+     - high
+     - Bit-exact Python replay of the logic on block curves; calibration
+       currents chosen so that no point sits on an ideal transition.
+     - Replay tests in pytest and the Icarus bench: 17 of 17 trims and 85 of
+       85 sums agree. Open: calibration_trim row.
+   * - DR4
+     - Search takes 100 cycles before synchroniser and registers.
+     - medium
+     - Trim loaded on the edge that starts the next bit.
+     - Icarus bench: 97 cycles from reset release in every case.
+   * - DR5
+     - Next stage's input diode cuts off while a stage tracks.
+     - high
+     - Ie = 80 uA in every stage.
+     - Residue settling run is not built yet.
+   * - DR6
+     - The jump at -16 uA is never calibrated.
+     - high
+     - Superseded by case 2 of the second review below.
+     - Row residue_jump, not built yet.
+   * - DR7
+     - No headroom under the residue PMOS diode.
+     - high
+     - Gain mirror in pfet_01v8_lvt with wide cascodes (L = 0.35 um).
+     - Residue DC sweep at ss -40 C 1.71 V: mirror input near 0.85 V, stack
+       in saturation, gain error -1.1 %.
+   * - DR8
+     - CMOS sampling switch off when cold.
+     - high
+     - NMOS lvt switch with a 0.52 um dummy, sized at ss -40 C with body
+       effect.
+     - sh_linearity at five corners (schematic): at most 0.011 uA.
+   * - DR9
+     - A matched mirror cannot settle in 20 ns at 16 uA.
+     - high
+     - Ie = 80 uA; lowest settled branch 48 uA.
+     - Settling run is not built yet.
+   * - DR10
+     - CPU plan not credible.
+     - medium
+     - Converter speed measured first.
+     - Speed figure in the README.
+   * - DR11
+     - Return-sink headroom checked at the wrong corner.
+     - medium
+     - The sinks are cascoded on their own line (0.2 V under the cascode),
+       which fits over the next diode at 48 uA and ff 125 C.
+     - Residue DC sweep at ff 125 C 1.71 V: gain error +0.8 %.
+
+2. Second review of the plan
+============================
+
+Four further cases were found by reading the plan. Each is entered here with
+what was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Action
+     - Status
+   * - 1
+     - With calibration currents near 28 uA, a +2 uA offset at the input puts
+       every forced-zero point in the back end's top code, the sum can never
+       exceed 128, and the trim runs to 31.
+     - Calibration currents moved to 16.125 + 0.25 k uA, near the stage-1
+       threshold. Both forced points now sit near +32 and -32 uA at the
+       stage-2 input, far from the ends of the back end's range.
+     - fixed in the calibration DAC; runs with input offsets of both signs are
+       not built yet
+   * - 2
+     - One 32 uA unit steered to p or n passes the two jumps through
+       different gain mirrors, which one trim cannot correct.
+     - Two 16 uA units, one on each side at d = 0, so both jumps are
+       16 uA x (Gp + Gn). The units are L = 10 um devices so that they match.
+     - fixed in the residue cell
+   * - 3
+     - The SNDR row can pass with excessive circuit noise, since no bench puts
+       noise into the model.
+     - The model must add fixed-seed noise sized from .noise at each corner
+       and say that it is an estimate.
+     - not built yet (model pending)
+   * - 4
+     - A 0.04 uA difference between block curves and the whole converter can
+       move the predicted trim by three steps.
+     - The replay must be checked with small input offsets; a finer last
+       stage of the search is the suggested cure.
+     - still open, listed with calibration_trim in the pending list

@@ -1,0 +1,101 @@
+* ------------------------------------------------------------------------------
+* residue.spice   DAC, subtraction and gain-2 residue mirror
+* ------------------------------------------------------------------------------
+.subckt residue vdd vss ip in a b en fen fhi outp outn vbd vcpl vcnw
+
+* ---- gain-2 mirror, p side --------------------------------------------------------
+* lvt and 1 um fingers: Vsg under 0.9 V at ss, and exact 25:48:25 finger ratios
+XMPDp  xp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
+XMPCp  ip    vcpl  xp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+* 1.92 of the diode, the trim DAC adds 0 to 0.155 (code 16 makes 2.00)
+XMPOp  yp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=48   L=0.5  nf=48  ad=13.9   as=13.9   pd=123.8  ps=123.8
+XMPOCp outp  vcpl  yp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=96.0  L=0.35 nf=96  ad=27.84   as=27.84   pd=247.7   ps=247.7
+* replica, half the nominal gain
+XMPRp  zp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
+XMPRCp cm    vcpl  zp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+
+* ---- gain-2 mirror, n side --------------------------------------------------------
+XMPDn  xn    in    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
+XMPCn  in    vcpl  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+XMPOn  yn    in    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=48   L=0.5  nf=48  ad=13.9   as=13.9   pd=123.8  ps=123.8
+XMPOCn outn  vcpl  yn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=96.0  L=0.35 nf=96  ad=27.84   as=27.84   pd=247.7   ps=247.7
+XMPRn  zn    in    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
+XMPRCn cm    vcpl  zn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+
+* ---- common-mode return ------------------------------------------------------------
+* Cascoded on vcnw (0.2 V under the cascode): the sinks see the next stage's diode
+* voltages, which move with the signal, so a bare sink would add a gain error.
+XMNR   cr    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=24   L=1    nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
+XMNRC  cm    vcnw  cr    vss   sky130_fd_pr__nfet_01v8      W=24   L=0.5  nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
+XMNSp  sp    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=24   L=1    nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
+XMNSCp outp  vcnw  sp    vss   sky130_fd_pr__nfet_01v8      W=24   L=0.5  nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
+XMNSn  sn    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=24   L=1    nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
+XMNSCn outn  vcnw  sn    vss   sky130_fd_pr__nfet_01v8      W=24   L=0.5  nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
+
+* ---- DAC units ------------------------------------------------------------------------
+* Two 16 uA units, one on each side at d = 0, so both jumps are 16 uA x (Gp + Gn).
+* Long devices for matching; no cascode is needed at L = 10.
+XMDA   ua    vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=5    L=10   nf=1   ad=1.45   as=1.45   pd=10.6   ps=10.6
+XMDB   ub    vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=5    L=10   nf=1   ad=1.45   as=1.45   pd=10.6   ps=10.6
+* NMOS lvt switches: a PMOS switch with its body at vdd is off at ss -40 C, where
+* the mirror inputs sit near 0.85 V
+* unit A to n for d = +1, else p
+XSAp   ip    dplusb  ua  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSAn   in    dplus   ua  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+* unit B to p for d = -1, else n
+XSBn   in    dminusb ub  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSBp   ip    dminus  ub  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ---- steering logic -------------------------------------------------------------------
+* dplus = en & (fen ? fhi : a),  dminus = en & !fen & !b
+XIf    fen    fenb    vdd vss  residue_inv
+XIb    b      bb      vdd vss  residue_inv
+* AOI22 gives selb = !((fen & fhi) | (fenb & a))
+XMA1   selb  fen   na1   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMA2   na1   fhi   vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMA3   selb  fenb  na2   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMA4   na2   a     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMA5   pa1   fen   vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMA6   pa1   fhi   vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMA7   selb  fenb  pa1   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMA8   selb  a     pa1   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XIs    selb   sel     vdd vss  residue_inv
+XNp    en sel  dplusb   vdd vss  residue_nand2
+XIp    dplusb dplus   vdd vss  residue_inv
+XNm    en fenb bb dminusb  vdd vss  residue_nand3
+XIm    dminusb dminus vdd vss  residue_inv
+
+* ---- wire loads ----------------------------------------------------------------------
+* estimated wire load
+Cwip   ip    vss  20f
+* estimated wire load
+Cwin   in    vss  20f
+* estimated wire load
+Cwop   outp  vss  30f
+* estimated wire load
+Cwon   outn  vss  30f
+.ends residue
+
+* ------------------------------------------------------------------------------
+* steering gates, minimum size
+* ------------------------------------------------------------------------------
+.subckt residue_inv a y vdd vss
+XMN    y     a     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP    y     a     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+.ends residue_inv
+
+.subckt residue_nand2 a b y vdd vss
+XMN1   y     a     n1    vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMN2   n1    b     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP1   y     a     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP2   y     b     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+.ends residue_nand2
+
+.subckt residue_nand3 a b c y vdd vss
+XMN1   y     a     n1    vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMN2   n1    b     n2    vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMN3   n2    c     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
+XMP1   y     a     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP2   y     b     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+XMP3   y     c     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
+.ends residue_nand3

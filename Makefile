@@ -12,7 +12,7 @@ CASES       := tests/cases/calibration_trim.txt
 RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
-.PHONY: test rtl-check logic-figures cosim clean
+.PHONY: test rtl-check logic-figures cosim sine comparator clkgen clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -51,6 +51,19 @@ cosim: $(COSIM_BUILD)/adc_digital.vvp
 $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s adc_digital_cosim -o $@ $(RTL) $<
+
+# ----------------------------------------------------------------------------
+# Runs too long for CI (results are recorded in the README)
+# ----------------------------------------------------------------------------
+
+CORNER ?= tt_027C_1v80
+SWEEPS := signoff/long/sweeps.toml
+
+sine: cosim
+	signoff sim $(SWEEPS) sine --corner $(CORNER)
+
+comparator clkgen:
+	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Housekeeping

@@ -74,3 +74,40 @@ source". The bench now averages i(Vvdd) and forms the power in a param measure.
 ngspice caps the time step at the print step, so a print step of 0.1 ns made the
 first converter run take over 20 minutes. The print step is 0.5 ns, and only the
 nodes that the post script reads are saved.
+
+10. Kit delay cell stops the run at ss -40 C
+============================================
+
+sky130_fd_sc_hd__dlygate4sd3_1 fails ngspice's model check ("Dsub negative" in
+a pfet_01v8_hvt bin) at ss -40 C. The clock generator takes its delays from
+clkdlybuf4s50_1 and clkdlybuf4s25_1, which run at every corner.
+
+11. Latch decisions at random in the comparator bench
+=====================================================
+
+With trapezoidal integration and a 0.1 ns step limit, the StrongARM latch
+resolved a 20 mV input the wrong way, and 5 ps steps showed that the error was
+numerical. The comparator bench uses gear integration, which matches the 5 ps
+result at the same run time.
+
+12. Comparator kickback larger than the signal
+==============================================
+
+With bare diode loads the latch kicked the load nodes by 0.15 V, several mV of
+it differential, which beat a 1 uA input. A MOS capacitor of about 0.2 pF on each
+load node holds the kick down.
+
+13. Threshold sinks 17 % low
+============================
+
+A five-device series stack of W = 2 um sinks gave 3.3 uA instead of 4 uA,
+because of body effect in the upper devices, so the thresholds sat 2.5 and 5 uA
+low. The devices are 2.4 um wide, which gives 3.9 to 4.2 uA over corners.
+
+14. Linearity bench read before the bias had settled
+====================================================
+
+With the bias cell in place of the bench's own bias network, the first level of
+the sample-and-hold staircase read 9.7 uA off, because the bias lines were
+still settling 100 ns after the supply ramp. The staircase now starts 300 ns
+later.

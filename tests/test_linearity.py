@@ -32,7 +32,7 @@ def bump_residual(x, index, height):
     return residual
 
 
-def write_record(path, input_ua, output_ua, period=50e-9, first=150e-9):
+def write_record(path, input_ua, output_ua, period=50e-9, first=450e-9):
     """A bench record on a 1 ns grid: level k from 20 ns before period k, its held output from 25 ns into it."""
     time = np.arange(0.0, first + period * len(input_ua) + 1e-12, 1e-9)
     input_index = np.clip(np.floor((time - first + 20e-9) / period).astype(int), 0, len(input_ua) - 1)

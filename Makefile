@@ -26,8 +26,8 @@ test: rtl-check
 # ----------------------------------------------------------------------------
 
 rtl-check: $(RTL_BUILD)/tb_adc_digital.vvp $(RTL_BUILD)/tb_adc_digital_reset.vvp $(CASES)
-	$(VVP) -n $(RTL_BUILD)/tb_adc_digital.vvp +cases=$(CASES)
-	$(VVP) -n $(RTL_BUILD)/tb_adc_digital_reset.vvp
+	$(VVP) -n $(RTL_BUILD)/tb_adc_digital.vvp +cases=$(CASES) +strict
+	$(VVP) -n $(RTL_BUILD)/tb_adc_digital_reset.vvp +strict
 
 # Prints the figures of both benches and leaves judging them to the sign-off
 # rows, so a failing bench still reports its failure count.

@@ -40,9 +40,9 @@ in ``signoff/pending``.
      - Reference through 100 Mohm in every bench; the residue DAC units copy
        the reference diode through L = 10 um devices; S/H diode and copy drains
        held equal by matched cascodes.
-     - S/H bench (schematic): copy gain within 0.26 % at five corners without
-       mismatch. Residue DC sweep: DAC jump 62.3 uA against 64 at tt. Open:
-       staircase rows.
+     - sh_linearity with the bias cell (schematic): copy gain within 0.2 %
+       at four corners and 0.55 % high at ff 125 C (open). Residue DC sweep:
+       DAC jump 62.3 uA against 64 at tt. Open: staircase rows.
    * - DR3
      - Calibration resolves about three trim steps and can sit on a
        transition.
@@ -77,7 +77,8 @@ in ``signoff/pending``.
      - high
      - NMOS lvt switch with a 0.52 um dummy, sized at ss -40 C with body
        effect.
-     - sh_linearity at five corners (schematic): at most 0.011 uA.
+     - sh_linearity at three corners and two crossings (schematic, bias
+       cell): at most 0.022 uA against 0.5 uA.
    * - DR9
      - A matched mirror cannot settle in 20 ns at 16 uA.
      - high

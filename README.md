@@ -39,7 +39,7 @@ in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA | 0.5 uA | schematic | `signoff sim signoff/adc.toml sh_linearity`, tt 27 C 1.80 V |
+| S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss -40 C 1.71 V, 0.0221 uA ff 125 C 1.89 V | 0.5 uA | schematic (core not drawn yet) | `signoff sim signoff/adc.toml sh_linearity` at each corner; also in CI |
 | Calibration cycles, reset release to done | 97 | 100 | logic (Icarus) | `make rtl-check` |
 | Logic bench failures | 0 of 3733 | 0 | logic (Icarus) | `make rtl-check` |
 | Converter speed, converter and logic alone | about 15 CPU-s per 50 ns period | 4 (target) | schematic | 600 ns run of the whole converter with the logic, tt, one thread |

@@ -6,6 +6,8 @@
 * ---- gain-2 mirror, p side --------------------------------------------------------
 * lvt and 1 um fingers: Vsg under 0.9 V at ss, and exact 25:48:25 finger ratios
 XMPDp  xp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
+* cascodes twice as wide at L=0.35: the diode-side one stays saturated at ff 125 C,
+* where the lvt threshold leaves it little room
 XMPCp  ip    vcpl  xp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
 * 1.92 of the diode, the trim DAC adds 0 to 0.155 (code 16 makes 2.00)
 XMPOp  yp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=48   L=0.5  nf=48  ad=13.9   as=13.9   pd=123.8  ps=123.8

@@ -40,10 +40,12 @@ in `signoff/pending`, which CI prints.
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss -40 C 1.71 V, 0.0221 uA ff 125 C 1.89 V | 0.5 uA | schematic (core not drawn yet) | `signoff sim signoff/adc.toml sh_linearity` at each corner; also in CI |
+| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, trim held at 16 (not calibrated) | 38.2 dB | 32 dB (conversion_tt, with the calibrated trim: not yet run) | schematic with the logic | `benches/sine.sp` by hand at tt with `skip=1`, `tsine` 8 periods after the clock starts; codes 1 to 62 |
+| Supply power while converting, same run | 8.34 mW | 15 mW | schematic | same run |
 | Calibration cycles, reset release to done | 97 | 100 | logic (Icarus) | `make rtl-check` |
 | Logic bench failures | 0 of 3733 | 0 | logic (Icarus) | `make rtl-check` |
 | Converter speed, converter and logic alone | about 15 CPU-s per 50 ns period | 4 (target) | schematic | 600 ns run of the whole converter with the logic, tt, one thread |
-| Converter speed, sine bench with calibration | about 36 CPU-s per 50 ns period | 4 (target) | schematic | first 2.2 us of the sine bench, tt, with three other runs on the machine |
+| Converter speed, sine bench | 18 to 36 CPU-s per 50 ns period | 4 (target) | schematic | the two sine runs above, tt, with other runs on the machine |
 | Calibration codes, forced d1 = 0 and +1, first bits | 37 or 38 and 21 or 22 (ideal 38 and 22 for the 12.9 uA then built) | within 1 code | schematic with the logic | first 2.2 us of the sine bench, tt, before the calibration DAC was resized to 16.1 uA |
 | Stage residue gain error at trim 16 (small signal) | -0.8 % tt, -1.1 % ss -40 C, +0.8 % ff 125 C | 0.5 % (stages 2 to 4, target) | schematic | DC sweep of residue and trim DAC with bias, three corners |
 | Calibration current | 16.03 + 0.23/0.47/0.95 uA per bit | 16.125 + 0.25 k | schematic | DC operating point of cal_dac with bias, tt |

@@ -45,7 +45,7 @@ in `signoff/pending`, which CI prints.
 | Calibration cycles, reset release to done | 97 | 100 | logic (Icarus) | `make rtl-check` |
 | Logic bench failures | 0 of 3733 | 0 | logic (Icarus) | `make rtl-check` |
 | Converter speed, converter and logic alone | about 15 CPU-s per 50 ns period | 4 (target) | schematic | 600 ns run of the whole converter with the logic, tt, one thread |
-| Converter speed, sine bench | 18 to 36 CPU-s per 50 ns period | 4 (target) | schematic | the two sine runs above, tt, with other runs on the machine |
+| Converter speed, sine bench | 18 to 36 CPU-s per 50 ns period | 4 (target) | schematic | sine bench runs at tt over 40 and 80 periods, with other runs on the machine |
 | Calibration codes, forced d1 = 0 and +1, first bits | 37 or 38 and 21 or 22 (ideal 38 and 22 for the 12.9 uA then built) | within 1 code | schematic with the logic | first 2.2 us of the sine bench, tt, before the calibration DAC was resized to 16.1 uA |
 | Stage residue gain error at trim 16 (small signal) | -0.8 % tt, -1.1 % ss -40 C, +0.8 % ff 125 C | 0.5 % (stages 2 to 4, target) | schematic | DC sweep of residue and trim DAC with bias, three corners |
 | Calibration current | 16.03 + 0.23/0.47/0.95 uA per bit | 16.125 + 0.25 k | schematic | DC operating point of cal_dac with bias, tt |

@@ -53,14 +53,14 @@ $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 	$(IVERILOG) -g2012 -Wall -s adc_digital_cosim -o $@ $(RTL) $<
 
 # ----------------------------------------------------------------------------
-# Runs too long for CI (results are recorded in the README)
+# Single runs, and block benches kept out of CI (results in the README)
 # ----------------------------------------------------------------------------
 
 CORNER ?= tt_027C_1v80
 SWEEPS := signoff/long/sweeps.toml
 
 sine: cosim
-	signoff sim $(SWEEPS) sine --corner $(CORNER)
+	signoff sim signoff/adc.toml sine --corner $(CORNER)
 
 comparator clkgen:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)

@@ -7,6 +7,7 @@
 * XSPICE tightens trtol to 1 for its A devices, which doubles the run time of the
 * converter; the bridges' own delays are set explicitly, so the default is kept.
 .option xtrtol=7
+.option klu
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

@@ -29,7 +29,7 @@ def main():
     except MeasurementError as error:
         sys.exit(f"sine: {error}")
 
-    print("codes = " + " ".join(str(code) for code in record).replace(" ", ","), file=sys.stderr)
+    print("codes: " + " ".join(str(code) for code in record), file=sys.stderr)
     print(f"sndr_db = {sndr_db(record, SINE_CYCLES):.3f}")
     print(f"trim_code = {trim}")
     print(f"min_code = {record.min()}")

@@ -28,5 +28,8 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata sine.data v(clkl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(done) v(t4) v(t3) v(t2) v(t1) v(t0)
+rusage all
+* quit here, or batch mode runs the .tran line a second time without the logic
+quit
 .endc
 .end

@@ -4,13 +4,13 @@
 .subckt cal_dac vdd vss inp vbp cal_en k0 k1 k2
 
 * ---- selects -----------------------------------------------------------------------
-XIe    cal_en  enb    vdd vss  residue_inv
-XN0    cal_en k0  s0b  vdd vss  residue_nand2
-XN1    cal_en k1  s1b  vdd vss  residue_nand2
-XN2    cal_en k2  s2b  vdd vss  residue_nand2
-XI0    s0b   s0    vdd vss  residue_inv
-XI1    s1b   s1    vdd vss  residue_inv
-XI2    s2b   s2    vdd vss  residue_inv
+XIe    cal_en  enb    vdd vss  gate_inv
+XN0    cal_en k0  s0b  vdd vss  gate_nand2
+XN1    cal_en k1  s1b  vdd vss  gate_nand2
+XN2    cal_en k2  s2b  vdd vss  gate_nand2
+XI0    s0b   s0    vdd vss  gate_inv
+XI1    s1b   s1    vdd vss  gate_inv
+XI2    s2b   s2    vdd vss  gate_inv
 
 * ---- sources -----------------------------------------------------------------------
 * Copies of the 20 uA reference (W=10 L=1, five 2 um fingers). The steps only need to be even to a few

@@ -50,8 +50,8 @@ XSBp   ip    dminus  ub  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1  
 
 * ---- steering logic -------------------------------------------------------------------
 * dplus = en & (fen ? fhi : a),  dminus = en & !fen & !b
-XIf    fen    fenb    vdd vss  residue_inv
-XIb    b      bb      vdd vss  residue_inv
+XIf    fen    fenb    vdd vss  gate_inv
+XIb    b      bb      vdd vss  gate_inv
 * AOI22 gives selb = !((fen & fhi) | (fenb & a))
 XMA1   selb  fen   na1   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
 XMA2   na1   fhi   vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
@@ -61,11 +61,11 @@ XMA5   pa1   fen   vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1  
 XMA6   pa1   fhi   vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMA7   selb  fenb  pa1   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
 XMA8   selb  a     pa1   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
-XIs    selb   sel     vdd vss  residue_inv
-XNp    en sel  dplusb   vdd vss  residue_nand2
-XIp    dplusb dplus   vdd vss  residue_inv
-XNm    en fenb bb dminusb  vdd vss  residue_nand3
-XIm    dminusb dminus vdd vss  residue_inv
+XIs    selb   sel     vdd vss  gate_inv
+XNp    en sel  dplusb   vdd vss  gate_nand2
+XIp    dplusb dplus   vdd vss  gate_inv
+XNm    en fenb bb dminusb  vdd vss  gate_nand3
+XIm    dminusb dminus vdd vss  gate_inv
 
 * ---- wire loads ----------------------------------------------------------------------
 * estimated wire load
@@ -77,27 +77,3 @@ Cwop   outp  vss  30f
 * estimated wire load
 Cwon   outn  vss  30f
 .ends residue
-
-* ------------------------------------------------------------------------------
-* steering gates, minimum size
-* ------------------------------------------------------------------------------
-.subckt residue_inv a y vdd vss
-XMN    y     a     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
-XMP    y     a     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
-.ends residue_inv
-
-.subckt residue_nand2 a b y vdd vss
-XMN1   y     a     n1    vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
-XMN2   n1    b     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
-XMP1   y     a     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
-XMP2   y     b     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
-.ends residue_nand2
-
-.subckt residue_nand3 a b c y vdd vss
-XMN1   y     a     n1    vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
-XMN2   n1    b     n2    vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
-XMN3   n2    c     vss   vss   sky130_fd_pr__nfet_01v8      W=0.42 L=0.15 nf=1   ad=0.12   as=0.12   pd=1.42   ps=1.42
-XMP1   y     a     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
-XMP2   y     b     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
-XMP3   y     c     vdd   vdd   sky130_fd_pr__pfet_01v8      W=0.84 L=0.15 nf=1   ad=0.24   as=0.24   pd=2.26   ps=2.26
-.ends residue_nand3

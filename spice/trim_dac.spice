@@ -4,11 +4,11 @@
 .subckt trim_dac vdd vss ip in vcpl outp outn t0 t1 t2 t3 t4
 
 * ---- bit complements -------------------------------------------------------------
-XI0    t0    tb0   vdd vss  residue_inv
-XI1    t1    tb1   vdd vss  residue_inv
-XI2    t2    tb2   vdd vss  residue_inv
-XI3    t3    tb3   vdd vss  residue_inv
-XI4    t4    tb4   vdd vss  residue_inv
+XI0    t0    tb0   vdd vss  gate_inv
+XI1    t1    tb1   vdd vss  gate_inv
+XI2    t2    tb2   vdd vss  gate_inv
+XI3    t3    tb3   vdd vss  gate_inv
+XI4    t4    tb4   vdd vss  gate_inv
 
 * ---- p side ------------------------------------------------------------------------
 * Each bit copies the residue mirror diode (W=25 L=0.5) and is steered to outp or

@@ -12,7 +12,7 @@ CASES       := tests/cases/calibration_trim.txt
 RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
-.PHONY: test rtl-check logic-figures cosim sine comparator clkgen clean
+.PHONY: test rtl-check logic-figures cosim sine comparator clkgen chain clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -62,7 +62,7 @@ SWEEPS := signoff/long/sweeps.toml
 sine: cosim
 	signoff sim signoff/adc.toml sine --corner $(CORNER)
 
-comparator clkgen:
+comparator clkgen chain:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

@@ -137,3 +137,40 @@ what was done about it.
      - The replay must be checked with small input offsets; a finer last
        stage of the search is the suggested cure.
      - still open, listed with calibration_trim in the pending list
+
+3. Review of the first cut
+==========================
+
+The first cut was read and run against its own records. The table gives each
+failing case with the fix and the run that covers it. Cases without a run yet
+stay open and are listed in ``signoff/pending`` where they touch a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R1
+     - The sine deck had a ``.tran`` line beside a control block that called
+       ``run``, so ``ngspice -b`` simulated it twice. The second run had no
+       logic and ``power_mw`` printed ``failed``; the speed figure of 15 to 36
+       CPU-s a period counted both runs.
+     - high
+     - The control block ends with ``quit``. The converter decks solve with
+       KLU (``.option klu`` beside the logic hook-up).
+     - ``make sine`` at tt (schematic): one analysis in the log, 1024 CPU-s
+       for 182 periods, so 5.6 CPU-s a period with other runs on the
+       machine (``rusage all``).
+   * - R2
+     - ``make sine`` stopped because cal_dac and trim_dac used gates defined
+       inside residue.spice, which sign-off does not read for those cells.
+     - high
+     - The gates are leaf cells of their own (gate_inv, gate_nand2,
+       gate_nand3), listed with the other cells.
+     - ``make sine`` at tt runs to the end: SNDR 37.26 dB, power 8.30 mW,
+       trim 17.
+

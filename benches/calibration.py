@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+# ============================================================================
+# calibration.py: cycle count and sums of the start-up trim search
+# ============================================================================
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from rawcurrent.calibration import SUM_TARGET  # noqa: E402
+from rawcurrent.conversion import (CODE_BITS, READ_DELAY, TRIM_BITS, check_search_controls,  # noqa: E402
+                                   difference_sums, edges_between, first_rise, first_search_period,
+                                   forced_backend_codes, logic_edges, read_record, search_trials,
+                                   stage1_digits, steady_word, word_at)
+from rawcurrent.linearity import MeasurementError  # noqa: E402
+
+RECORD       = "calibration.data"
+CAL_K_BITS   = ["v(k2)", "v(k1)", "v(k0)"]
+STAGE1_BITS  = ["v(s1a)", "v(s1b)"]
+# the logic takes the comparators on the clock edge, so they must hold still around it
+CAPTURE_GUARD = 2e-9
+
+
+def measure(folder, vdd):
+    columns = ["v(rst_n)", "v(done)", "v(force_en)", "v(force_hi)", *CAL_K_BITS, *STAGE1_BITS, *TRIM_BITS]
+    table = read_record(folder / RECORD, columns)
+    time = table["time"]
+    edges = logic_edges(table, vdd)
+
+    # Cycles from reset release to cal_done
+    release = first_rise(time, table["v(rst_n)"], vdd / 2, what="rst_n")
+    done = first_rise(time, table["v(done)"], vdd / 2, after=release, what="cal_done")
+    cycles = edges_between(edges, release, done)
+    trim = word_at(table, TRIM_BITS, [time[-1]], vdd)[0]
+
+    # Sums read back from the codes of the forced conversions
+    reads = edges + READ_DELAY
+    codes = word_at(table, CODE_BITS, reads, vdd)
+    digits = stage1_digits(steady_word(table, STAGE1_BITS, edges, CAPTURE_GUARD, vdd))
+    first = first_search_period(edges, release)
+    sums = difference_sums(forced_backend_codes(codes, digits, first))
+
+    # The sums must replay the search that the trim nodes show
+    trials, final = search_trials(sums)
+    check_search_controls(first,
+                          word_at(table, ["v(force_en)"], reads, vdd),
+                          word_at(table, ["v(force_hi)"], reads, vdd),
+                          word_at(table, CAL_K_BITS, reads, vdd),
+                          word_at(table, TRIM_BITS, reads, vdd),
+                          trials)
+    if final != trim:
+        raise MeasurementError(f"the sums read back lead to trim {final}, the logic settled at {trim}")
+    return cycles, trim, sums
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        cycles, trim, sums = measure(folder, vdd)
+    except MeasurementError as failure:
+        sys.exit(f"calibration: {failure}")
+
+    print(f"cycles = {cycles}")
+    print(f"trim_code = {trim}")
+    for position, total in enumerate(sums):
+        bit = len(sums) - 1 - position
+        print(f"sum{bit} = {total}")
+        print(f"sum{bit}_distance = {abs(total - SUM_TARGET)}")
+
+
+if __name__ == "__main__":
+    main()

@@ -9,11 +9,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from rawcurrent.conversion import TRIM_BITS, codes_after_edges, last_valid, read_record, sndr_db, word
+from rawcurrent.conversion import (TRIM_BITS, codes_after_edges, last_valid, read_record, sine_amplitude, sndr_db,
+                                   word)
 from rawcurrent.linearity import MeasurementError
 
 SINE_CYCLES = 3
 RECORD = 64
+# 30 uA peak on each pin is 60 uA differential, 30 codes of 2 uA
+AMPLITUDE_CODES = 30.0
 # codes change a few ns after the rising edge, so read them mid-period
 READ_DELAY = 25e-9
 
@@ -30,7 +33,10 @@ def main():
         sys.exit(f"sine: {error}")
 
     print("codes: " + " ".join(str(code) for code in record), file=sys.stderr)
+    amplitude = sine_amplitude(record, SINE_CYCLES)
     print(f"sndr_db = {sndr_db(record, SINE_CYCLES):.3f}")
+    print(f"amplitude_codes = {amplitude:.3f}")
+    print(f"full_scale_error_pct = {100 * (amplitude / AMPLITUDE_CODES - 1):.2f}")
     print(f"trim_code = {trim}")
     print(f"min_code = {record.min()}")
     print(f"max_code = {record.max()}")

@@ -12,7 +12,7 @@ import pytest
 from rawcurrent.conversion import (check_search_controls, code_centre, codes_after_edges, difference_sums,
                                    distinct_codes, edges_between, first_rise, first_search_period,
                                    forced_backend_codes, held_levels, ideal_code, last_valid, read_record,
-                                   rising_edges, search_periods, search_trials, sndr_db, stage1_digits,
+                                   rising_edges, search_periods, search_trials, sine_amplitude, sndr_db, stage1_digits,
                                    staircase_pairs, steady_word, word, worst_code_error)
 from rawcurrent.linearity import MeasurementError
 
@@ -49,6 +49,24 @@ def test_sndr_does_not_depend_on_the_sign_of_the_record():
     n = np.arange(64)
     record = np.round(20 * np.sin(2 * np.pi * 3 * n / 64) + 32)
     assert sndr_db(record, 3) == pytest.approx(sndr_db(64 - record, 3))
+
+
+def test_sine_amplitude_reads_the_signal_bin_alone():
+    n = np.arange(64)
+    record = 32 + 30.6 * np.sin(2 * np.pi * 3 * n / 64 + 0.4) + 3 * np.sin(2 * np.pi * 7 * n / 64)
+    assert sine_amplitude(record, 3) == pytest.approx(30.6, abs=1e-9)
+    assert sine_amplitude(record, 7) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_sine_amplitude_keeps_its_magnitude_when_inverted():
+    n = np.arange(64)
+    record = 15 * np.cos(2 * np.pi * 3 * n / 64)
+    assert sine_amplitude(-record, 3) == pytest.approx(15.0, abs=1e-9)
+
+
+def test_sine_amplitude_refuses_a_short_record():
+    with pytest.raises(MeasurementError):
+        sine_amplitude(np.zeros(4), 1)
 
 
 def test_sndr_refuses_a_wrong_bin():

@@ -79,6 +79,14 @@ def sndr_db(codes, cycles):
     return float(10 * np.log10(signal / rest))
 
 
+def sine_amplitude(codes, cycles):
+    """Amplitude in codes of the sine at the given bin of a coherent record."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size < 8 or not 0 < cycles < codes.size / 2:
+        raise MeasurementError("the record must hold more than 8 codes and under count/2 cycles")
+    return float(2 * np.abs(np.fft.rfft(codes)[cycles]) / codes.size)
+
+
 # ----------------------------------------------------------------------------
 # Converter timing
 # ----------------------------------------------------------------------------

@@ -12,7 +12,8 @@ CASES       := tests/cases/calibration_trim.txt
 RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
-.PHONY: test rtl-check logic-figures cosim sine comparator clkgen chain clean
+.PHONY: test rtl-check logic-figures cosim sine staircase calibration ripple ripple_100mv residue_jump \
+        sh_linearity comparator clkgen chain clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -53,14 +54,15 @@ $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 	$(IVERILOG) -g2012 -Wall -s adc_digital_cosim -o $@ $(RTL) $<
 
 # ----------------------------------------------------------------------------
-# Single runs, and block benches kept out of CI (results in the README)
+# Single runs of the sign-off benches at one corner, and block benches kept
+# out of CI (results in the README and doc/)
 # ----------------------------------------------------------------------------
 
 CORNER ?= tt_027C_1v80
 SWEEPS := signoff/long/sweeps.toml
 
-sine: cosim
-	signoff sim signoff/adc.toml sine --corner $(CORNER)
+sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
+	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
 comparator clkgen chain:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)

@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
 # ============================================================================
-# calibration.py: cycle count and sums of the start-up trim search
+# calibration.py: cycle count, sums and trim of the start-up trim search
 # ============================================================================
+# A command bench: the converter runs with the logic and the input at rest
+# until calibration is done, and the trim that the logic settles to is judged
+# against the trim predicted from block simulations of stage 1 and the back end
+# at the same corner and seed (rawcurrent.prediction), run here again in a
+# folder of this run. Given a folder, the script reads the record already in it.
 
 import os
 import sys
@@ -14,11 +19,20 @@ from rawcurrent.conversion import (CODE_BITS, READ_DELAY, TRIM_BITS, check_searc
                                    difference_sums, edges_between, first_rise, first_search_period,
                                    forced_backend_codes, logic_edges, read_record, search_trials,
                                    stage1_digits, steady_word, word_at)
+from rawcurrent.converter_run import TSTART, environment, simulate  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
+from rawcurrent.prediction import predict  # noqa: E402
 
 RECORD       = "calibration.data"
 CAL_K_BITS   = ["v(k2)", "v(k1)", "v(k0)"]
 STAGE1_BITS  = ["v(s1a)", "v(s1b)"]
+PERIOD       = 50e-9
+# cal_done is due 99 periods after the clock starts, so stop 6 periods later
+STOP         = TSTART + 105 * PERIOD
+# the search starts from trim_in, held at mid-scale
+MID_TRIM     = 16
+SIGNALS      = ["v(clkl)", "v(rst_n)", "v(done)", "v(valid)", *CODE_BITS, *STAGE1_BITS, *TRIM_BITS,
+                "v(force_en)", "v(force_hi)", *CAL_K_BITS]
 # the logic takes the comparators on the clock edge, so they must hold still around it
 CAPTURE_GUARD = 2e-9
 
@@ -55,10 +69,22 @@ def measure(folder, vdd):
     return cycles, trim, sums
 
 
+def predicted_trim(folder):
+    """Trim replayed on block simulations at this run's corner; needs signoff's header and cells."""
+    unset = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if unset:
+        raise MeasurementError(f"{' and '.join(unset)} not set, so the trim can't be predicted")
+    return predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]).trim
+
+
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
+        if len(sys.argv) > 1:
+            folder, vdd = Path(sys.argv[1]), float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        else:
+            folder, vdd = environment()
+            _, seconds = simulate(folder, RECORD.removesuffix(".data"), SIGNALS, STOP, skip=0, trim=MID_TRIM)
+            print(f"converter run: {seconds:.1f} CPU-s of analysis", file=sys.stderr)
         cycles, trim, sums = measure(folder, vdd)
     except MeasurementError as failure:
         sys.exit(f"calibration: {failure}")
@@ -69,6 +95,14 @@ def main():
         bit = len(sums) - 1 - position
         print(f"sum{bit} = {total}")
         print(f"sum{bit}_distance = {abs(total - SUM_TARGET)}")
+    sys.stdout.flush()
+
+    try:
+        prediction = predicted_trim(folder)
+    except MeasurementError as failure:
+        sys.exit(f"calibration: {failure}")
+    print(f"predicted_trim = {prediction}")
+    print(f"trim_error_steps = {abs(trim - prediction)}")
 
 
 if __name__ == "__main__":

@@ -7,7 +7,11 @@
 * XSPICE tightens trtol to 1 for its A devices, which doubles the run time of the
 * converter; the bridges' own delays are set explicitly, so the default is kept.
 .option xtrtol=7
-.option klu
+* Gear integration: with the trapezoidal rule the latches misdecide at random.
+* The back end read up to 5 codes off at 7 of 34 levels at tt, and a quiet
+* staircase of the converter at ss -40 C read 47 for 32, where gear reads
+* clean staircases (design failure 19).
+.option klu method=gear
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

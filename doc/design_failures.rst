@@ -111,3 +111,51 @@ With the bias cell in place of the bench's own bias network, the first level of
 the sample-and-hold staircase read 9.7 uA off, because the bias lines were
 still settling 100 ns after the supply ramp. The staircase now starts 300 ns
 later.
+
+15. Earlier corners' results lost on a new run
+==============================================
+
+``signoff sim`` empties the bench's run folder before it starts, so a run of a
+bench at a second corner removed the records of the first. Runs that are to be
+compared now go to folders of their own (``--out``), or all corners run in one
+call.
+
+16. A list of codes judged as a figure
+======================================
+
+The sine bench printed its codes as ``codes = 1,5,...`` on standard error, and
+sign-off read every ``name = value`` line as a figure, so the run showed a
+figure ``codes`` with no number. Lists are printed as ``codes: ...``.
+
+17. Residue table by DC sweep too slow
+======================================
+
+With the kit models in HSPICE compatibility every point of a DC sweep of stage 1
+fell back to gmin stepping, about 0.25 s a point, for 640 points a corner. The
+residue table is a transient with one 40 ns dwell a setting and no clock, read at
+the end of each dwell; the script refuses a record in which the residue still
+moves by more than 0.005 uA over the last half of a dwell.
+
+18. Logic not found by a command bench
+======================================
+
+The shared hook-up names the logic ``$ROOT/build/cosim/adc_digital.vvp``, and
+only deck benches get ``$ROOT`` replaced, so in a command bench the name points
+nowhere. The ripple bench links the logic under that name (as ngspice passes
+it on, in lower case) inside its run folder, and its script fails on any
+co-simulation failure message in the log.
+
+19. Latch decisions at random in the converter benches
+======================================================
+
+The converter benches integrated with the trapezoidal rule at reltol 1e-3, as
+the comparator bench had before failure 11. The back-end block run of the trim
+prediction (tt, mismatch seed 3) read codes 12 and 28 where neighbouring levels
+read 7 and 23; run again with gear, 7 of its 34 coarse levels changed and the
+staircase became monotonic. The quiet staircase of the ripple bench at ss -40 C
+1.71 V read 36, 47 and 37 among codes 31 to 33. Every converter bench and both
+block runs of the prediction now integrate with gear (``.option klu
+method=gear``), which costs about 2.2 times the CPU time of the trapezoidal
+rule on the back end (410 s against 188 s for the same 42 periods). The
+comparison of trap and gear at two tolerances on a short staircase, which would
+show whether a cheaper setting also agrees, has not been run yet.

@@ -395,8 +395,12 @@ def test_calibration_script_reads_cycles_and_sums(tmp_path):
     captured = np.where(digits == 2, 0b11, np.where(digits == 1, 0b01, 0b00))
     write_converter_record(tmp_path / "calibration.data", edges, outputs, captured, PERIOD * 3 + 10e-9)
 
+    # With no header and cells from signoff the trim can't be predicted: the
+    # measured figures are printed, and the script still fails
     result = run_script("calibration.py", tmp_path)
-    assert result.returncode == 0, result.stderr
+    assert result.returncode != 0
+    assert "trim can't be predicted" in result.stderr
+    assert "trim_error_steps" not in result.stdout
     lines = result.stdout.splitlines()
     assert "cycles = 97" in lines
     assert "trim_code = 13" in lines

@@ -1,0 +1,124 @@
+#!/usr/bin/env python3
+# ============================================================================
+# ripple.py: converter codes under a square on the supply
+# ============================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from rawcurrent.conversion import CODE_BITS, TRIM_BITS, word  # noqa: E402
+from rawcurrent.converter_run import SUPPLY_RAMP, TSTART, environment, pwl_text, simulate  # noqa: E402
+from rawcurrent.linearity import MeasurementError  # noqa: E402
+from rawcurrent.ripple import (  # noqa: E402
+    codes_of_samples,
+    nearest_code_span,
+    ripple_spread,
+    square_points,
+    staircase,
+    step_points,
+)
+
+# ----------------------------------------------------------------------------
+# Bench timing
+# ----------------------------------------------------------------------------
+
+PERIOD          = 50e-9
+EDGE            = 1e-9
+# stage 1 holds when ph1 falls; the input moves a few ns later
+HOLD_OFFSET     = 24e-9
+INPUT_OFFSET    = 32e-9
+
+# quiet run: calibration, then one conversion a staircase step of 1/8 LSB
+STAIR_PERIOD    = 106
+STAIR_START_UA  = -1.0
+STAIR_STOP_UA   = 3.0
+STAIR_STEP_UA   = 0.25
+TARGET_UA       = 1.0
+
+# rippled run: trim loaded, input at the centre
+SQUARE_HZ       = 3.7e6
+SQUARE_PERIOD   = 16
+RECORD_PERIOD   = 22
+CONVERSIONS     = 64
+
+SIGNALS = ["v(clkl)", "v(valid)", *CODE_BITS, "v(done)", *TRIM_BITS, "v(vdd)", "v(vdig)"]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def hold_instants(first_period, count):
+    return TSTART + PERIOD * (first_period + np.arange(count)) + HOLD_OFFSET
+
+
+def trim_held(table, vdd):
+    return int(word([[table[bit][-1]] for bit in TRIM_BITS], vdd / 2)[0])
+
+
+def quiet_run(folder, vdd):
+    """Calibration and the fine staircase; returns the code span and the trim."""
+    levels = staircase(STAIR_START_UA, STAIR_STOP_UA, STAIR_STEP_UA)
+    changes = TSTART + PERIOD * (STAIR_PERIOD - 1 + np.arange(levels.size)) + INPUT_OFFSET
+    stop = TSTART + PERIOD * (STAIR_PERIOD + levels.size + 4)
+    table, seconds = simulate(folder, "ripple_quiet", SIGNALS, stop,
+                              input_points=[(0.0, 0.0)] + step_points(0.0, changes, levels, EDGE))
+    print(f"quiet run: {seconds:.1f} CPU-s of analysis", file=sys.stderr)
+
+    codes, valid = codes_of_samples(table, vdd, hold_instants(STAIR_PERIOD, levels.size))
+    if not valid.all():
+        raise MeasurementError("a staircase code came before calibration was done")
+    print("staircase levels (uA): " + ",".join(f"{level:g}" for level in levels), file=sys.stderr)
+    print("staircase codes: " + ",".join(str(code) for code in codes), file=sys.stderr)
+    return nearest_code_span(levels, codes, TARGET_UA), trim_held(table, vdd)
+
+
+def rippled_run(folder, vdd, span, trim, ripple):
+    """Trim loaded, input at the code centre, square on vdd and vdig; returns the codes."""
+    stop = TSTART + PERIOD * (RECORD_PERIOD + CONVERSIONS + 4)
+    square_start = TSTART + PERIOD * SQUARE_PERIOD + INPUT_OFFSET
+    supply = pwl_text([(0.0, 0.0), (SUPPLY_RAMP, vdd)] + square_points(vdd, ripple, SQUARE_HZ, square_start, stop, EDGE))
+    table, seconds = simulate(folder, "ripple_square", SIGNALS, stop, skip=1, trim=trim,
+                              input_points=[(0.0, 0.0), (SUPPLY_RAMP, span.centre_ua)],
+                              supply=f"alter @vvdd[pwl] = [ {supply} ]\nalter @vvdig[pwl] = [ {supply} ]")
+    print(f"rippled run: {seconds:.1f} CPU-s of analysis", file=sys.stderr)
+
+    loaded = trim_held(table, vdd)
+    if loaded != trim:
+        raise MeasurementError(f"the logic holds trim {loaded}, not the {trim} it was given")
+    codes, valid = codes_of_samples(table, vdd, hold_instants(RECORD_PERIOD, CONVERSIONS))
+    if not valid.all():
+        raise MeasurementError("a rippled code is not valid")
+    return codes
+
+
+def main():
+    parser = argparse.ArgumentParser(description="converter codes under a square on the supply")
+    parser.add_argument("ripple_mv", type=float, help="peak-to-peak size of the supply square in mV")
+    ripple = parser.parse_args().ripple_mv * 1e-3
+
+    try:
+        folder, vdd = environment()
+        span, trim = quiet_run(folder, vdd)
+        print(f"edges of code {span.code} (uA): {span.lower_ua:g}, {span.upper_ua:g}", file=sys.stderr)
+        codes = rippled_run(folder, vdd, span, trim, ripple)
+        max_dev, std = ripple_spread(codes, span.code)
+    except MeasurementError as error:
+        sys.exit(f"ripple: {error}")
+
+    print("rippled codes: " + ",".join(str(code) for code in codes), file=sys.stderr)
+    print(f"max_dev_lsb = {max_dev:g}")
+    print(f"std_lsb = {std:.4f}")
+    print(f"quiet_code = {span.code}")
+    print(f"centre_ua = {span.centre_ua:.4f}")
+    print(f"trim_code = {trim}")
+
+
+if __name__ == "__main__":
+    main()

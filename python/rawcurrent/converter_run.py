@@ -1,0 +1,135 @@
+# ============================================================================
+# converter_run.py: one run of the converter with the logic, for command benches
+# ============================================================================
+# A command bench gets the corner's models and the cells from signoff as two
+# files ($SIGNOFF_HEADER, $SIGNOFF_NETLIST) and fills benches/converter_run.sp
+# with them, the bench timing, the input and the signals to record.
+
+import os
+import re
+import subprocess
+from pathlib import Path
+from string import Template
+
+from rawcurrent.linearity import MeasurementError, read_table
+
+ROOT        = Path(__file__).resolve().parents[2]
+TEMPLATE    = ROOT / "benches" / "converter_run.sp"
+LOGIC       = Path("build/cosim/adc_digital.vvp")
+ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"]
+
+# Bench timing shared by every converter run
+TSTART      = 200e-9
+TRELEASE    = 310e-9
+SUPPLY_RAMP = 100e-9
+QUIET       = "* supply ramp of include_logic.sp"
+
+# Lines of an ngspice log that void the run. A d_cosim instance that finds no
+# logic only warns, and the run goes on without it.
+LOG_FAULTS = re.compile(
+    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|is not a valid|undefined parameter|unable to open input file|cannot open|"
+    r"message: .*(failed to|mismatched)|too (few|many) parameters for subcircuit|"
+    r"^warning(?: from checkvalid|: (?:upper|lower) limit| : ic on non-existent node)",
+    re.IGNORECASE | re.MULTILINE)
+
+
+def environment():
+    """Run folder and supply of this corner, after checking that signoff set everything."""
+    unset = [name for name in ENVIRONMENT if not os.environ.get(name)]
+    if unset:
+        raise MeasurementError(f"{', '.join(unset)} not set")
+    return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
+
+
+def pwl_text(points):
+    return " ".join(f"{time:.9e} {value:.9e}" for time, value in points)
+
+
+def input_sources(points):
+    """PWL text of both Norton sources for a differential current given in uA."""
+    positive = [(time, 0.5e-6 * level) for time, level in points]
+    negative = [(time, -0.5e-6 * level) for time, level in points]
+    return pwl_text(positive), pwl_text(negative)
+
+
+def link_logic(folder):
+    """Serve the logic under the name that include_logic.sp gives it.
+
+    include_logic.sp names the logic $ROOT/build/cosim/adc_digital.vvp, and only
+    deck benches get $ROOT replaced. ngspice hands the name to Icarus in lower
+    case and relative to the run folder, so a link of that name serves it.
+    """
+    logic = ROOT / LOGIC
+    if not logic.is_file():
+        raise MeasurementError(f"{LOGIC} is missing: run make cosim")
+    place = folder / "$root" / LOGIC
+    place.parent.mkdir(parents=True, exist_ok=True)
+    place.unlink(missing_ok=True)
+    place.symlink_to(logic)
+
+
+def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.0),), supply=QUIET):
+    """Fill the deck, run it in folder, and return its record and its analysis CPU seconds.
+
+    skip and trim set cal_skip and the trim_in code; input_points are (time,
+    uA) corners of the differential input; supply holds control lines that
+    replace the supply ramp, or the default comment.
+    """
+    link_logic(folder)
+    positive, negative = input_sources(input_points)
+    values = {
+        "header":         os.environ["SIGNOFF_HEADER"],
+        "netlist":        os.environ["SIGNOFF_NETLIST"],
+        "standard_cells": f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        "root":           ROOT,
+        "tstart":         f"{TSTART:.6e}",
+        "trelease":       f"{TRELEASE:.6e}",
+        "skip":           int(skip),
+        **{f"ti{bit}": (int(trim) >> bit) & 1 for bit in range(5)},
+        "input_positive": positive,
+        "input_negative": negative,
+        "supply":         supply,
+        "signals":        " ".join(signals),
+        "stop":           f"{stop:.6e}",
+        "record":         f"{name}.data",
+    }
+    deck = folder / f"{name}.sp"
+    deck.write_text(Template(TEMPLATE.read_text()).substitute(values))
+
+    log = folder / f"{name}.log"
+    with log.open("w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}")
+    seconds = cpu_seconds(check_log(log))
+    return read_table(folder / f"{name}.data", ["time", *signals]), seconds
+
+
+# ----------------------------------------------------------------------------
+# Simulation logs
+# ----------------------------------------------------------------------------
+
+def check_log(path):
+    """Raise on a missing log or one holding a line that voids the run."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: {error.strerror}") from None
+    fault = LOG_FAULTS.search(text)
+    if fault:
+        line = text[text.rfind("\n", 0, fault.start()) + 1:].split("\n", 1)[0].strip()
+        raise MeasurementError(f"{path}: {line}")
+    cpu_seconds(text)
+    return text
+
+
+def cpu_seconds(text):
+    """Analysis CPU time from the resource usage that the deck prints after its run."""
+    found = re.findall(r"(?im)^total analysis time \(seconds\) = (\S+)", text)
+    if not found:
+        raise MeasurementError("the log holds no resource usage, so the run did not finish")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasurementError(f"unreadable analysis time {found[-1]!r}") from None

@@ -2,7 +2,7 @@
 // adc_digital.sv: digital correction and stage-1 trim calibration
 // ============================================================================
 
-`timescale 1ns/1ps
+`timescale 1ns/10ps
 
 module adc_digital (
     input  logic       clk,

@@ -2,7 +2,13 @@
 // adc_digital_cosim.sv: one-vector wrapper for ngspice d_cosim
 // ============================================================================
 
-`timescale 1ns/1ps
+`timescale 1ns/10ps
+
+// The logic resolves time to 10 ps. When ngspice rejects a time step just after
+// a clock edge it backs up by 1 to 5 ps, behind the time that Icarus has already
+// reached; Icarus can't go back, and its shim reports a time reversal for any
+// backup longer than one tick of the precision. A 10 ps tick makes such a
+// backup part of one tick, which is far below any delay of the 50 ns clock.
 
 // d_cosim lists the bits of each vector from the most significant down, so
 // din[18] is the first node of the instance's input list.

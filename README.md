@@ -33,33 +33,31 @@ gain-2 wide-swing mirror whose common mode is returned through a replica.
 
 ## 2. Results
 
-The table gives every figure measured so far, with the run that made it and its
-source. Rows of the specification that are not met or not built yet are listed
-in `signoff/pending`, which CI prints.
+Every figure below comes from a run that can be repeated, named beside it. All
+transistor figures are from the schematics (no block is drawn yet); the logic
+runs in Icarus, inside ngspice through d_cosim in the converter benches. Rows of
+the specification that are not met or not built yet are listed in
+`signoff/pending`, which CI prints. `signoff sim signoff/adc.toml BENCH --corner
+CORNER` (or `make BENCH CORNER=...`) repeats one bench at one corner; the
+figures at all three corners come from one `signoff run signoff/adc.toml`.
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss -40 C 1.71 V, 0.0221 uA ff 125 C 1.89 V | 0.5 uA | schematic (core not drawn yet) | `signoff sim signoff/adc.toml sh_linearity` at each corner; also in CI |
-| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, trim held at 16 (not calibrated) | 38.2 dB | 32 dB (conversion_tt, with the calibrated trim: not yet run) | schematic with the logic | `benches/sine.sp` by hand at tt with `skip=1`, `tsine` 8 periods after the clock starts; codes 1 to 62 |
-| Supply power while converting, same run | 8.34 mW | 15 mW | schematic | same run |
-| Calibration cycles, reset release to done | 97 | 100 | logic (Icarus) | `make rtl-check` |
-| Logic bench failures | 0 of 3733 | 0 | logic (Icarus) | `make rtl-check` |
-| Converter speed, converter and logic alone | about 15 CPU-s per 50 ns period | 4 (target) | schematic | 600 ns run of the whole converter with the logic, tt, one thread |
-| Converter speed, sine bench | 18 to 36 CPU-s per 50 ns period | 4 (target) | schematic | sine bench runs at tt over 40 and 80 periods, with other runs on the machine |
-| Calibration codes, forced d1 = 0 and +1, first bits | 37 or 38 and 21 or 22 (ideal 38 and 22 for the 12.9 uA then built) | within 1 code | schematic with the logic | first 2.2 us of the sine bench, tt, before the calibration DAC was resized to 16.1 uA |
-| Stage residue gain error at trim 16 (small signal) | -0.8 % tt, -1.1 % ss -40 C, +0.8 % ff 125 C | 0.5 % (stages 2 to 4, target) | schematic | DC sweep of residue and trim DAC with bias, three corners |
-| Calibration current | 16.03 + 0.23/0.47/0.95 uA per bit | 16.125 + 0.25 k | schematic | DC operating point of cal_dac with bias, tt |
+@@TABLE@@
+
+Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
+block, settling, branch currents and headroom are in `doc/operating_point.rst`;
+the block benches at the corner crossings in `doc/crossings.rst`; the design
+review and what covers each finding in `doc/design_review.rst`; failures met
+during design in `doc/design_failures.rst`.
 
 ## 3. Getting started
 
 The project needs ngspice 45 with XSPICE and Icarus co-simulation, Icarus
 Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
-`signoff`, the project's sign-off command. Only a run of `signoff run` whose last
-line reads `SIGNOFF PASS` is signed off.
+`signoff`, the project's sign-off command, which judges every row. Only a run of
+`signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
 Run the converter on a sine at the typical corner (start-up calibration with the
-logic in the loop, then 64 conversions; about 100 CPU-minutes, so it is kept out
-of CI):
+logic in the loop, then 64 conversions; @@SINECPU@@ CPU-minutes on one thread):
 
     make sine
 
@@ -77,8 +75,8 @@ co-simulation, runs `make test` and then `signoff run` on every configuration in
 |---|---|
 | `spice/` | one hand-written subcircuit a cell; `stage1`, `stage`, `flash` and `adc` only instantiate |
 | `rtl/` | `adc_digital.sv`: digit alignment, correction and start-up calibration |
-| `benches/` | ngspice decks and their post scripts |
-| `python/rawcurrent/` | measurement code and the predicted-trim replay |
+| `benches/` | ngspice decks and their scripts; `blocks/` holds the block decks of the trim prediction |
+| `python/rawcurrent/` | measurement code, converter runs of the command benches, and the predicted trim (block runs and a bit-exact replay of the logic) |
 | `tests/` | pytest tests, Icarus benches, cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and notes on design failures |

@@ -159,3 +159,24 @@ method=gear``), which costs about 2.2 times the CPU time of the trapezoidal
 rule on the back end (410 s against 188 s for the same 42 periods). The
 comparison of trap and gear at two tolerances on a short staircase, which would
 show whether a cheaper setting also agrees, has not been run yet.
+
+20. Time reversals between ngspice and the logic
+================================================
+
+With gear integration, ngspice rejected a time step just after many clock edges
+and backed up by 1.2 to 4.3 ps, behind the time that Icarus had already reached.
+Icarus can't go back, and its co-simulation shim printed "time reversal" errors,
+319 of them over the benches of one CI run, most at ff 125 C (149 in the
+staircase bench alone). The logic resolved time to 1 ps, so each backup spanned
+more than one tick. The logic and its co-simulation wrapper now resolve time to
+10 ps, and a 1.2 us converter run at ff 125 C 1.89 V that had reported a
+reversal at every clock edge from 450 ns on reports none.
+
+21. Back-end end transitions outside their search windows
+=========================================================
+
+The trim prediction looked for the back end's first and last transitions
+within 3.5 uA of their ideal places, -60 and +60 uA. With mismatch seed 2 at tt
+neither lay inside, and the residue_jump bench stopped. The windows now reach
+from 50.5 to 68.5 uA on each side; at seed 3 the transitions lay at -63.3 and
++53.1 uA.

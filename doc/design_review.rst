@@ -31,8 +31,12 @@ in ``signoff/pending``.
      - Each residue cell returns the common mode of its own outputs through a
        replica (scaled copies, halved) into cascoded sinks.
      - Residue DC sweep, schematic, tt/ss/ff: output common mode within
-       3 to 6 uA of zero at trim 16. The trim 0 and 31 run with the flash's
-       lowest branch current is not built yet.
+       3 to 6 uA of zero at trim 16. Chain bench (schematic, tt,
+       ``signoff sim signoff/long/sweeps.toml chain --at trim=0,31``): the
+       flash's lowest branch carries 73.7 uA at trim 0 and 61.0 uA at trim 31
+       at its sampling instants. The flash diodes cut off for a few ns while
+       the flash holds; whether that leaves an error in the held sample is not
+       measured (pipeline operating data, section 3).
    * - DR2
      - Full scale neither budgeted nor trimmed; a leaky reference and copy
        drain mismatch lose codes 1 and 62.
@@ -42,7 +46,9 @@ in ``signoff/pending``.
        held equal by matched cascodes.
      - sh_linearity with the bias cell (schematic): copy gain within 0.2 %
        at four corners and 0.55 % high at ff 125 C (open). Residue DC sweep:
-       DAC jump 62.3 uA against 64 at tt. Open: staircase rows.
+       DAC jump 62.3 uA against 64 at tt. Sine bench at tt (calibrated,
+       gear): @@DR2@@. Open, with the staircase_codes row (62, 62 and 60
+       codes).
    * - DR3
      - Calibration resolves about three trim steps and can sit on a
        transition.
@@ -50,22 +56,27 @@ in ``signoff/pending``.
      - Bit-exact Python replay of the logic on block curves; calibration
        currents chosen so that no point sits on an ideal transition.
      - Replay tests in pytest and the Icarus bench: 17 of 17 trims and 85 of
-       85 sums agree. Open: calibration_trim row.
+       85 sums agree. Calibration bench (schematic, logic in the loop,
+       trim predicted from block runs at the same corner): converter trims 21, 20 and 10 against predicted 22, 19 and 11 at tt, ss and ff, one step apart at each corner; at tt with mismatch seed 3 the prediction's sums all read 128 and its trim runs to 31 (residue_jump bench), so case 4 of the second review stands.
    * - DR4
      - Search takes 100 cycles before synchroniser and registers.
      - medium
      - Trim loaded on the edge that starts the next bit.
      - Icarus bench: 97 cycles from reset release in every case.
+       Calibration bench with the logic in the loop on transistors: 97 cycles at tt, ss and ff (runs with the trapezoidal rule, before the benches moved to gear).
    * - DR5
      - Next stage's input diode cuts off while a stage tracks.
      - high
      - Ie = 80 uA in every stage.
-     - Residue settling run is not built yet.
+     - Chain bench (schematic, tt): every stage-2 branch keeps 41.7 uA or
+       more at its sampling instant over trim 0 to 31, and 44.7 uA at ss
+       -40 C 1.71 V (pipeline operating data, section 3).
    * - DR6
      - The jump at -16 uA is never calibrated.
      - high
      - Superseded by case 2 of the second review below.
-     - Row residue_jump, not built yet.
+     - residue_jump bench, schematic, three mismatch seeds at each corner:
+       0.75, 0.85 and 3.73 % at tt (seeds 1 to 3) against 1 %; missed at seed 3 and pending, where the back end is compressed and the search runs to trim 31. The figures at ss and ff come from the CI run.
    * - DR7
      - No headroom under the residue PMOS diode.
      - high
@@ -83,12 +94,16 @@ in ``signoff/pending``.
      - A matched mirror cannot settle in 20 ns at 16 uA.
      - high
      - Ie = 80 uA; lowest settled branch 48 uA.
-     - Settling run is not built yet.
+     - Chain bench (schematic, tt, ``--at period=200n``): after a
+       full-scale step the residue that stage 2 samples lies within 0.03 % of
+       its value with a 200 ns period. The same run at ss and ff and the step
+       responses of the two cascoded diode loops are not run yet.
    * - DR10
      - CPU plan not credible.
      - medium
      - Converter speed measured first.
-     - Speed figure in the README.
+     - ``rusage all`` in every converter run (schematic, one thread, gear):
+       10 to 12 CPU-s per 50 ns period at tt (staircase and ripple benches, 8 to 12 runs sharing 8 cores). Over the 4 CPU-s target; open.
    * - DR11
      - Return-sink headroom checked at the wrong corner.
      - medium
@@ -174,3 +189,28 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
      - ``make sine`` at tt runs to the end: SNDR 37.26 dB, power 8.30 mW,
        trim 17.
 
+   * - R3
+     - The converter decks integrated with the trapezoidal rule at reltol
+       1e-3, while the comparator bench needed gear.
+     - high
+     - Every converter bench and both block runs of the trim prediction
+       integrate with gear (design failure 19). The logic resolves time to
+       10 ps, so that the steps that gear rejects after a clock edge stay
+       within one tick of it (design failure 20).
+     - With trap, the back-end block run read codes 12 and 28 among 7s and
+       23s (tt, seed 3) and the quiet staircase of the ripple bench read 47
+       for 32 at ss -40 C. With gear both staircases are clean: the ripple
+       bench reads edges of code 32 at -0.125 and 1.875 uA at all three
+       corners. The four-run comparison of trap and gear at reltol 1e-3 and
+       1e-4 on a short staircase has not been run, so a cheaper setting that
+       also agrees has not been looked for.
+   * - R11
+     - At ff 125 C 1.89 V a 50 mV supply square gave codes 40, 34 and 31 for
+       32 (trap integration).
+     - high
+     - Not mended in the circuit; the converter benches now integrate with
+       gear (R3).
+     - Ripple bench with gear, schematic: all 64 conversions read 32 at tt,
+       ss -40 C 1.71 V and ff 125 C 1.89 V at 50 mV, and at tt and ss at
+       100 mV. The waveforms of the trap run were not examined, so the
+       mechanism is taken to be numerical only on this evidence.

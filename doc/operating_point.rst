@@ -12,7 +12,9 @@ stage 1, stages 2 to 4 and the flash, each block on its own supply source, with
 the trim held by bench sources through kit buffers. The input is a square of
 +60 and -60 uA differential through the 1 Mohm || 0.5 pF Norton sources,
 changing at every rising clock edge, so every conversion sees a full-scale
-step. All figures are schematic. The runs are ``make chain`` and
+step. All figures are schematic, from runs with the trapezoidal rule: the
+chain bench was not moved to gear with the converter benches (design
+failure 19), and its figures have not been repeated with gear. The runs are ``make chain`` and
 ``signoff sim signoff/long/sweeps.toml chain --corner CORNER`` with the
 ``--at`` settings named in each table.
 

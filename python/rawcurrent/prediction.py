@@ -44,7 +44,9 @@ REFINE_POINTS   = 2
 # a coarse step split in three twice leaves brackets of 0.11 uA
 RESOLUTION      = 0.12
 WINDOW_MARGIN   = 1.0
-END_WINDOWS     = ((-63.5, -56.5), (56.5, 63.5))
+# ideally the first and last transitions lie at -60 and +60 uA; with mismatch
+# (tt, seed 2) the back end moved both by more than 3.5 uA
+END_WINDOWS     = ((-68.5, -50.5), (50.5, 68.5))
 FIRST           = 1
 LAST            = BACKEND_CODES - 1
 # the 1 Mohm of each Norton source takes under 1 % of the level

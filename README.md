@@ -41,7 +41,27 @@ the specification that are not met or not built yet are listed in
 CORNER` (or `make BENCH CORNER=...`) repeats one bench at one corner; the
 figures at all three corners come from one `signoff run signoff/adc.toml`.
 
-@@TABLE@@
+| Figure | Value | Limit | Source | Run |
+|---|---|---|---|---|
+| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | @@SNDR@@ dB (tt) | 32 dB | schematic with the logic | `make sine` (sine bench at tt) |
+| Supply power while converting | @@POWER@@ mW (tt) | 15 mW | schematic | same run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | @@FS@@ % (tt) | 0.3 % budget (design review) | schematic with the logic | same run |
+| Staircase, worst code error at 64 ideal code centres | 1, 1, 1 LSB (tt, ss, ff) | 1 LSB | schematic with the logic | staircase bench, `signoff sim signoff/adc.toml staircase` |
+| Staircase, distinct codes returned | 62, 62, 60 (tt, ss, ff) | 64 (missed, pending) | schematic with the logic | same run |
+| Calibrated trim code | 21, 20, 10 (tt, ss, ff) | | schematic with the logic | staircase and ripple benches |
+| Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff), from runs with the trapezoidal rule before the benches moved to gear | 100 | schematic with the logic | calibration bench |
+| Trim against the trim predicted from block runs at the same corner | converter 21, 20, 10 against predicted 22, 19, 11 (tt, ss, ff): 1 step at each corner | 1 step | schematic; prediction from block runs | converter trims of the staircase and ripple runs; predicted trims from `rawcurrent.prediction.predict` run on its own with those runs' models and cells (the calibration bench runs both) |
+| Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at +0.875 uA (code 32) | 0 LSB and 0 LSB at tt, ss and ff | 1 LSB, 0.35 LSB | schematic with the logic | ripple bench |
+| Supply ripple 100 mV p-p (stretch) | 0 LSB and 0 LSB at tt and ss; ff not run outside CI | 1 LSB, 0.35 LSB | schematic with the logic | ripple_100mv bench |
+| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.75, 0.85 and 3.73 % (seeds 1 to 3; missed, pending); ss and ff: in CI | 1 % | schematic, block runs | residue_jump bench |
+| Same, at trim 16 before calibration (stretch, printed only) | tt: 2.41, 1.56 and 0.06 % | | schematic, block runs | residue_jump bench |
+| S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss, 0.0221 uA ff | 0.5 uA | schematic (core not drawn yet) | sh_linearity bench |
+| Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` |
+| Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V) | | schematic | chain bench, `make chain` |
+| Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt) | 0.1 % | schematic | chain bench, `--at period=200n` |
+| Converter speed, converter and logic, one thread, gear | 10 to 12 CPU-s per 50 ns period at tt (staircase 2087 s for 178 periods, ripple quiet run 1477 s for 147 periods), with 8 to 12 runs sharing the 8 cores | 4 (target) | schematic | rusage of the sine and staircase runs |
+| CPU time of each bench a corner (analysis) | staircase 33 to 38 min; ripple 42 to 46 min (quiet run 24 to 27, rippled run 18 to 19); residue_jump about 31 min of block runs (elapsed, one thread); calibration prediction 33 to 34 min (elapsed) after a 105-period converter run; sine @@SINECPU@@ min (tt) | | schematic | the runs above |
+| CI wall time, 8 cores | @@CIWALL@@ | 120 min | | `.ci/run` on a clean clone |
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents and headroom are in `doc/operating_point.rst`;

@@ -155,7 +155,7 @@ read 7 and 23; run again with gear, 7 of its 34 coarse levels changed and the
 staircase became monotonic. The quiet staircase of the ripple bench at ss -40 C
 1.71 V read 36, 47 and 37 among codes 31 to 33. Every converter bench and both
 block runs of the prediction now integrate with gear (``.option klu
-method=gear``), which costs about 2.2 times the CPU time of the trapezoidal
+method=gear``), which costs about 2.2 times the analysis time of the trapezoidal
 rule on the back end (410 s against 188 s for the same 42 periods). The
 comparison of trap and gear at two tolerances on a short staircase, which would
 show whether a cheaper setting also agrees, has not been run yet.

@@ -47,7 +47,7 @@ in ``signoff/pending``.
      - sh_linearity with the bias cell (schematic): copy gain within 0.2 %
        at four corners and 0.55 % high at ff 125 C (open). Residue DC sweep:
        DAC jump 62.3 uA against 64 at tt. Sine bench at tt (calibrated,
-       gear): @@DR2@@. Open, with the staircase_codes row (62, 62 and 60
+       gear): fitted amplitude 30.58 codes against 30.00, full scale +1.94 %, SNDR 40.57 dB, trim 21. Open, with the staircase_codes row (62, 62 and 60
        codes).
    * - DR3
      - Calibration resolves about three trim steps and can sit on a
@@ -103,7 +103,7 @@ in ``signoff/pending``.
      - medium
      - Converter speed measured first.
      - ``rusage all`` in every converter run (schematic, one thread, gear):
-       10 to 12 CPU-s per 50 ns period at tt (staircase and ripple benches, 8 to 12 runs sharing 8 cores). Over the 4 CPU-s target; open.
+       10 to 18 s of analysis per 50 ns period at tt (staircase, ripple and sine benches, 8 to 12 runs sharing 8 cores; ngspice's analysis time follows elapsed time). Over the 4 CPU-s target; open.
    * - DR11
      - Return-sink headroom checked at the wrong corner.
      - medium
@@ -177,9 +177,10 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
      - high
      - The control block ends with ``quit``. The converter decks solve with
        KLU (``.option klu`` beside the logic hook-up).
-     - ``make sine`` at tt (schematic): one analysis in the log, 1024 CPU-s
-       for 182 periods, so 5.6 CPU-s a period with other runs on the
-       machine (``rusage all``).
+     - ``make sine`` at tt (schematic, trapezoidal rule): one analysis in the
+       log, 1024 s of analysis for 182 periods, so 5.6 s a period with other
+       runs on the machine (``rusage all``). With gear (R3) the same bench
+       took 3227 s with 12 runs on 8 cores.
    * - R2
      - ``make sine`` stopped because cal_dac and trim_dac used gates defined
        inside residue.spice, which sign-off does not read for those cells.
@@ -187,7 +188,8 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
      - The gates are leaf cells of their own (gate_inv, gate_nand2,
        gate_nand3), listed with the other cells.
      - ``make sine`` at tt runs to the end: SNDR 37.26 dB, power 8.30 mW,
-       trim 17.
+       trim 17 with the trapezoidal rule; 40.57 dB, 8.33 mW, trim 21 with
+       gear (R3).
 
    * - R3
      - The converter decks integrated with the trapezoidal rule at reltol

@@ -38,7 +38,8 @@ Flash                  447
 Total                  4609
 =====================  ============
 
-The total, 8.3 mW at 1.8 V, agrees with the 8.30 mW of the sine bench at tt.
+The total, 8.3 mW at 1.8 V, agrees with the 8.30 mW of the sine bench at tt
+(8.33 mW with gear).
 At ss -40 C 1.71 V the total is 4392 uA, and at ff 125 C 1.71 V it is 4999 uA.
 
 2. Settling

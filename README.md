@@ -43,9 +43,9 @@ figures at all three corners come from one `signoff run signoff/adc.toml`.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | @@SNDR@@ dB (tt) | 32 dB | schematic with the logic | `make sine` (sine bench at tt) |
-| Supply power while converting | @@POWER@@ mW (tt) | 15 mW | schematic | same run |
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | @@FS@@ % (tt) | 0.3 % budget (design review) | schematic with the logic | same run |
+| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | 40.57 dB (tt) | 32 dB | schematic with the logic | `make sine` (sine bench at tt) |
+| Supply power while converting | 8.33 mW (tt) | 15 mW | schematic | same run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | +1.94 (fitted amplitude 30.58 codes; codes 1 to 62; trim 21) % (tt) | 0.3 % budget (design review) | schematic with the logic | same run |
 | Staircase, worst code error at 64 ideal code centres | 1, 1, 1 LSB (tt, ss, ff) | 1 LSB | schematic with the logic | staircase bench, `signoff sim signoff/adc.toml staircase` |
 | Staircase, distinct codes returned | 62, 62, 60 (tt, ss, ff) | 64 (missed, pending) | schematic with the logic | same run |
 | Calibrated trim code | 21, 20, 10 (tt, ss, ff) | | schematic with the logic | staircase and ripple benches |
@@ -59,9 +59,9 @@ figures at all three corners come from one `signoff run signoff/adc.toml`.
 | Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V) | | schematic | chain bench, `make chain` |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt) | 0.1 % | schematic | chain bench, `--at period=200n` |
-| Converter speed, converter and logic, one thread, gear | 10 to 12 CPU-s per 50 ns period at tt (staircase 2087 s for 178 periods, ripple quiet run 1477 s for 147 periods), with 8 to 12 runs sharing the 8 cores | 4 (target) | schematic | rusage of the sine and staircase runs |
-| CPU time of each bench a corner (analysis) | staircase 33 to 38 min; ripple 42 to 46 min (quiet run 24 to 27, rippled run 18 to 19); residue_jump about 31 min of block runs (elapsed, one thread); calibration prediction 33 to 34 min (elapsed) after a 105-period converter run; sine @@SINECPU@@ min (tt) | | schematic | the runs above |
-| CI wall time, 8 cores | @@CIWALL@@ | 120 min | | `.ci/run` on a clean clone |
+| Converter speed, converter and logic, one thread, gear | 10 to 18 s of analysis per 50 ns period at tt (staircase 2087 s for 178 periods, ripple quiet run 1477 s for 147, sine 3227 s for 182), as ngspice's `rusage all` reports it; it follows elapsed time, and 8 to 12 runs shared the 8 cores | 4 (target) | schematic | the staircase, ripple and sine runs |
+| Analysis time of each bench a corner (rusage, same load) | staircase 33 to 38 min; ripple 42 to 46 min (quiet run 24 to 27, rippled run 18 to 19); residue_jump about 31 min of block runs (elapsed, one thread); calibration prediction 33 to 34 min (elapsed) after a 105-period converter run; sine 54 min (tt) | | schematic | the runs above |
+| CI wall time, 8 cores | not recorded yet: no whole CI run of this version has finished | 120 min | | `.ci/run` on a clean clone |
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents and headroom are in `doc/operating_point.rst`;
@@ -77,7 +77,7 @@ Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
 Run the converter on a sine at the typical corner (start-up calibration with the
-logic in the loop, then 64 conversions; @@SINECPU@@ CPU-minutes on one thread):
+logic in the loop, then 64 conversions; one thread, about 35 to 55 minutes of analysis depending on the load):
 
     make sine
 

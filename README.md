@@ -39,13 +39,15 @@ runs in Icarus, inside ngspice through d_cosim in the converter benches. Rows of
 the specification that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `signoff sim signoff/adc.toml BENCH --corner
 CORNER` (or `make BENCH CORNER=...`) repeats one bench at one corner; the
-figures at all three corners come from one `signoff run signoff/adc.toml`.
+figures at three corners come from `signoff sim signoff/adc.toml BENCH` over
+the bench's corners, and CI runs every bench again in `signoff run
+signoff/adc.toml`.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
 | SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | 40.57 dB (tt) | 32 dB | schematic with the logic | `make sine` (sine bench at tt) |
 | Supply power while converting | 8.33 mW (tt) | 15 mW | schematic | same run |
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | +1.94 (fitted amplitude 30.58 codes; codes 1 to 62; trim 21) % (tt) | 0.3 % budget (design review) | schematic with the logic | same run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | +1.94 % (tt; fitted amplitude 30.58 codes, codes 1 to 62, trim 21) | 0.3 % budget (design review) | schematic with the logic | same run |
 | Staircase, worst code error at 64 ideal code centres | 1, 1, 1 LSB (tt, ss, ff) | 1 LSB | schematic with the logic | staircase bench, `signoff sim signoff/adc.toml staircase` |
 | Staircase, distinct codes returned | 62, 62, 60 (tt, ss, ff) | 64 (missed, pending) | schematic with the logic | same run |
 | Calibrated trim code | 21, 20, 10 (tt, ss, ff) | | schematic with the logic | staircase and ripple benches |

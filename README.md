@@ -55,8 +55,8 @@ signoff/adc.toml`.
 | Trim against the trim predicted from block runs at the same corner | converter 21, 20, 10 against predicted 22, 19, 11 (tt, ss, ff): 1 step at each corner | 1 step | schematic; prediction from block runs | converter trims of the staircase and ripple runs; predicted trims from `rawcurrent.prediction.predict` run on its own with those runs' models and cells (the calibration bench runs both) |
 | Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at +0.875 uA (code 32) | 0 LSB and 0 LSB at tt, ss and ff | 1 LSB, 0.35 LSB | schematic with the logic | ripple bench |
 | Supply ripple 100 mV p-p (stretch) | 0 LSB and 0 LSB at tt and ss; ff not run outside CI | 1 LSB, 0.35 LSB | schematic with the logic | ripple_100mv bench |
-| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.75, 0.85 and 3.73 % (seeds 1 to 3; missed, pending); ss and ff: in CI | 1 % | schematic, block runs | residue_jump bench |
-| Same, at trim 16 before calibration (stretch, printed only) | tt: 2.41, 1.56 and 0.06 % | | schematic, block runs | residue_jump bench |
+| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.75, 0.85 and 3.73 %; ss: 0.26, 0.79 and 1.12 % (seeds 1 to 3; missed, pending); ff: no figure at seeds 1 and 2, back-end transitions blurred over 0.11 and 0.22 uA | 1 % | schematic, block runs | residue_jump bench in the CI run of `.ci/run` |
+| Same, at trim 16 before calibration (stretch, printed only) | tt: 2.41, 1.56 and 0.06 %; ss: 1.45, 0.77 and 0.57 % | | schematic, block runs | residue_jump bench |
 | S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss, 0.0221 uA ff | 0.5 uA | schematic (core not drawn yet) | sh_linearity bench |
 | Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V) | | schematic | chain bench, `make chain` |

@@ -76,7 +76,9 @@ in ``signoff/pending``.
      - high
      - Superseded by case 2 of the second review below.
      - residue_jump bench, schematic, three mismatch seeds at each corner:
-       0.75, 0.85 and 3.73 % at tt (seeds 1 to 3) against 1 %; missed at seed 3 and pending, where the back end is compressed and the search runs to trim 31. The figures at ss and ff come from the CI run.
+       0.75, 0.85 and 3.73 % at tt (seeds 1 to 3) against 1 %; missed at seed 3 and pending, where the back end is compressed and the search runs to trim 31. At ss -40 C 1.71 V 0.26, 0.79 and 1.12 %; at ff 125 C seeds 1 and 2 gave no
+       figure, because the back end's end transitions blurred over 0.11 and
+       0.22 uA, more than the prediction accepts (open).
    * - DR7
      - No headroom under the residue PMOS diode.
      - high

@@ -84,7 +84,7 @@ def main():
         else:
             folder, vdd = environment()
             _, seconds = simulate(folder, RECORD.removesuffix(".data"), SIGNALS, STOP, skip=0, trim=MID_TRIM)
-            print(f"converter run: {seconds:.1f} CPU-s of analysis", file=sys.stderr)
+            print(f"converter run: {seconds:.1f} s of analysis (rusage)", file=sys.stderr)
         cycles, trim, sums = measure(folder, vdd)
     except MeasurementError as failure:
         sys.exit(f"calibration: {failure}")

@@ -69,7 +69,7 @@ def quiet_run(folder, vdd):
     stop = TSTART + PERIOD * (STAIR_PERIOD + levels.size + 4)
     table, seconds = simulate(folder, "ripple_quiet", SIGNALS, stop,
                               input_points=[(0.0, 0.0)] + step_points(0.0, changes, levels, EDGE))
-    print(f"quiet run: {seconds:.1f} CPU-s of analysis", file=sys.stderr)
+    print(f"quiet run: {seconds:.1f} s of analysis (rusage)", file=sys.stderr)
 
     codes, valid = codes_of_samples(table, vdd, hold_instants(STAIR_PERIOD, levels.size))
     if not valid.all():
@@ -87,7 +87,7 @@ def rippled_run(folder, vdd, span, trim, ripple):
     table, seconds = simulate(folder, "ripple_square", SIGNALS, stop, skip=1, trim=trim,
                               input_points=[(0.0, 0.0), (SUPPLY_RAMP, span.centre_ua)],
                               supply=f"alter @vvdd[pwl] = [ {supply} ]\nalter @vvdig[pwl] = [ {supply} ]")
-    print(f"rippled run: {seconds:.1f} CPU-s of analysis", file=sys.stderr)
+    print(f"rippled run: {seconds:.1f} s of analysis (rusage)", file=sys.stderr)
 
     loaded = trim_held(table, vdd)
     if loaded != trim:

@@ -70,7 +70,7 @@ def link_logic(folder):
 
 
 def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.0),), supply=QUIET):
-    """Fill the deck, run it in folder, and return its record and its analysis CPU seconds.
+    """Fill the deck, run it in folder, and return its record and its analysis time in seconds.
 
     skip and trim set cal_skip and the trim_in code; input_points are (time,
     uA) corners of the differential input; supply holds control lines that
@@ -125,7 +125,7 @@ def check_log(path):
 
 
 def cpu_seconds(text):
-    """Analysis CPU time from the resource usage that the deck prints after its run."""
+    """Analysis time that rusage prints after the run; ngspice counts it on the clock, so a loaded machine lengthens it."""
     found = re.findall(r"(?im)^total analysis time \(seconds\) = (\S+)", text)
     if not found:
         raise MeasurementError("the log holds no resource usage, so the run did not finish")

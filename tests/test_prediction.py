@@ -275,19 +275,19 @@ def fake_ngspice(monkeypatch, text, status=0):
     def run(command, cwd, stdout, stderr, check):
         stdout.write(text)
         return subprocess.CompletedProcess(command, status)
-    monkeypatch.setattr(prediction.subprocess, "run", run)
+    monkeypatch.setattr(subprocess, "run", run)
 
 
 def test_run_deck_reports_cpu_time(tmp_path, monkeypatch):
     run = prediction.setup(*corner_files(tmp_path))
-    fake_ngspice(monkeypatch, "Total elapsed time (seconds) = 12.500 \n")
+    fake_ngspice(monkeypatch, "Total analysis time (seconds) = 12.500 \n")
     assert prediction.run_deck(run, "deck", "* deck\n") == 12.5
 
 
 @pytest.mark.parametrize("text, status", [
-    ("Error: no such vector input_ua\nTotal elapsed time (seconds) = 1.0\n", 0),
-    ("doAnalyses: TRAN:  Timestep too small\nTotal elapsed time (seconds) = 1.0\n", 0),
-    ("Total elapsed time (seconds) = 1.0\n", 1),
+    ("Error: no such vector input_ua\nTotal analysis time (seconds) = 1.0\n", 0),
+    ("doAnalyses: TRAN:  Timestep too small\nTotal analysis time (seconds) = 1.0\n", 0),
+    ("Total analysis time (seconds) = 1.0\n", 1),
     ("no report\n", 0),
 ])
 def test_run_deck_fails_on_any_error(tmp_path, monkeypatch, text, status):

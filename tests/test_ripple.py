@@ -214,6 +214,7 @@ def test_a_finished_log_gives_its_cpu_time(tmp_path):
     "Instance: alogic   Message: Warning: mismatched XSPICE/co-simulator input counts: 19/0.",
     "Error: no such vector v(code5)",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-07",
+    "Warning: singular matrix:  check node x1.net3",
 ])
 def test_a_log_with_a_fault_fails(tmp_path, line):
     (tmp_path / "run.log").write_text(f"Circuit: bench\n{line}\n" + FINISHED)

@@ -27,8 +27,8 @@ QUIET       = "* supply ramp of include_logic.sp"
 # Lines of an ngspice log that void the run. A d_cosim instance that finds no
 # logic only warns, and the run goes on without it.
 LOG_FAULTS = re.compile(
-    r"^\s*(error|fatal)\b(?!\s*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
-    r"no such command|is not a valid|undefined parameter|unable to open input file|cannot open|"
+    r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|interrupted due to error|timestep too small|"
+    r"no such command|is not a valid|undefined parameter|unable to open input file|cannot open|singular matrix|"
     r"message: .*(failed to|mismatched)|too (few|many) parameters for subcircuit|"
     r"^warning(?: from checkvalid|: (?:upper|lower) limit| : ic on non-existent node)",
     re.IGNORECASE | re.MULTILINE)
@@ -96,14 +96,19 @@ def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.
     }
     deck = folder / f"{name}.sp"
     deck.write_text(Template(TEMPLATE.read_text()).substitute(values))
+    seconds = cpu_seconds(run_ngspice(deck))
+    return read_table(folder / f"{name}.data", ["time", *signals]), seconds
 
-    log = folder / f"{name}.log"
+
+def run_ngspice(deck):
+    """Simulate one deck in its own folder and return the text of its checked log."""
+    log = deck.with_suffix(".log")
     with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                              stderr=subprocess.STDOUT, check=False)
     if done.returncode != 0:
         raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}")
-    seconds = cpu_seconds(check_log(log))
-    return read_table(folder / f"{name}.data", ["time", *signals]), seconds
+    return check_log(log)
 
 
 # ----------------------------------------------------------------------------
@@ -113,7 +118,7 @@ def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.
 def check_log(path):
     """Raise on a missing log or one holding a line that voids the run."""
     try:
-        text = path.read_text()
+        text = path.read_text(errors="replace")
     except OSError as error:
         raise MeasurementError(f"{path}: {error.strerror}") from None
     fault = LOG_FAULTS.search(text)

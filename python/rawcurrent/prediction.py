@@ -3,7 +3,6 @@
 # ============================================================================
 
 import re
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -12,6 +11,7 @@ import numpy as np
 
 from rawcurrent.calibration import (BACKEND_CODES, CAL_STEPS, FORCED_DIGITS, TRIM_CODES, TrimPrediction,
                                     checked_residue, predict_trim)
+from rawcurrent.converter_run import cpu_seconds, run_ngspice
 from rawcurrent.linearity import MeasurementError, read_table, sample
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -76,9 +76,6 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-ERROR_LINE = re.compile(r"^\s*(error\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|.*singular matrix)",
-                        re.IGNORECASE)
-
 
 # ----------------------------------------------------------------------------
 # Simulation runs
@@ -118,27 +115,10 @@ def render(template, **values):
 
 
 def run_deck(run: Setup, name, text):
-    """Simulate one deck in the run folder, failing on any error or missing CPU report."""
+    """Simulate one deck in the run folder and return its analysis time; any fault in its log fails."""
     deck = run.folder / f"{name}.sp"
-    log = run.folder / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run.folder, stdout=stream,
-                                stderr=subprocess.STDOUT, check=False)
-    output = log.read_text(errors="replace")
-    errors = [line for line in output.splitlines() if ERROR_LINE.match(line)]
-    if result.returncode != 0 or errors:
-        detail = errors[0].strip() if errors else f"exit status {result.returncode}"
-        raise MeasurementError(f"{deck.name}: {detail}")
-    return cpu_seconds(output, log)
-
-
-def cpu_seconds(output, log="the log"):
-    """Run time printed by rusage, one thread a run."""
-    match = re.search(r"Total elapsed time \(seconds\) = ([0-9.]+)", output)
-    if not match:
-        raise MeasurementError(f"{log} holds no rusage report")
-    return float(match.group(1))
+    return cpu_seconds(run_ngspice(deck))
 
 
 def pwl(points):

@@ -19,14 +19,13 @@ from rawcurrent.conversion import (CODE_BITS, READ_DELAY, TRIM_BITS, check_searc
                                    difference_sums, edges_between, first_rise, first_search_period,
                                    forced_backend_codes, logic_edges, read_record, search_trials,
                                    stage1_digits, steady_word, word_at)
-from rawcurrent.converter_run import TSTART, environment, simulate  # noqa: E402
+from rawcurrent.converter_run import PERIOD, TSTART, environment, simulate  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 from rawcurrent.prediction import predict  # noqa: E402
 
 RECORD       = "calibration.data"
 CAL_K_BITS   = ["v(k2)", "v(k1)", "v(k0)"]
 STAGE1_BITS  = ["v(s1a)", "v(s1b)"]
-PERIOD       = 50e-9
 # cal_done is due 99 periods after the clock starts, so stop 6 periods later
 STOP         = TSTART + 105 * PERIOD
 # the search starts from trim_in, held at mid-scale

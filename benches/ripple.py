@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from rawcurrent.conversion import CODE_BITS, TRIM_BITS, word  # noqa: E402
-from rawcurrent.converter_run import SUPPLY_RAMP, TSTART, environment, pwl_text, simulate  # noqa: E402
+from rawcurrent.converter_run import PERIOD, SUPPLY_RAMP, TSTART, environment, pwl_text, simulate  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 from rawcurrent.ripple import (  # noqa: E402
     codes_of_samples,
@@ -28,7 +28,6 @@ from rawcurrent.ripple import (  # noqa: E402
 # Bench timing
 # ----------------------------------------------------------------------------
 
-PERIOD          = 50e-9
 EDGE            = 1e-9
 # stage 1 holds when ph1 falls; the input moves a few ns later
 HOLD_OFFSET     = 24e-9

@@ -19,6 +19,8 @@ LOGIC       = Path("build/cosim/adc_digital.vvp")
 ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"]
 
 # Bench timing shared by every converter run
+# clock period, 20 MS/s (the Vclk pulse of include_logic.sp and blocks/backend.sp)
+PERIOD      = 50e-9
 TSTART      = 200e-9
 TRELEASE    = 310e-9
 SUPPLY_RAMP = 100e-9

@@ -11,7 +11,7 @@ import numpy as np
 
 from rawcurrent.calibration import (BACKEND_CODES, CAL_STEPS, FORCED_DIGITS, TRIM_CODES, TrimPrediction,
                                     checked_residue, predict_trim)
-from rawcurrent.converter_run import cpu_seconds, run_ngspice
+from rawcurrent.converter_run import PERIOD, cpu_seconds, run_ngspice
 from rawcurrent.linearity import MeasurementError, read_table, sample
 
 ROOT   = Path(__file__).resolve().parents[2]
@@ -21,7 +21,6 @@ BLOCKS = ROOT / "benches" / "blocks"
 # Bench constants
 # ----------------------------------------------------------------------------
 
-PERIOD          = 50e-9
 # vbd charges every DAC unit gate from the 20 uA reference, then settles with
 # a time constant of about 60 ns, so the clock waits until it is within uV
 CLOCK_START     = 600e-9

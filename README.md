@@ -54,7 +54,7 @@ signoff/adc.toml`.
 | Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff), from runs with the trapezoidal rule before the benches moved to gear | 100 | schematic with the logic | calibration bench |
 | Trim against the trim predicted from block runs at the same corner | converter 21, 20, 10 against predicted 22, 19, 11 (tt, ss, ff): 1 step at each corner | 1 step | schematic; prediction from block runs | converter trims of the staircase and ripple runs; predicted trims from `rawcurrent.prediction.predict` run on its own with those runs' models and cells (the calibration bench runs both) |
 | Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at +0.875 uA (code 32) | 0 LSB and 0 LSB at tt, ss and ff | 1 LSB, 0.35 LSB | schematic with the logic | ripple bench |
-| Supply ripple 100 mV p-p (stretch) | 0 LSB and 0 LSB at tt and ss; ff not run outside CI | 1 LSB, 0.35 LSB | schematic with the logic | ripple_100mv bench |
+| Supply ripple 100 mV p-p (stretch) | 0 LSB and 0 LSB at tt, ss and ff (64 codes of 32 at each; trim 10 at ff) | 1 LSB, 0.35 LSB | schematic with the logic | ripple_100mv bench (tt and ss from `signoff sim`; ff from the bench in a clean-clone `.ci/run` of commit dbdadf1 that was stopped before its faults ran) |
 | Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.75, 0.85 and 3.73 %; ss: 0.26, 0.79 and 1.12 % (seeds 1 to 3; missed, pending); ff: no figure at seeds 1 and 2, back-end transitions blurred over 0.11 and 0.22 uA | 1 % | schematic, block runs | residue_jump bench in the CI run of `.ci/run` |
 | Same, at trim 16 before calibration (stretch, printed only) | tt: 2.41, 1.56 and 0.06 %; ss: 1.45, 0.77 and 0.57 % | | schematic, block runs | residue_jump bench |
 | S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss, 0.0221 uA ff | 0.5 uA | schematic (core not drawn yet) | sh_linearity bench |

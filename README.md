@@ -62,7 +62,7 @@ signoff/adc.toml`.
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V) | | schematic | chain bench, `make chain` |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt) | 0.1 % | schematic | chain bench, `--at period=200n` |
 | Converter speed, converter and logic, one thread, gear | 10 to 18 s of analysis per 50 ns period at tt (staircase 2087 s for 178 periods, ripple quiet run 1477 s for 147, sine 3227 s for 182), as ngspice's `rusage all` reports it; it follows elapsed time, and 8 to 12 runs shared the 8 cores | 4 (target) | schematic | the staircase, ripple and sine runs |
-| Analysis time of each bench a corner (rusage, same load) | staircase 33 to 38 min; ripple 42 to 46 min (quiet run 24 to 27, rippled run 18 to 19); residue_jump about 31 min of block runs (elapsed, one thread); calibration prediction 33 to 34 min (elapsed) after a 105-period converter run; sine 54 min (tt) | | schematic | the runs above |
+| Analysis time of each bench a corner (rusage, other runs sharing the 8 cores) | staircase 33 to 38 min; ripple 42 to 46 min (quiet run 24 to 27, rippled run 18 to 19); residue_jump 16 to 22 min of block runs a seed (9 runs at tt, ss and ff in the clean-clone `.ci/run` of commit dbdadf1); trim prediction 32 to 34 min of block runs (the predictions run on their own at tt, ss and ff), which the calibration bench runs after a 105-period converter run; sine 54 min (tt) | | schematic | the runs named here and above; block-run times are sums of each run's `rusage all` |
 | CI wall time, 8 cores | 6554 s (109 min), passed | 120 min | | `.ci/run` on a clean clone of commit 7ee1af6 |
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by

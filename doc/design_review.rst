@@ -63,7 +63,7 @@ in ``signoff/pending``.
      - medium
      - Trim loaded on the edge that starts the next bit.
      - Icarus bench: 97 cycles from reset release in every case.
-       Calibration bench with the logic in the loop on transistors: 97 cycles at tt, ss and ff (runs with the trapezoidal rule, before the benches moved to gear).
+       Calibration bench with the logic in the loop on transistors (gear, clean-clone CI run of commit 941b361): 97 cycles at tt, ss and ff.
    * - DR5
      - Next stage's input diode cuts off while a stage tracks.
      - high
@@ -75,10 +75,13 @@ in ``signoff/pending``.
      - The jump at -16 uA is never calibrated.
      - high
      - Superseded by case 2 of the second review below.
-     - residue_jump bench, schematic, three mismatch seeds at each corner:
-       0.75, 0.85 and 3.73 % at tt (seeds 1 to 3) against 1 %; missed at seed 3 and pending, where the back end is compressed and the search runs to trim 31. At ss -40 C 1.71 V 0.26, 0.79 and 1.12 %; at ff 125 C seeds 1 and 2 gave no
-       figure, because the back end's end transitions blurred over 0.11 and
-       0.22 uA, more than the prediction accepts (open).
+     - residue_jump bench, schematic, three mismatch seeds at each corner
+       (clean-clone CI run of commit 941b361): 0.75, 0.85 and 3.73 % at tt
+       (seeds 1 to 3) against 1 %, missed at seed 3, where the back end is
+       compressed and the search runs to trim 31. At ss -40 C 1.71 V 0.26,
+       0.79 and 1.12 %, missed at seed 3. At ff 125 C no seed gave a figure:
+       the back end's transitions 31, 2 and 25 blurred over 0.11, 0.22 and
+       0.44 uA, more than the prediction accepts. Open and pending.
    * - DR7
      - No headroom under the residue PMOS diode.
      - high

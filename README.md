@@ -51,11 +51,11 @@ signoff/adc.toml`.
 | Staircase, worst code error at 64 ideal code centres | 1, 1, 1 LSB (tt, ss, ff) | 1 LSB | schematic with the logic | staircase bench, `signoff sim signoff/adc.toml staircase` |
 | Staircase, distinct codes returned | 62, 62, 60 (tt, ss, ff) | 64 (missed, pending) | schematic with the logic | same run |
 | Calibrated trim code | 21, 20, 10 (tt, ss, ff) | | schematic with the logic | staircase and ripple benches |
-| Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff), from runs with the trapezoidal rule before the benches moved to gear | 100 | schematic with the logic | calibration bench |
-| Trim against the trim predicted from block runs at the same corner | converter 21, 20, 10 against predicted 22, 19, 11 (tt, ss, ff): 1 step at each corner | 1 step | schematic; prediction from block runs | converter trims of the staircase and ripple runs; predicted trims from `rawcurrent.prediction.predict` run on its own with those runs' models and cells (the calibration bench runs both) |
+| Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff) | 100 | schematic with the logic | calibration bench in the clean-clone `.ci/run` of commit 941b361 |
+| Trim against the trim predicted from block runs at the same corner | converter 21, 20, 10 against predicted 22, 19, 11 (tt, ss, ff): 1 step at each corner | 1 step | schematic; prediction from block runs | calibration bench in the clean-clone `.ci/run` of commit 941b361 (the same trims came from the staircase and ripple runs and from the predictions run on their own) |
 | Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at +0.875 uA (code 32) | 0 LSB and 0 LSB at tt, ss and ff | 1 LSB, 0.35 LSB | schematic with the logic | ripple bench |
-| Supply ripple 100 mV p-p (stretch) | 0 LSB and 0 LSB at tt, ss and ff (64 codes of 32 at each; trim 10 at ff) | 1 LSB, 0.35 LSB | schematic with the logic | ripple_100mv bench (tt and ss from `signoff sim`; ff from the bench in a clean-clone `.ci/run` of commit dbdadf1 that was stopped before its faults ran) |
-| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.75, 0.85 and 3.73 %; ss: 0.26, 0.79 and 1.12 % (seeds 1 to 3; missed, pending); ff: no figure at seeds 1 and 2, back-end transitions blurred over 0.11 and 0.22 uA | 1 % | schematic, block runs | residue_jump bench in the CI run of `.ci/run` |
+| Supply ripple 100 mV p-p (stretch) | 0 LSB and 0 LSB at tt, ss and ff (64 codes of 32 at each; trim 10 at ff) | 1 LSB, 0.35 LSB | schematic with the logic | ripple_100mv bench (tt and ss from `signoff sim`; all three again in the clean-clone `.ci/run` of commit 941b361) |
+| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.75, 0.85 and 3.73 %; ss: 0.26, 0.79 and 1.12 % (seeds 1 to 3; missed, pending); ff: no figure at seeds 1 to 3, the back end's transitions 31, 2 and 25 blurred over 0.11, 0.22 and 0.44 uA | 1 % | schematic, block runs | residue_jump bench in the clean-clone `.ci/run` of commit 941b361 |
 | Same, at trim 16 before calibration (stretch, printed only) | tt: 2.41, 1.56 and 0.06 %; ss: 1.45, 0.77 and 0.57 % | | schematic, block runs | residue_jump bench |
 | S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss, 0.0221 uA ff | 0.5 uA | schematic (core not drawn yet) | sh_linearity bench |
 | Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` |
@@ -63,7 +63,7 @@ signoff/adc.toml`.
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt) | 0.1 % | schematic | chain bench, `--at period=200n` |
 | Converter speed, converter and logic, one thread, gear | 10 to 18 s of analysis per 50 ns period at tt (staircase 2087 s for 178 periods, ripple quiet run 1477 s for 147, sine 3227 s for 182), as ngspice's `rusage all` reports it; it follows elapsed time, and 8 to 12 runs shared the 8 cores | 4 (target) | schematic | the staircase, ripple and sine runs |
 | Analysis time of each bench a corner (rusage, other runs sharing the 8 cores) | staircase 33 to 38 min; ripple 42 to 46 min (quiet run 24 to 27, rippled run 18 to 19); residue_jump 16 to 22 min of block runs a seed (9 runs at tt, ss and ff in the clean-clone `.ci/run` of commit dbdadf1); trim prediction 32 to 34 min of block runs (the predictions run on their own at tt, ss and ff), which the calibration bench runs after a 105-period converter run; sine 54 min (tt) | | schematic | the runs named here and above; block-run times are sums of each run's `rusage all` |
-| CI wall time, 8 cores | 6554 s (109 min), passed | 120 min | | `.ci/run` on a clean clone of commit 7ee1af6 |
+| CI wall time, 8 cores | 5301 s (88 min), exit 0, SIGNOFF OPEN with the failures matching `signoff/pending` | 120 min | | `.ci/run` on a clean clone of commit 941b361, empty HOME; an earlier run of commit 7ee1af6 passed in 6554 s |
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents and headroom are in `doc/operating_point.rst`;

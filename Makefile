@@ -13,7 +13,8 @@ RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
 .PHONY: test rtl-check logic-figures cosim sine staircase calibration ripple ripple_100mv residue_jump \
-        sh_linearity comparator clkgen chain clean
+        sh_linearity comparator clkgen chain stage1_gain calibration_minus2 calibration_plus2 \
+        staircase_mismatch clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -59,13 +60,18 @@ $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 # ----------------------------------------------------------------------------
 
 CORNER ?= tt_027C_1v80
+SEED   ?= 1
 SWEEPS := signoff/long/sweeps.toml
 
 sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
-comparator clkgen chain:
+comparator clkgen chain stage1_gain calibration_minus2 calibration_plus2:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
+
+# one fixed mismatch draw at ss -40 C 1.71 V
+staircase_mismatch: cosim
+	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 1 --seed $(SEED)
 
 # ----------------------------------------------------------------------------
 # Housekeeping

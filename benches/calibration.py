@@ -6,8 +6,11 @@
 # until calibration is done, and the trim that the logic settles to is judged
 # against the trim predicted from block simulations of stage 1 and the back end
 # at the same corner and seed (rawcurrent.prediction), run here again in a
-# folder of this run. Given a folder, the script reads the record already in it.
+# folder of this run. The sums of both searches are printed, each with its
+# distance from the target. Given a folder, the script reads the record already
+# in it.
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -73,16 +76,30 @@ def predicted_trim(folder):
     unset = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if unset:
         raise MeasurementError(f"{' and '.join(unset)} not set, so the trim can't be predicted")
-    return predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]).trim
+    return predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+
+
+def print_sums(sums, prefix):
+    for position, total in enumerate(sums):
+        bit = len(sums) - 1 - position
+        print(f"{prefix}sum{bit} = {total}")
+        print(f"{prefix}sum{bit}_distance = {abs(total - SUM_TARGET)}")
 
 
 def main():
+    parser = argparse.ArgumentParser(description="start-up calibration of the converter")
+    parser.add_argument("folder", nargs="?", type=Path, help="read the record already in this folder")
+    parser.add_argument("--input-ua", type=float, default=0.0,
+                        help="differential input held during calibration; the replay is then not run")
+    arguments = parser.parse_args()
+
     try:
-        if len(sys.argv) > 1:
-            folder, vdd = Path(sys.argv[1]), float(os.environ.get("SIGNOFF_VDD", "1.8"))
+        if arguments.folder:
+            folder, vdd = arguments.folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))
         else:
             folder, vdd = environment()
-            _, seconds = simulate(folder, RECORD.removesuffix(".data"), SIGNALS, STOP, skip=0, trim=MID_TRIM)
+            _, seconds = simulate(folder, RECORD.removesuffix(".data"), SIGNALS, STOP, skip=0, trim=MID_TRIM,
+                                  input_points=((0.0, arguments.input_ua),))
             print(f"converter run: {seconds:.1f} s of analysis (rusage)", file=sys.stderr)
         cycles, trim, sums = measure(folder, vdd)
     except MeasurementError as failure:
@@ -90,18 +107,23 @@ def main():
 
     print(f"cycles = {cycles}")
     print(f"trim_code = {trim}")
-    for position, total in enumerate(sums):
-        bit = len(sums) - 1 - position
-        print(f"sum{bit} = {total}")
-        print(f"sum{bit}_distance = {abs(total - SUM_TARGET)}")
+    print_sums(sums, "")
     sys.stdout.flush()
+
+    # The block runs of the replay hold the input at zero, so an offset run is
+    # compared by hand against the zero-input trim of the same corner.
+    if arguments.input_ua != 0.0:
+        print(f"input_ua = {arguments.input_ua:g}")
+        print("replay not run: it holds the input at zero", file=sys.stderr)
+        return
 
     try:
         prediction = predicted_trim(folder)
     except MeasurementError as failure:
         sys.exit(f"calibration: {failure}")
-    print(f"predicted_trim = {prediction}")
-    print(f"trim_error_steps = {abs(trim - prediction)}")
+    print_sums(prediction.sums, "replay_")
+    print(f"predicted_trim = {prediction.trim}")
+    print(f"trim_error_steps = {abs(trim - prediction.trim)}")
 
 
 if __name__ == "__main__":

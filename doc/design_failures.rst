@@ -180,3 +180,37 @@ within 3.5 uA of their ideal places, -60 and +60 uA. With mismatch seed 2 at tt
 neither lay inside, and the residue_jump bench stopped. The windows now reach
 from 50.5 to 68.5 uA on each side; at seed 3 the transitions lay at -63.3 and
 +53.1 uA.
+
+22. Residue DAC units 1.9 % low
+===============================
+
+The stage-1 DAC jump, referred to the input, read 31.35 uA at tt, 31.24 uA at
+ss -40 C 1.71 V and 31.32 uA at ff 125 C 1.89 V against 32 uA, so full scale
+came out about 2 % large and the staircase returned 62, 62 and 60 codes. The
+units (W=5, L=10, one finger) drew 15.7 uA where the 0.8 ratio to the reference
+diode (W=6.25, L=10) gives 16 uA. The two widths fall in different bins of the
+kit's model, which moved the unit's threshold. The diode is now five fingers of
+2.5 um and each unit four of the same finger, with the 20 uA legs of the bias
+cell drawn like the diode. The unit switches were widened from 1 to 2 um, so
+the unit drains sit within 0.15 V of the diode's. A tracking run of stage 1
+into stage 2 then gave 32.00, 31.93 and 31.95 uA (0.00, -0.23 and -0.17 %).
+
+23. Residue gain moving by 3.6 % over corners
+=============================================
+
+At trim 16 the residue gain of stage 1, tracking into stage 2, read 1.981 at
+tt, 1.990 at ss -40 C 1.71 V and 2.033 at ff 125 C 1.89 V, and 1.962 at ss
+125 C 1.71 V. The calibrated trim therefore spread from 10 to 21 over the
+three corners, and the untrimmed stages 2 to 4 carried the same error. Three
+causes were found in the stage1_gain bench. The cascoded diode's cascode sat in
+its linear region at ff 125 C (0.04 V across it) and at ss 125 C (0.08 V),
+because the weak vcpl diode left too little room. The L=0.35 cascodes, with
+0.3 V across the diode-side one and 0.8 V across the output one, moved the two
+mirror drains apart through drain-induced barrier lowering. And the common-mode
+sinks, which each carry both replica currents (about 180 uA), sat in their
+linear region, so their current followed the output voltage and cost up to
+2 % of gain at ff. The cascodes are now L=0.7 at twice the width, the vcpl
+diode is W=3 instead of W=2, and the sinks and their cascodes are twice as
+wide. The gain at trim 16 now reads 2.016, 1.999 and 1.990 at the three
+corners, 1.999 at ss 125 C 1.71 V, 1.980 at ff 125 C 1.71 V and 2.014 at ff
+-40 C 1.71 V (stage1_gain bench, schematic).

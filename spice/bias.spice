@@ -4,24 +4,26 @@
 .subckt bias vdd vss iref vbn vbp vcp vcn vcpl vcnw vbd
 
 * ---- reference and DAC-unit line ----------------------------------------------
-* iref (20 uA into the pin) sets full scale: the residue DAC units (W=5 L=10)
-* copy this diode 0.8:1, so the long devices keep that ratio exact
-XMN0   iref  iref  vss   vss   sky130_fd_pr__nfet_01v8      W=6.25 L=10   nf=1  ad=1.81  as=1.81  pd=13.1  ps=13.1
+* iref (20 uA into the pin) sets full scale. The diode is five 2.5 um fingers and
+* each residue DAC unit four of the same, so the 4:5 ratio holds at every corner.
+* A W=5 unit against a W=6.25 diode read 1.9 % low (design failure 22).
+XMN0   iref  iref  vss   vss   sky130_fd_pr__nfet_01v8      W=12.5 L=10   nf=5  ad=3.63  as=3.63  pd=30.8  ps=30.8
 * about 20 kohm with the MIM on vbd: filters the line, carries no DC
 XR0    iref  vbd   vss   sky130_fd_pr__res_high_po_0p35  L=3.5
 
 * ---- 20 uA legs -------------------------------------------------------------------
-XMN1   vbp   vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=6.25 L=10   nf=1  ad=1.81  as=1.81  pd=13.1  ps=13.1
-XMN2   vcp   vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=6.25 L=10   nf=1  ad=1.81  as=1.81  pd=13.1  ps=13.1
-XMN3   vcpl  vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=6.25 L=10   nf=1  ad=1.81  as=1.81  pd=13.1  ps=13.1
+XMN1   vbp   vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=12.5 L=10   nf=5  ad=3.63  as=3.63  pd=30.8  ps=30.8
+XMN2   vcp   vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=12.5 L=10   nf=5  ad=3.63  as=3.63  pd=30.8  ps=30.8
+XMN3   vcpl  vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=12.5 L=10   nf=5  ad=3.63  as=3.63  pd=30.8  ps=30.8
 
 * ---- PMOS lines ----------------------------------------------------------------
 * 2 um fingers at 4 uA each: Vov near 0.3 V, so a cascoded Ie source fits over the input diode at ss
 XMP1   vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8      W=10   L=1    nf=5  ad=2.9   as=2.9   pd=12.9  ps=12.9
 * weak diode, W/L 2: about 0.3 V across a source under its cascode
 XMP2   vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      W=2    L=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-* weak lvt diode: about 0.25 V across the residue mirror devices
-XMP3   vcpl  vcpl  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=2    L=1.2   nf=1  ad=0.73  as=0.73  pd=5.58  ps=5.58
+* weak lvt diode: about 0.35 V across the residue mirror devices at tt, and the
+* diode-side cascode still saturated at ss 125 C 1.71 V
+XMP3   vcpl  vcpl  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=3    L=1.2   nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ---- NMOS lines ----------------------------------------------------------------
 XMP4   vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8      W=10   L=1    nf=5  ad=2.9   as=2.9   pd=12.9  ps=12.9

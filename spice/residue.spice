@@ -6,47 +6,51 @@
 * ---- gain-2 mirror, p side --------------------------------------------------------
 * lvt and 1 um fingers: Vsg under 0.9 V at ss, and exact 25:48:25 finger ratios
 XMPDp  xp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
-* cascodes twice as wide at L=0.35: the diode-side one stays saturated at ff 125 C,
-* where the lvt threshold leaves it little room
-XMPCp  ip    vcpl  xp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+* Cascodes at L=0.7, twice the mirror width. At L=0.35 their drain-induced
+* barrier lowering set the diode and output drains apart and the gain moved by
+* 3.6 % over corners (design failure 23).
+XMPCp  ip    vcpl  xp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=100   L=0.7  nf=100  ad=29   as=29   pd=258   ps=258
 * 1.92 of the diode, the trim DAC adds 0 to 0.155 (code 16 makes 2.00)
 XMPOp  yp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=48   L=0.5  nf=48  ad=13.9   as=13.9   pd=123.8  ps=123.8
-XMPOCp outp  vcpl  yp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=96.0  L=0.35 nf=96  ad=27.84   as=27.84   pd=247.7   ps=247.7
+XMPOCp outp  vcpl  yp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=192   L=0.7  nf=192  ad=55.68   as=55.68   pd=495.4   ps=495.4
 * replica, half the nominal gain
 XMPRp  zp    ip    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
-XMPRCp cm    vcpl  zp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+XMPRCp cm    vcpl  zp    vdd   sky130_fd_pr__pfet_01v8_lvt  W=100   L=0.7  nf=100  ad=29   as=29   pd=258   ps=258
 
 * ---- gain-2 mirror, n side --------------------------------------------------------
 XMPDn  xn    in    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
-XMPCn  in    vcpl  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+XMPCn  in    vcpl  xn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=100   L=0.7  nf=100  ad=29   as=29   pd=258   ps=258
 XMPOn  yn    in    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=48   L=0.5  nf=48  ad=13.9   as=13.9   pd=123.8  ps=123.8
-XMPOCn outn  vcpl  yn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=96.0  L=0.35 nf=96  ad=27.84   as=27.84   pd=247.7   ps=247.7
+XMPOCn outn  vcpl  yn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=192   L=0.7  nf=192  ad=55.68   as=55.68   pd=495.4   ps=495.4
 XMPRn  zn    in    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=25   L=0.5  nf=25  ad=7.25   as=7.25   pd=64.5   ps=64.5
-XMPRCn cm    vcpl  zn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=50.0  L=0.35 nf=50  ad=14.50   as=14.50   pd=129.0   ps=129.0
+XMPRCn cm    vcpl  zn    vdd   sky130_fd_pr__pfet_01v8_lvt  W=100   L=0.7  nf=100  ad=29   as=29   pd=258   ps=258
 
 * ---- common-mode return ------------------------------------------------------------
-* Cascoded on vcnw (0.2 V under the cascode): the sinks see the next stage's diode
-* voltages, which move with the signal, so a bare sink would add a gain error.
-XMNR   cr    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=24   L=1    nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
-XMNRC  cm    vcnw  cr    vss   sky130_fd_pr__nfet_01v8      W=24   L=0.5  nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
-XMNSp  sp    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=24   L=1    nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
-XMNSCp outp  vcnw  sp    vss   sky130_fd_pr__nfet_01v8      W=24   L=0.5  nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
-XMNSn  sn    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=24   L=1    nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
-XMNSCn outn  vcnw  sn    vss   sky130_fd_pr__nfet_01v8      W=24   L=0.5  nf=4   ad=6.96   as=6.96   pd=26.3   ps=26.3
+* Cascoded on vcnw: the sinks see the next stage's diode voltages, which move with
+* the signal, so a bare sink would add a gain error. Each sink carries both
+* replica currents, about 180 uA, so it is drawn wide enough to stay saturated.
+XMNR   cr    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=48   L=1    nf=8   ad=13.92  as=13.92  pd=52.6   ps=52.6
+XMNRC  cm    vcnw  cr    vss   sky130_fd_pr__nfet_01v8      W=48   L=0.5  nf=8   ad=13.92  as=13.92  pd=52.6   ps=52.6
+XMNSp  sp    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=48   L=1    nf=8   ad=13.92  as=13.92  pd=52.6   ps=52.6
+XMNSCp outp  vcnw  sp    vss   sky130_fd_pr__nfet_01v8      W=48   L=0.5  nf=8   ad=13.92  as=13.92  pd=52.6   ps=52.6
+XMNSn  sn    cm    vss   vss   sky130_fd_pr__nfet_01v8      W=48   L=1    nf=8   ad=13.92  as=13.92  pd=52.6   ps=52.6
+XMNSCn outn  vcnw  sn    vss   sky130_fd_pr__nfet_01v8      W=48   L=0.5  nf=8   ad=13.92  as=13.92  pd=52.6   ps=52.6
 
 * ---- DAC units ------------------------------------------------------------------------
 * Two 16 uA units, one on each side at d = 0, so both jumps are 16 uA x (Gp + Gn).
-* Long devices for matching; no cascode is needed at L = 10.
-XMDA   ua    vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=5    L=10   nf=1   ad=1.45   as=1.45   pd=10.6   ps=10.6
-XMDB   ub    vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=5    L=10   nf=1   ad=1.45   as=1.45   pd=10.6   ps=10.6
+* Four fingers of the reference diode's 2.5 um finger each, at L = 10. Their drains
+* sit within 0.15 V of the diode's at every corner (0.1 % at 0.16 %/100 mV), so no
+* cascode is needed.
+XMDA   ua    vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=10   L=10   nf=4   ad=2.9    as=2.9    pd=24.6   ps=24.6
+XMDB   ub    vbd   vss   vss   sky130_fd_pr__nfet_01v8      W=10   L=10   nf=4   ad=2.9    as=2.9    pd=24.6   ps=24.6
 * NMOS lvt switches: a PMOS switch with its body at vdd is off at ss -40 C, where
-* the mirror inputs sit near 0.85 V
+* the mirror inputs sit near 0.85 V. W=2 keeps the unit drains near the diode's.
 * unit A to n for d = +1, else p
-XSAp   ip    dplusb  ua  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSAn   in    dplus   ua  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSAp   ip    dplusb  ua  vss   sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSAn   in    dplus   ua  vss   sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 * unit B to p for d = -1, else n
-XSBn   in    dminusb ub  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSBp   ip    dminus  ub  vss   sky130_fd_pr__nfet_01v8_lvt  W=1    L=0.15 nf=1   ad=0.29   as=0.29   pd=2.58   ps=2.58
+XSBn   in    dminusb ub  vss   sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSBp   ip    dminus  ub  vss   sky130_fd_pr__nfet_01v8_lvt  W=2    L=0.15 nf=1   ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ---- steering logic -------------------------------------------------------------------
 * dplus = en & (fen ? fhi : a),  dminus = en & !fen & !b

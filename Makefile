@@ -13,7 +13,7 @@ RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
 .PHONY: test rtl-check logic-figures cosim sine staircase calibration ripple ripple_100mv residue_jump \
-        sh_linearity comparator clkgen chain clean
+        sh_linearity comparator comparator_supply clkgen chain diode_step clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -64,7 +64,7 @@ SWEEPS := signoff/long/sweeps.toml
 sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
-comparator clkgen chain:
+comparator comparator_supply clkgen chain diode_step:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------

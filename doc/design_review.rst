@@ -101,8 +101,12 @@ in ``signoff/pending``.
      - Ie = 80 uA; lowest settled branch 48 uA.
      - Chain bench (schematic, tt, ``--at period=200n``): after a
        full-scale step the residue that stage 2 samples lies within 0.03 % of
-       its value with a 200 ns period. The same run at ss and ff and the step
-       responses of the two cascoded diode loops are not run yet.
+       its value with a 200 ns period. The same run at ss and ff is not run
+       yet. Diode step bench (schematic): the S/H diode loop settles within
+       0.01 % 20 ns after a 64 uA step at tt, ss -40 C 1.71 V and ff 125 C
+       1.71 V. The residue diode loop misses 0.1 % at 48 uA at ff 125 C
+       1.71 V (0.15 %) through the recovery of the vcpl line. Open (pipeline
+       operating data, section 5).
    * - DR10
      - CPU plan not credible.
      - medium

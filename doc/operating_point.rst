@@ -6,17 +6,17 @@
 rawcurrent-adc pipeline operating data
 =====================================
 
-Every figure below comes from the chain bench (``benches/chain.sp``), a
-transient of the bias cell, the clock generator, the calibration DAC (off),
-stage 1, stages 2 to 4 and the flash, each block on its own supply source, with
-the trim held by bench sources through kit buffers. The input is a square of
-+60 and -60 uA differential through the 1 Mohm || 0.5 pF Norton sources,
-changing at every rising clock edge, so every conversion sees a full-scale
-step. All figures are schematic, from runs with the trapezoidal rule: the
-chain bench was not moved to gear with the converter benches (design
-failure 19), and its figures have not been repeated with gear. The runs are ``make chain`` and
-``signoff sim signoff/long/sweeps.toml chain --corner CORNER`` with the
-``--at`` settings named in each table.
+Every figure in sections 1 to 4 comes from the chain bench
+(``benches/chain.sp``), a transient of the bias cell, the clock generator, the
+calibration DAC (off), stage 1, stages 2 to 4 and the flash, each block on its
+own supply source, with the trim held by bench sources through kit buffers. The
+input is a square of +60 and -60 uA differential through the 1 Mohm || 0.5 pF
+Norton sources, changing at every rising clock edge, so every conversion sees a
+full-scale step. All figures are schematic, from runs with the trapezoidal
+rule: the chain bench was not moved to gear with the converter benches (design
+failure 19), and its figures have not been repeated with gear. The runs are
+``make chain`` and ``signoff sim signoff/long/sweeps.toml chain --corner
+CORNER`` with the ``--at`` settings named in each table.
 
 1. Supply current by block
 ==========================
@@ -57,9 +57,9 @@ Period    +60 uA (uA)   -60 uA (uA)
 ========  ============  ============
 
 The residue at 50 ns lies within 0.015 uA (0.03 %) of the long-period value,
-inside the 0.1 % settling target. The step responses of the two cascoded
-diode loops at 48 and 112 uA, and the same comparison at ss and ff, have not
-been run yet.
+inside the 0.1 % settling target. The same comparison at ss and ff has not
+been run. The step responses of the two cascoded diode loops are given in
+section 5.
 
 3. Branch currents
 ==================
@@ -115,3 +115,123 @@ saturation, so the sink current still does not follow the next stage's pin
 voltage to first order, but its output resistance is lower than planned. The
 S/H Ie source has only 19 mV at ss -40 C 1.71 V. Both are open items for the
 corner work and are not yet mended.
+
+5. Diode loop step response
+===========================
+
+The I-V diode of the sample-and-hold and the diode of the residue gain mirror
+each sit under a cascode with the gate tied to the cascode's drain (on vcn and
+on vcpl), so each closes a local loop with two poles. The diode step bench
+(``benches/diode_step.sp``) runs stage 1 with the bias cell, trim code 16 and
+stage 2 and the flash as its load, with every sample-and-hold tracking for the
+whole record. The S/H diode is stepped by 64 uA through the 1 Mohm || 0.5 pF
+Norton sources with 1 ns edges, loaded by its switch, memory gate and both
+comparator copies. The residue diode is stepped by its own DAC at a fixed
+input: the forced digit moves one 16 uA unit off the p-side mirror input (to 48
+uA) or onto it (to 112 uA), through a kit buffer and the steering gates, with
+the output devices and the trim DAC on the same gate. A first short run reads
+Ie at the corner and shifts the pin currents, so that every branch settles
+within 0.4 uA of 48 or 112 uA. The bench integrates with gear at reltol 1e-4. A
+run of the same deck at reltol 1e-3 at tt gave the same figures within 0.01 %.
+
+The overshoot is given in percent of the step. The final value is the average
+from 180 to 190 ns after the step, and the settling error is read 20 ns after
+the bench edge. The figures are schematic, from ``signoff sim
+signoff/long/sweeps.toml diode_step --corner CORNER`` at tt_027C_1v80,
+ss_n40C_1v71 and ff_125C_1v89, and at ff_125C_1v89 with ``--at vdd=1.71`` for
+ff 125 C 1.71 V. The table gives the overshoot.
+
+========================  =======  ===============  ===============  ===============
+Loop, final branch        tt (%)   ss -40 C 1.71 V  ff 125 C 1.71 V  ff 125 C 1.89 V
+========================  =======  ===============  ===============  ===============
+S/H diode, 48 uA          0.01     0.02             0.05             0.04
+S/H diode, 112 uA         0.50     0.05             1.47             1.37
+Residue diode, 48 uA      0.41     1.06             0.17             0.04
+Residue diode, 112 uA     1.16     1.35             0.91             0.77
+========================  =======  ===============  ===============  ===============
+
+The next table gives the settling error 20 ns after the step, in percent of the
+final value, against the 0.1 % target.
+
+========================  =======  ===============  ===============  ===============
+Loop, final branch        tt (%)   ss -40 C 1.71 V  ff 125 C 1.71 V  ff 125 C 1.89 V
+========================  =======  ===============  ===============  ===============
+S/H diode, 48 uA          0.007    0.001            0.009            0.009
+S/H diode, 112 uA         0.001    0.005            0.007            0.005
+Residue diode, 48 uA      0.091    0.077            0.151            0.137
+Residue diode, 112 uA     0.021    0.024            0.048            0.041
+========================  =======  ===============  ===============  ===============
+
+Both loops are well damped, with 1.5 % of overshoot at most. The S/H loop
+settles within 0.01 % in 20 ns at every corner. The residue loop misses the
+target at 48 uA at ff 125 C. Its tail comes from the vcpl line rather than the
+local loop. Waveforms written from copies of the tt and ff 125 C 1.71 V decks
+show the current crossing its final value about 8 ns after the step and then
+following the line. The mirror cascodes couple the step into that line, which
+the bias cell holds through a weak diode. The bench prints the kick as
+``residue_diode_48_vcpl_kick_mv``: 8.0 mV at tt, 3.0 mV at ss -40 C 1.71 V, 8.8
+mV at ff 125 C 1.71 V and 8.1 mV at ff 125 C 1.89 V. The mirror current follows
+the line as it recovers over some tens of nanoseconds. This is open. In this
+bench the line also carries the stage-2 mirror, whose DAC does not switch. In
+the converter it carries the mirrors of all four stages, and two of them switch
+at the same instant, so the kick there has not been measured.
+
+6. Comparator supply current
+============================
+
+The comparator's input copies hang on the S/H memory gates, and with their
+cascodes, the threshold sinks and the I-V loads they form a preamplifier that
+runs at all times. The StrongARM latch has its tail off while ``latch`` is low
+(reset). The comparator supply bench (``benches/comparator_supply.sp``) puts
+the +16 and -16 uA comparators of a stage on one pair of gates, each on its own
+supply meter, with the bias cell, a latch clock timed as stage 1's through 50
+ohm, and a residue gate and a logic input on every output. The input alternates
+between +8 and +24 uA, so the +16 uA comparator changes its decision every
+period and the -16 uA comparator never does. Both decided correctly in every
+period at every corner.
+
+The branch figures are the channel currents of the PMOS devices on the supply:
+the two loads, the latch's cross-coupled pair and its four reset switches, the
+two inverters of each output buffer and the four NAND devices of the SR latch.
+Gate and junction charge drawn through the supply pins is left as not assigned.
+Evaluation is the 24 ns while ``latch`` is high and reset the other 26 ns of
+the period, each averaged over eight periods. The figures are schematic, from
+``signoff sim signoff/long/sweeps.toml comparator_supply --corner CORNER`` at
+tt_027C_1v80, ss_n40C_1v71 and ff_125C_1v89. The table gives the current of the
++16 uA comparator in uA.
+
+==========================  =====  =====  ===============  ===============  ===============  ===============
+Branch                      tt     tt     ss -40 C 1.71 V  ss -40 C 1.71 V  ff 125 C 1.89 V  ff 125 C 1.89 V
+                            reset  eval   reset            eval             reset            eval
+==========================  =====  =====  ===============  ===============  ===============  ===============
+Copies, sinks and loads     38.3   44.5   38.8             42.3             37.3             46.5
+StrongARM latch             5.1    0.3    3.4              0.1              6.8              1.7
+Output buffers              0.4    0.6    0.3              0.4              0.9              1.1
+SR latch                    0.0    1.2    0.0              1.1              0.4              1.6
+Not assigned                -0.5   -0.4   -0.6             0.0              0.0              -1.3
+Total (supply meter)        43.3   46.0   42.0             44.0             45.3             49.7
+Total, decision unchanged   43.2   44.9   41.9             42.9             45.3             48.5
+==========================  =====  =====  ===============  ===============  ===============  ===============
+
+Averaged over the period a comparator draws 44.6 uA at tt, 43.0 uA at ss -40 C
+1.71 V and 47.4 uA at ff 125 C 1.89 V, of which the preamplifier carries 41.3,
+40.5 and 41.7 uA.
+
+Reset cuts the latch's static current. During reset the four reset switches
+hold the latch's outputs and internal nodes at the supply, and the tail is off,
+so no current flows through them. After a decision in evaluation one output
+sits at each rail and no path remains either. The latch's supply charge is
+drawn at the start of reset, when the reset switches recharge its nodes (3.4 to
+6.8 uA averaged over reset). The buffers and the SR latch draw only switching
+current, mostly in evaluation. There the comparator whose decision changes
+draws 1.1 to 1.2 uA more than the one whose decision stays, which is the SR
+latch switching.
+
+The preamplifier is not cut. Its load voltages must settle to the held sample
+before the latch fires, 1.5 ns after the S/H enters hold, which leaves no time
+to restart it within the hold phase. Its copies also sit on the memory gates,
+so switching their current would move charge on the gates that store the
+sample. The loads carry 3.5 to 9.3 uA more in evaluation than in reset. This
+agrees with the latch kickback noted in the cell, which pulls the load nodes
+down as the tail turns on, after which the loads recharge them. The load node
+waveforms were not examined.

@@ -66,7 +66,9 @@ signoff/adc.toml`.
 | CI wall time, 8 cores | 5301 s (88 min), exit 0, SIGNOFF OPEN with the failures matching `signoff/pending` | 120 min | | `.ci/run` on a clean clone of commit 941b361, empty HOME; an earlier run of commit 7ee1af6 passed in 6554 s |
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
-block, settling, branch currents and headroom are in `doc/operating_point.rst`;
+block, settling, branch currents, headroom, the step response of the cascoded
+diode loops and the comparator's current in reset and evaluation are in
+`doc/operating_point.rst`;
 the block benches at the corner crossings in `doc/crossings.rst`; the design
 review and what covers each finding in `doc/design_review.rst`; failures met
 during design in `doc/design_failures.rst`.

@@ -13,8 +13,8 @@ RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
 .PHONY: test rtl-check logic-figures cosim sine staircase calibration ripple ripple_100mv residue_jump \
-        sh_linearity comparator clkgen chain stage1_gain calibration_minus2 calibration_plus2 \
-        staircase_mismatch clean
+        sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
+        calibration_minus2 calibration_plus2 staircase_mismatch clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -66,7 +66,7 @@ SWEEPS := signoff/long/sweeps.toml
 sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
-comparator clkgen chain stage1_gain calibration_minus2 calibration_plus2:
+comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
 # one fixed mismatch draw at ss -40 C 1.71 V

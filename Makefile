@@ -13,7 +13,7 @@ RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
 
 .PHONY: test rtl-check logic-figures cosim sine staircase calibration ripple ripple_100mv residue_jump \
-        sh_linearity comparator clkgen chain clean
+        sh_linearity comparator clkgen chain integration clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -66,6 +66,11 @@ sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
 
 comparator clkgen chain:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
+
+# trapezoidal rule and gear, each at reltol 1e-3 and 1e-4, two runs at a time
+integration: cosim
+	signoff sim $(SWEEPS) $@ --corner $(CORNER) --at gear=0,1 --at tolerance=1e-3,1e-4 -j 2 \
+	    --out $(BUILD)/signoff/integration
 
 # ----------------------------------------------------------------------------
 # Housekeeping

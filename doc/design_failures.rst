@@ -156,9 +156,10 @@ staircase became monotonic. The quiet staircase of the ripple bench at ss -40 C
 1.71 V read 36, 47 and 37 among codes 31 to 33. Every converter bench and both
 block runs of the prediction now integrate with gear (``.option klu
 method=gear``), which costs about 2.2 times the analysis time of the trapezoidal
-rule on the back end (410 s against 188 s for the same 42 periods). The
-comparison of trap and gear at two tolerances on a short staircase, which would
-show whether a cheaper setting also agrees, has not been run yet.
+rule on the back end (410 s against 188 s for the same 42 periods). On a short
+staircase of the converter at tt with trim 16 loaded, the trapezoidal rule at
+reltol 1e-3 misread one of 16 levels, and no setting that read them all was
+cheaper than gear at reltol 1e-3 (integration settings, section 3).
 
 20. Time reversals between ngspice and the logic
 ================================================

@@ -208,9 +208,11 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        23s (tt, seed 3) and the quiet staircase of the ripple bench read 47
        for 32 at ss -40 C. With gear both staircases are clean: the ripple
        bench reads edges of code 32 at -0.125 and 1.875 uA at all three
-       corners. The four-run comparison of trap and gear at reltol 1e-3 and
-       1e-4 on a short staircase has not been run, so a cheaper setting that
-       also agrees has not been looked for.
+       corners. On a 16-level staircase at tt with trim 16 loaded (schematic,
+       ``make integration``), trap at reltol 1e-3 read 37 for 36 at one level,
+       while trap at 1e-4 and gear at 1e-3 and 1e-4 read every level right.
+       Gear at 1e-3 is the cheapest of these, 507.8 s of analysis against
+       811.8 s for trap at 1e-4 (integration settings, section 3).
    * - R11
      - At ff 125 C 1.89 V a 50 mV supply square gave codes 40, 34 and 31 for
        32 (trap integration).

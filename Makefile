@@ -14,7 +14,7 @@ COSIM_BUILD := $(BUILD)/cosim
 
 .PHONY: test rtl-check logic-figures cosim sine staircase calibration ripple ripple_100mv residue_jump \
         sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
-        calibration_minus2 calibration_plus2 staircase_mismatch clean
+        calibration_minus2 calibration_plus2 staircase_mismatch integration clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -72,6 +72,11 @@ comparator comparator_supply clkgen chain diode_step stage1_gain calibration_min
 # one fixed mismatch draw at ss -40 C 1.71 V
 staircase_mismatch: cosim
 	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 1 --seed $(SEED)
+
+# trapezoidal rule and gear, each at reltol 1e-3 and 1e-4, two runs at a time
+integration: cosim
+	signoff sim $(SWEEPS) $@ --corner $(CORNER) --at gear=0,1 --at tolerance=1e-3,1e-4 -j 2 \
+	    --out $(BUILD)/signoff/integration
 
 # ----------------------------------------------------------------------------
 # Housekeeping

@@ -11,8 +11,10 @@ RTL         := rtl/adc_digital.sv
 CASES       := tests/cases/calibration_trim.txt
 RTL_BUILD   := $(BUILD)/rtl
 COSIM_BUILD := $(BUILD)/cosim
+LAYOUT_BUILD := $(BUILD)/layout
+MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test rtl-check logic-figures cosim sine staircase calibration ripple ripple_100mv residue_jump \
+.PHONY: test rtl-check logic-figures cosim layout layout-plot sine staircase calibration ripple ripple_100mv residue_jump \
         sh_linearity comparator clkgen chain clean
 
 # ----------------------------------------------------------------------------
@@ -52,6 +54,20 @@ cosim: $(COSIM_BUILD)/adc_digital.vvp
 $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s adc_digital_cosim -o $@ $(RTL) $<
+
+# ----------------------------------------------------------------------------
+# Layout of the stage-1 sample-and-hold core
+# ----------------------------------------------------------------------------
+
+# Magic runs in the build folder, where it writes the generated device cells.
+layout: $(LAYOUT_BUILD)/sh_core.gds
+
+$(LAYOUT_BUILD)/sh_core.gds: layout/sh_core.tcl
+	mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/sh_core.tcl </dev/null >magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	! grep -E "wrong # args|invalid command name|can't read|can't use|syntax error|expected .* but got" $(@D)/magic.log
+	test -s $@
 
 # ----------------------------------------------------------------------------
 # Single runs of the sign-off benches at one corner, and block benches kept

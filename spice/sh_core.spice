@@ -33,14 +33,4 @@ XMswitchn  inn   phi    gn    vss   sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 
 XMdummyp   gp    phib   gp    vss   sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
 XMdummyn   gn    phib   gn    vss   sky130_fd_pr__nfet_01v8_lvt W=0.52 L=0.15 nf=1 ad=0.151 as=0.151 pd=1.62 ps=1.62
 
-* ---------------------------------------------------------------- wiring
-cw_inp     inp   vss    4f    $ estimated wire load
-cw_inn     inn   vss    4f    $ estimated wire load
-cw_gp      gp    vss    2f    $ estimated wire load
-cw_gn      gn    vss    2f    $ estimated wire load
-cw_dp      dp    vss    2f    $ estimated wire load
-cw_dn      dn    vss    2f    $ estimated wire load
-cw_xp      xp    vss    1f    $ estimated wire load
-cw_xn      xn    vss    1f    $ estimated wire load
-
 .ends sh_core

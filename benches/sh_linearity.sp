@@ -46,37 +46,44 @@ Ginn       inn   0      stair 0     0.5u
 Rinn       inn   0      1Meg
 Cinn       inn   0      0.5p
 
+* ---------------------------------------------------------------- stage-1 controls
+* Latch and DAC clocks at the stage-1 instants: latch 25.5 ns into the period,
+* DAC 28.5 ns, both low again before the next track phase.
+Vlat       lats  0      PULSE(0 {vdd} 125.5n 1n 1n 22n 50n)
+Rlat       lats  lat    50
+Ven        ens   0      PULSE(0 {vdd} 128.5n 1n 1n 19.5n 50n)
+Ren        ens   en     50
+
+* trim code 16, forcing off
+Vt4        t4    0      PWL(0 0 100n {vdd})
+Vt3        t3    0      0
+Vt2        t2    0      0
+Vt1        t1    0      0
+Vt0        t0    0      0
+
 * ---------------------------------------------------------------- device under test
 Xcore      inp inn gp gn dp dn phi phib vcn 0                sh_core
-Xout       vdd 0 inp inn dp dn outp outn vbp vcp vcn         sh_out
 
-* ---------------------------------------------------------------- residue input stand-in
-Vsensep    loadp outp   0
-Vsensen    loadn outn   0
-XMloadp    loadp loadp  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
-XMloadn    loadn loadn  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* ---------------------------------------------------------------- stage-1 load, wired as in stage 1
+* The S/H output current is sensed between the output cascodes and the residue inputs.
+Xout       vdd 0 inp inn dp dn sop son vbp vcp vcn          sh_out
+Vsensep    ip    sop    0
+Vsensen    in    son    0
+Xcmpa      vdd 0 gp gn vcn vbn 0 lat a abar                  comparator
+Xcmpb      vdd 0 gn gp vcn vbn 0 lat bbar b                  comparator
+Xres       vdd 0 ip in a b en 0 0 o1p o1n vbd vcpl vcnw     residue
+Xtrim      vdd 0 ip in vcpl o1p o1n t0 t1 t2 t3 t4          trim_dac
 
-* ---------------------------------------------------------------- comparator input stand-ins
-* comparator a
-XMcopyap   cadp  gp     0     0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.75 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMcopyan   cadn  gn     0     0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.75 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMcascap   calp  vcn    cadp  0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMcascan   caln  vcn    cadn  0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMloadap   calp  calp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMloadan   caln  caln   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-
-* comparator b
-XMcopybp   cbdp  gp     0     0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.75 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMcopybn   cbdn  gn     0     0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.75 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMcascbp   cblp  vcn    cbdp  0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMcascbn   cbln  vcn    cbdn  0     sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMloadbp   cblp  cblp   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMloadbn   cbln  cbln   vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* ---------------------------------------------------------------- stage-2 input
+* stage 2 tracks while stage 1 holds; its copies run into vdd
+X2core     o1p o1n g2p g2n d2p d2n phib phi vcn 0            sh_core
+X2out      vdd 0 o1p o1n d2p d2n vdd vdd vbp vcp vcn        sh_out
 
 * ---------------------------------------------------------------- analysis
 .option reltol=1e-4
 
 .control
+set num_threads=1
 save v(stair) i(Vsensep) i(Vsensen)
 tran 0.1n 2100n 0 0.2n
 let input_ua  = v(stair)
@@ -84,6 +91,8 @@ let output_ua = 1e6 * (i(Vsensep) - i(Vsensen))
 set wr_singlescale
 set wr_vecnames
 wrdata sh_linearity.data input_ua output_ua
+rusage all
+quit
 .endc
 
 .end

@@ -103,23 +103,27 @@ array set drain_net {Dp xp Dn xn Mp dp Mn dn}
 set row_units(1) {Dp Mp Mn Dn Dn Mn Mp Dp}
 set row_units(2) {Dn Mn Mp Dp Dp Mp Mn Dn}
 
-# track heights (um): gate tracks above each row, drain tracks under it
-set row_y(1) 19.6
-set row_y(2) 9.8
+# Track heights (um): gate tracks above each row, drain tracks under it. A p
+# net and its n twin share a pair of tracks between two vss shields, so both
+# sides of the memory see the same neighbours. Without the shields the top
+# gate track alone faced phi and took its charge at every switch opening.
+set row_y(1) 23.0
+set row_y(2) 11.0
 array set gate_track {
-    1,gp 25.4  1,gn 24.8  1,inp 24.2  1,inn 23.6
-    2,gp 15.6  2,gn 15.0  2,inp 14.4  2,inn 13.8
+    1,inp 27.6  1,inn 28.2  1,gp 29.4  1,gn 30.0
+    2,inp 15.6  2,inn 16.2  2,gp 17.4  2,gn 18.0
 }
 array set drain_track {
-    1,vss 18.8  1,xp 18.2  1,xn 17.6  1,dp 17.0  1,dn 16.4
-    2,vss 9.0   2,xp 8.4   2,xn 7.8   2,dp 7.2   2,dn 6.6
+    1,vss 22.2  1,xp 21.6  1,xn 21.0  1,dp 19.8  1,dn 19.2
+    2,vss 10.2  2,xp 9.6   2,xn 9.0   2,dp 7.8   2,dn 7.2
 }
+set shield_tracks {6.6 8.4 10.2 15.0 16.8 18.6 20.4 22.2 27.0 28.8 30.6}
 set cascode_y     2.4
 set source_track  1.0
 set drain_track_c 1.6
-set switch_y      26.2
-set phi_track     28.2
-set phib_track    28.8
+set switch_y      31.4
+set phi_track     33.4
+set phib_track    34.0
 
 # vertical straps on metal3: p side left of the array, n side mirrored right
 array set column_x {dp -0.9 xp -1.7 gp -2.5 inp -3.3}
@@ -250,11 +254,11 @@ foreach net {inp inn gp gn xp xn dp dn} {
 }
 
 # ---------------------------------------------------------------- substrate guard ring
-# p tap ring on vss around the whole core, joined to both vss tracks
+# p tap ring on vss around the whole core, joined to every shield track
 set ring_x0 -4.5
 set ring_y0 -0.6
 set ring_x1 [expr {$row_width + 4.5}]
-set ring_y1 29.8
+set ring_y1 34.8
 proc ring_side {x0 y0 x1 y1} {
     rect psd    $x0 $y0 $x1 $y1
     rect locali $x0 $y0 $x1 $y1
@@ -276,7 +280,7 @@ ring_contact [expr {$ring_x0 + $c0}] [expr {$ring_y1 - $c1}] [expr {$ring_x1 - $
 ring_contact [expr {$ring_x0 + $c0}] [expr {$ring_y0 + $c0}] [expr {$ring_x0 + $c1}] [expr {$ring_y1 - $c0}]
 ring_contact [expr {$ring_x1 - $c1}] [expr {$ring_y0 + $c0}] [expr {$ring_x1 - $c0}] [expr {$ring_y1 - $c0}]
 
-foreach y [list $drain_track(1,vss) $drain_track(2,vss)] {
+foreach y $shield_tracks {
     rect metal2 [expr {$ring_x0 + 0.04}] [expr {$y - 0.16}] [expr {$ring_x1 - 0.04}] [expr {$y + 0.16}]
     via1 [expr {$ring_x0 + 0.205}] $y
     via1 [expr {$ring_x1 - 0.205}] $y

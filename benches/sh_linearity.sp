@@ -4,6 +4,18 @@ sh_linearity: stage-1 sample-and-hold output against its input
 * Held output of the stage-1 S/H over 33 levels
 * ----------------------------------------------------------------------------
 
+* ---------------------------------------------------------------- stage-1 leaves beside the core
+* The core comes from the configuration, extracted from its layout. Where a
+* configuration lists these leaves as cells too, its own copies are used.
+.include ../spice/bias.spice
+.include ../spice/sh_out.spice
+.include ../spice/comparator.spice
+.include ../spice/residue.spice
+.include ../spice/trim_dac.spice
+.include ../spice/gate_inv.spice
+.include ../spice/gate_nand2.spice
+.include ../spice/gate_nand3.spice
+
 * ---------------------------------------------------------------- supply
 Vsupply    vdd   0      PWL(0 0 100n {vdd})
 

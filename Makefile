@@ -69,6 +69,12 @@ $(LAYOUT_BUILD)/sh_core.gds: layout/sh_core.tcl
 	! grep -E "wrong # args|invalid command name|can't read|can't use|syntax error|expected .* but got" $(@D)/magic.log
 	test -s $@
 
+# PNG of the drawn core for the documentation
+layout-plot: doc/sh_core_layout.png
+
+doc/sh_core_layout.png: layout/plot_sh_core.py $(LAYOUT_BUILD)/sh_core.gds
+	$${PYTHON_EXE:-$(PYTHON)} layout/plot_sh_core.py $(LAYOUT_BUILD)/sh_core.gds $@
+
 # ----------------------------------------------------------------------------
 # Single runs of the sign-off benches at one corner, and block benches kept
 # out of CI (results in the README and doc/)

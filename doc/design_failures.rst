@@ -180,3 +180,32 @@ within 3.5 uA of their ideal places, -60 and +60 uA. With mismatch seed 2 at tt
 neither lay inside, and the residue_jump bench stopped. The windows now reach
 from 50.5 to 68.5 uA on each side; at seed 3 the transitions lay at -63.3 and
 +53.1 uA.
+
+22. Memory gate track facing the switch phase
+=============================================
+
+The first layout of sh_core ran the four gate tracks of each array row in one
+stack (gp, gn, inp, inn from the top), with phi and phib above. Only gp faced
+the phase tracks, and the extraction gave 0.40 fF from gp to phi against
+0.04 fF from gn. The sh_linearity bench on the extracted core at tt read an
+offset of -2.96 uA, a gain of 0.990 and a deviation of 0.136 uA, against
+0.0001 uA, 1.0006 and 0.040 uA on the schematic. The charge that phi leaves on
+gp alone becomes a current through a transconductance that moves with the
+signal, so it shows as gain error and bend as well as offset. Every p net now
+shares a pair of tracks with its n twin between two vss shield tracks, on the
+gate and the drain side of both rows. gp and gn then see 0.036 and 0.037 fF to
+phi, and the bench reads an offset of 0.020 uA, a gain of 1.0019 and a
+deviation of 0.069 uA at tt.
+
+23. Schematic fault no longer reaching the simulation
+=====================================================
+
+Once the converter benches simulated the extracted sh_core, the planted fault
+that drew the n memory transistor at L = 0.5 in spice/sh_core.spice no longer
+changed any bench: sh_linearity read 0.0688 uA at tt with and without it. A
+change to the schematic of a drawn cell reaches only its LVS, not the
+simulations. The circuit fault now plants its slip in sh_out, which is still
+simulated from its schematic (the n-side copy cascode drawn as a
+standard-threshold device), and sh_linearity reads 1.00 uA at tt and 1.81 uA
+at ff with it (0.39 uA at ss). A slip in the drawn core is planted in its layout script
+instead, and LVS of the core catches it.

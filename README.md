@@ -33,8 +33,10 @@ gain-2 wide-swing mirror whose common mode is returned through a replica.
 
 ## 2. Results
 
-Every figure below comes from a run that can be repeated, named beside it. All
-transistor figures are from the schematics (no block is drawn yet); the logic
+Every figure below comes from a run that can be repeated, named beside it. The
+converter figures are from runs made before the stage-1 S/H core was drawn, so
+they are from the schematics; the benches now simulate the extracted core
+(`make layout` draws it), and the S/H and layout rows are from that layout. The logic
 runs in Icarus, inside ngspice through d_cosim in the converter benches. Rows of
 the specification that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `signoff sim signoff/adc.toml BENCH --corner
@@ -57,7 +59,9 @@ signoff/adc.toml`.
 | Supply ripple 100 mV p-p (stretch) | 0 LSB and 0 LSB at tt, ss and ff (64 codes of 32 at each; trim 10 at ff) | 1 LSB, 0.35 LSB | schematic with the logic | ripple_100mv bench (tt and ss from `signoff sim`; all three again in the clean-clone `.ci/run` of commit 941b361) |
 | Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.75, 0.85 and 3.73 %; ss: 0.26, 0.79 and 1.12 % (seeds 1 to 3; missed, pending); ff: no figure at seeds 1 to 3, the back end's transitions 31, 2 and 25 blurred over 0.11, 0.22 and 0.44 uA | 1 % | schematic, block runs | residue_jump bench in the clean-clone `.ci/run` of commit 941b361 |
 | Same, at trim 16 before calibration (stretch, printed only) | tt: 2.41, 1.56 and 0.06 %; ss: 1.45, 0.77 and 0.57 % | | schematic, block runs | residue_jump bench |
-| S/H deviation from best-fit line, stage 1, ±64 uA | 0.0018 uA tt, 0.0021 uA ss, 0.0221 uA ff | 0.5 uA | schematic (core not drawn yet) | sh_linearity bench |
+| S/H deviation from best-fit line, stage 1, ±64 uA, loaded by sh_out, the residue cell with its trim DAC at code 16 and both comparators | 0.0688 uA tt, 0.073 uA ss, 0.053 uA ff (0.040 uA tt on the schematic) | 0.5 uA | extracted core, the rest schematic | sh_linearity bench in `signoff run signoff/sh_core.toml` |
+| Drawn core: DRC errors (kit KLayout deck, Magic full rules), LVS | 0 and 0, match (10 devices, 10 ports) | 0, match | layout | `signoff run signoff/sh_core.toml` |
+| Drawn core: area, wiring capacitance | 1007.5 um², 134.5 fF | | layout | same run |
 | Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V) | | schematic | chain bench, `make chain` |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt) | 0.1 % | schematic | chain bench, `--at period=200n` |
@@ -74,7 +78,7 @@ during design in `doc/design_failures.rst`.
 ## 3. Getting started
 
 The project needs ngspice 45 with XSPICE and Icarus co-simulation, Icarus
-Verilog, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
+Verilog, Magic, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
 `signoff`, the project's sign-off command, which judges every row. Only a run of
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
@@ -87,8 +91,12 @@ Run the tests (logic self-check, reset test, measurement scripts):
 
     make test
 
+The stage-1 S/H core is drawn by `layout/sh_core.tcl` from the kit's device
+generators; `make layout` writes it to `build/layout/`, and `make layout-plot`
+renders `doc/sh_core_layout.png` with the KLayout Python module.
+
 CI runs `.ci/run`, which installs what it needs, builds the logic for
-co-simulation, runs `make test` and then `signoff run` on every configuration in
+co-simulation and the layout, runs `make test` and then `signoff run` on every configuration in
 `signoff/`.
 
 ## 4. Layout of the repository
@@ -96,6 +104,7 @@ co-simulation, runs `make test` and then `signoff run` on every configuration in
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a cell; `stage1`, `stage`, `flash` and `adc` only instantiate |
+| `layout/` | Magic script of the drawn S/H core and the script of its picture |
 | `rtl/` | `adc_digital.sv`: digit alignment, correction and start-up calibration |
 | `benches/` | ngspice decks and their scripts; `blocks/` holds the block decks of the trim prediction |
 | `python/rawcurrent/` | measurement code, converter runs of the command benches, and the predicted trim (block runs and a bit-exact replay of the logic) |

@@ -37,7 +37,6 @@ proc pin {name layer x0 y0 x1 y1} {
 # One generator call a row of fingers, gate contacts on top only, so every
 # source and drain strip can run down to the tracks under its row. The
 # generator leaves the fingers apart, and the script wires them.
-set device_list {}
 
 proc device {name x0 y0 l w nf} {
     global nfet device
@@ -137,7 +136,7 @@ proc net_side {net} { return [expr {[string index $net end] eq "p" ? "left" : "r
 foreach row {1 2} {
     set name row$row
     device $name 0 [expr {$row_y($row) - 0.13}] 0.75 3 18
-    set left  [expr {-0.3}]
+    set left  -0.3
     set right [expr {$row_width + 0.3}]
 
     # dummies: gate, source and drain on vss

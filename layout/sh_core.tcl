@@ -104,8 +104,8 @@ set row_units(2) {Dn Mn Mp Dp Dp Mp Mn Dn}
 
 # Track heights (um): gate tracks above each row, drain tracks under it. A p
 # net and its n twin share a pair of tracks between two vss shields, so both
-# sides of the memory see the same neighbours. Without the shields the top
-# gate track alone faced phi and took its charge at every switch opening.
+# sides of the memory see the same neighbours. A gate track that faces phi
+# alone takes its charge at every switch opening.
 set row_y(1) 23.0
 set row_y(2) 11.0
 array set gate_track {

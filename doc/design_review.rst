@@ -199,7 +199,6 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
      - ``make sine`` at tt runs to the end: SNDR 37.26 dB, power 8.30 mW,
        trim 17 with the trapezoidal rule; 40.57 dB, 8.33 mW, trim 21 with
        gear (R3).
-
    * - R3
      - The converter decks integrated with the trapezoidal rule at reltol
        1e-3, while the comparator bench needed gear.
@@ -217,6 +216,78 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        while trap at 1e-4 and gear at 1e-3 and 1e-4 read every level right.
        Gear at 1e-3 is the cheapest of these, 507.8 s of analysis against
        811.8 s for trap at 1e-4 (integration settings, section 3).
+   * - R4
+     - sh_linearity loaded the S/H with stand-ins: a plain PMOS diode for the
+       residue cell's cascoded mirror and bare comparator copies.
+     - medium
+     - The bench loads the core with sh_out, the residue cell with its trim
+       DAC at code 16 and both comparators, as in stage 1, and the same deck
+       serves both configurations.
+     - Schematic at tt: 0.040 uA (0.0018 uA with the stand-ins). Extracted
+       core: see the sh_linearity row of the README, from the CI run.
+   * - R5
+     - The cascoded diodes of sh_core and of the residue mirror each close a
+       two-pole loop, whose step response was not shown.
+     - medium
+     - Diode step bench (``make diode_step``), pipeline operating data,
+       section 5.
+     - With the first-cut mirror both loops were damped (1.5 % overshoot at
+       most); the S/H loop settled within 0.01 % in 20 ns everywhere and the
+       residue loop missed 0.1 % at 48 uA at ff 125 C (0.15 %). With the
+       mirror of design failure 23 (schematic, same bench) the 20 ns error
+       at 48 uA reads 0.31, 0.16, 0.72 and 0.64 % for the S/H loop and 0.07,
+       0.08, 0.26 and 0.26 % for the residue loop at tt, ss -40 C 1.71 V,
+       ff 125 C 1.71 V and ff 125 C 1.89 V, with vcpl kicked by up to
+       34 mV. A 4x larger vcpl capacitor was tried and not kept (S/H loop
+       1.25 % at ss). Open; the staircase still reads 0 LSB at three
+       corners.
+   * - R6
+     - The comparators' input copies and loads draw about 40 uA at all times.
+     - medium
+     - Not cut. The supply current in reset and in evaluation is recorded by
+       branch (pipeline operating data, section 6): reset cuts the latch,
+       and the preamplifier runs on because its load nodes must settle to
+       the held sample before the latch fires 1.5 ns into hold.
+     - ``make comparator_supply`` at three corners: 44.6, 43.0 and 47.4 uA a
+       comparator, 41.3, 40.5 and 41.7 uA of it in the preamplifier.
+   * - R7
+     - The 38.2 dB SNDR figure was made by hand.
+     - low
+     - Every README figure names its run; the SNDR comes from the sine bench.
+     - Sine bench in CI (README, results table).
+   * - R8
+     - S/H copy gain 0.55 % high at ff 125 C; residue gain of stages 2 to 4
+       off by up to -2.1 % at ss 125 C 1.71 V.
+     - medium
+     - Residue mirror remade (design failure 23); the DAC units now set full
+       scale exactly (design failure 22), so the copy gain is judged through
+       the full-scale error it causes.
+     - Stage-1 gain bench (``make stage1_gain``, schematic, tracking): residue
+       gain at trim 16 2.016, 1.999, 1.990, 1.999, 1.980 and 2.014 at tt,
+       ss -40 C 1.71 V, ff 125 C 1.89 V, ss 125 C 1.71 V, ff 125 C 1.71 V and
+       ff -40 C 1.71 V, so -1.0 to +0.8 %, still over the 0.5 % target at tt,
+       ff 125 C 1.71 V and ff -40 C. Copy gain 1.0046 at ff 125 C; full-scale
+       error 0.00 to 0.26 % at the six points. The staircase at ss 125 C was
+       not run.
+   * - R9
+     - Full scale about 2 % large, so the staircase could not return 64
+       codes.
+     - high
+     - DAC units drawn as four fingers of the reference diode's 2.5 um finger
+       and switches widened (design failure 22).
+     - Stage-1 gain bench: DAC jump referred to the input 32.00, 31.94 and
+       31.95 uA at the three corners. Staircase with the schematic core
+       (``signoff sim signoff/adc.toml staircase`` on commit 4dc2af7): 0, 0
+       and 0 LSB, 64, 64 and 64 codes at tt, ss and ff. With the extracted
+       core: CI run, README.
+   * - R10
+     - The calibrated trim spread over corners: 17, 20 and 5.
+     - high
+     - The gain error behind the spread was mended in the residue mirror
+       (design failure 23).
+     - Staircase with the schematic core (same run as R9): trims 16, 19 and
+       21 at tt, ss and ff, at least 10 steps (2.5 %) from either end.
+       Trims with mismatch and with the extracted core: CI run, README.
    * - R11
      - At ff 125 C 1.89 V a 50 mV supply square gave codes 40, 34 and 31 for
        32 (trap integration).

@@ -176,6 +176,23 @@ bench the line also carries the stage-2 mirror, whose DAC does not switch. In
 the converter it carries the mirrors of all four stages, and two of them switch
 at the same instant, so the kick there has not been measured.
 
+The figures above were taken with the first-cut residue mirror (L=0.35
+cascodes). With the mirror of design failure 23 (L=0.7 cascodes at twice the
+width) the same bench, on the schematic at commit 4dc2af7, gives the settling
+errors below. The S/H steps kick vcpl by 4 to 34 mV, and the residue step at
+48 uA by 6.5, 4.4, 13.5 and 13.7 mV against 8.0, 3.0, 8.8 and 8.1 mV with the
+first cut. Both loops now miss 0.1 % at 48 uA, except the residue loop at tt
+and ss. This is open.
+
+=====================  =======  ===============  ===============  ===============
+Loop, final branch     tt       ss -40 C 1.71 V  ff 125 C 1.71 V  ff 125 C 1.89 V
+=====================  =======  ===============  ===============  ===============
+S/H, 48 uA             0.312    0.159            0.724            0.644
+S/H, 112 uA            0.009    0.021            0.037            0.027
+Residue, 48 uA         0.070    0.084            0.258            0.264
+Residue, 112 uA        0.027    0.027            0.045            0.041
+=====================  =======  ===============  ===============  ===============
+
 6. Comparator supply current
 ============================
 

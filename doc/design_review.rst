@@ -224,7 +224,8 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        DAC at code 16 and both comparators, as in stage 1, and the same deck
        serves both configurations.
      - Schematic at tt: 0.040 uA (0.0018 uA with the stand-ins). Extracted
-       core: see the sh_linearity row of the README, from the CI run.
+       core (``signoff run signoff/sh_core.toml``): 0.0767, 0.0745 and
+       0.0696 uA at tt, ss and ff.
    * - R5
      - The cascoded diodes of sh_core and of the residue mirror each close a
        two-pole loop, whose step response was not shown.

@@ -10,14 +10,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from rawcurrent.conversion import (CODE_BITS, READ_DELAY, SAMPLE_DELAY, TRIM_BITS, held_levels,  # noqa: E402
-                                   logic_edges, read_record, staircase_pairs, word_at, worst_code_error)
+from rawcurrent.conversion import staircase_record, worst_code_error  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 
 RECORD = "integration.data"
 LOG    = "run.log"
 STEPS  = 16
-SETTLE = 10e-9
 
 USAGE = {
     "analysis_s":        r"Total analysis time \(seconds\)",
@@ -28,16 +26,7 @@ USAGE = {
 
 
 def measure(folder, vdd):
-    table = read_record(folder / RECORD, TRIM_BITS + ["v(stair)"])
-    edges = logic_edges(table, vdd, max(READ_DELAY, SAMPLE_DELAY + SETTLE))
-
-    codes = word_at(table, CODE_BITS, edges + READ_DELAY, vdd)
-    valid = word_at(table, ["v(valid)"], edges + READ_DELAY, vdd) == 1
-    levels = held_levels(table["time"], table["v(stair)"], edges + SAMPLE_DELAY, SETTLE)
-    ideal, returned = staircase_pairs(levels, codes, valid, STEPS)
-
-    trim = word_at(table, TRIM_BITS, [table["time"][-1]], vdd)[0]
-    return ideal, returned, trim
+    return staircase_record(folder / RECORD, vdd, STEPS)
 
 
 def usage(folder):

@@ -340,3 +340,17 @@ def check_search_controls(first, force_en, force_hi, cal_k, trims, trials):
             raise MeasurementError(
                 f"{name} is {values[periods[bit, index]]} at conversion {index} of search bit "
                 f"{TRIM_WIDTH - 1 - bit}, the schedule gives {expected[name][bit, index]}")
+
+
+def staircase_record(path, vdd, steps, settle=10e-9):
+    """Ideal and returned codes of a staircase record, and the trim held at its end."""
+    table = read_record(path, TRIM_BITS + ["v(stair)"])
+    edges = logic_edges(table, vdd, max(READ_DELAY, SAMPLE_DELAY + settle))
+
+    codes = word_at(table, CODE_BITS, edges + READ_DELAY, vdd)
+    valid = word_at(table, ["v(valid)"], edges + READ_DELAY, vdd) == 1
+    levels = held_levels(table["time"], table["v(stair)"], edges + SAMPLE_DELAY, settle)
+    ideal, returned = staircase_pairs(levels, codes, valid, steps)
+
+    trim = word_at(table, TRIM_BITS, [table["time"][-1]], vdd)[0]
+    return ideal, returned, trim

@@ -16,7 +16,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: test rtl-check logic-figures cosim layout layout-plot sine staircase calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
-        calibration_minus2 calibration_plus2 staircase_mismatch integration clean
+        calibration_minus2 calibration_plus2 staircase_mismatch integration integration_bypass clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -91,14 +91,20 @@ sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
 comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
-# one fixed mismatch draw at ss -40 C 1.71 V
+# two fixed mismatch draws at ss -40 C 1.71 V, one run each at a time
 staircase_mismatch: cosim
-	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 1 --seed $(SEED)
+	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 2 --seed $(SEED) -j 2
 
-# trapezoidal rule and gear, each at reltol 1e-3 and 1e-4, two runs at a time
+# trapezoidal rule and gear, each at reltol 1e-3 and 1e-4, without device
+# bypass, two runs at a time
 integration: cosim
-	signoff sim $(SWEEPS) $@ --corner $(CORNER) --at gear=0,1 --at tolerance=1e-3,1e-4 -j 2 \
+	signoff sim $(SWEEPS) $@ --corner $(CORNER) --at gear=0,1 --at tolerance=1e-3,1e-4 --at bypass=0 -j 2 \
 	    --out $(BUILD)/signoff/integration
+
+# gear at reltol 1e-3 without and with device bypass, side by side
+integration_bypass: cosim
+	signoff sim $(SWEEPS) integration --corner $(CORNER) --at bypass=0,1 -j 2 \
+	    --out $(BUILD)/signoff/integration_bypass
 
 # ----------------------------------------------------------------------------
 # Housekeeping

@@ -76,7 +76,8 @@ def predicted_trim(folder):
     unset = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if unset:
         raise MeasurementError(f"{' and '.join(unset)} not set, so the trim can't be predicted")
-    return predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    return predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                   ends=False)
 
 
 def print_sums(sums, prefix):

@@ -12,6 +12,11 @@
 * staircase of the converter at ss -40 C read 47 for 32, where gear reads
 * clean staircases (design failure 19).
 .option klu method=gear
+* Device bypass: a MOSFET whose terminal voltages moved less than the tolerances
+* since the last iteration keeps its currents and charges. On the short
+* staircase of the integration bench it returned the same 16 codes with the
+* same timepoints and took 0.60 times the analysis time (integration settings, section 5).
+.option bypass=1
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

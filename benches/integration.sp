@@ -3,7 +3,7 @@ Converter on a short staircase across two thresholds, one integration setting
 * integration.sp   short staircase at a chosen method and reltol
 * ------------------------------------------------------------------------------
 .param vdd=1.8
-.param gear=1 tolerance=1e-3
+.param gear=1 tolerance=1e-3 bypass=1
 .param tstart=200n trelease=310n skip=1 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
 * cal_skip loads trim 16 on the first edge after reset and no search is run.
 * The first level is sampled in period 22, when the rippled run of the ripple
@@ -14,6 +14,7 @@ Converter on a short staircase across two thresholds, one integration setting
 .csparam tstop={tstart+42*50n}
 .csparam gear={gear}
 .csparam tolerance={tolerance}
+.csparam bypass={bypass}
 .include include_logic.sp
 
 * ---- input: rest at code 29, then codes 30 to 45 at 2c - 63 uA --------------------------
@@ -43,7 +44,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* integration setting, over the method of include_logic.sp and the reltol of the header
+* integration setting, over the method and bypass of include_logic.sp and the reltol of the header
 if $&gear = 1
   option method=gear
   echo integration: gear
@@ -53,6 +54,8 @@ else
 end
 option reltol=$&tolerance
 echo reltol: $&tolerance
+option bypass=$&bypass
+echo bypass: $&bypass
 
 tran 0.5n $&tstop
 wrdata integration.data v(clkl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(t4) v(t3) v(t2) v(t1) v(t0) v(stair)

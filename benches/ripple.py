@@ -2,8 +2,14 @@
 # ============================================================================
 # ripple.py: converter codes under a square on the supply
 # ============================================================================
+# A command bench. The replay of the start-up search on block runs of stage 1
+# and the back end (rawcurrent.prediction) gives the trim, which both converter
+# runs load through trim_in with cal_skip high. A quiet run with a fine
+# staircase finds the code nearest +1 uA and its centre; the rippled run holds
+# the input there with a square on both supplies and reads 64 codes.
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -15,6 +21,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from rawcurrent.conversion import CODE_BITS, TRIM_BITS, word  # noqa: E402
 from rawcurrent.converter_run import PERIOD, SUPPLY_RAMP, TSTART, environment, pwl_text, simulate  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
+from rawcurrent.prediction import predict  # noqa: E402
 from rawcurrent.ripple import (  # noqa: E402
     codes_of_samples,
     nearest_code_span,
@@ -33,8 +40,9 @@ EDGE            = 1e-9
 HOLD_OFFSET     = 24e-9
 INPUT_OFFSET    = 32e-9
 
-# quiet run: calibration, then one conversion a staircase step of 1/8 LSB
-STAIR_PERIOD    = 106
+# quiet run: the predicted trim loaded, then one conversion a staircase step
+# of 1/8 LSB from the period in which the rippled run's square starts
+STAIR_PERIOD    = 16
 STAIR_START_UA  = -1.0
 STAIR_STOP_UA   = 3.0
 STAIR_STEP_UA   = 0.25
@@ -61,21 +69,34 @@ def trim_held(table, vdd):
     return int(word([[table[bit][-1]] for bit in TRIM_BITS], vdd / 2)[0])
 
 
-def quiet_run(folder, vdd):
-    """Calibration and the fine staircase; returns the code span and the trim."""
+def predicted_trim(folder):
+    """Trim that the replay of the start-up search predicts from block runs at this corner."""
+    unset = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if unset:
+        raise MeasurementError(f"{' and '.join(unset)} not set, so the trim can't be predicted")
+    found = predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ends=False)
+    print(f"prediction: {found.cpu_seconds:.1f} s of analysis (rusage)", file=sys.stderr)
+    return found.trim
+
+
+def quiet_run(folder, vdd, trim):
+    """Trim loaded and the fine staircase with the supply at rest; returns the code span."""
     levels = staircase(STAIR_START_UA, STAIR_STOP_UA, STAIR_STEP_UA)
     changes = TSTART + PERIOD * (STAIR_PERIOD - 1 + np.arange(levels.size)) + INPUT_OFFSET
     stop = TSTART + PERIOD * (STAIR_PERIOD + levels.size + 4)
-    table, seconds = simulate(folder, "ripple_quiet", SIGNALS, stop,
+    table, seconds = simulate(folder, "ripple_quiet", SIGNALS, stop, skip=1, trim=trim,
                               input_points=[(0.0, 0.0)] + step_points(0.0, changes, levels, EDGE))
     print(f"quiet run: {seconds:.1f} s of analysis (rusage)", file=sys.stderr)
 
+    loaded = trim_held(table, vdd)
+    if loaded != trim:
+        raise MeasurementError(f"the logic holds trim {loaded}, not the {trim} it was given")
     codes, valid = codes_of_samples(table, vdd, hold_instants(STAIR_PERIOD, levels.size))
     if not valid.all():
-        raise MeasurementError("a staircase code came before calibration was done")
+        raise MeasurementError("a staircase code is not valid")
     print("staircase levels (uA): " + ",".join(f"{level:g}" for level in levels), file=sys.stderr)
     print("staircase codes: " + ",".join(str(code) for code in codes), file=sys.stderr)
-    return nearest_code_span(levels, codes, TARGET_UA), trim_held(table, vdd)
+    return nearest_code_span(levels, codes, TARGET_UA)
 
 
 def rippled_run(folder, vdd, span, trim, ripple):
@@ -104,7 +125,8 @@ def main():
 
     try:
         folder, vdd = environment()
-        span, trim = quiet_run(folder, vdd)
+        trim = predicted_trim(folder)
+        span = quiet_run(folder, vdd, trim)
         print(f"edges of code {span.code} (uA): {span.lower_ua:g}, {span.upper_ua:g}", file=sys.stderr)
         codes = rippled_run(folder, vdd, span, trim, ripple)
         max_dev, std = ripple_spread(codes, span.code)

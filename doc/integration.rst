@@ -108,5 +108,42 @@ gear at reltol 1e-3.
 
 Only tt 27 C 1.80 V was run, on one staircase of 16 levels at trim 16, without
 mismatch and without calibration. The ss and ff corners, the other stage-1
-threshold at -16 uA, runs with calibration, and changes to the 0.5 ns step or
-xtrtol were not run.
+threshold at -16 uA, runs with calibration, and changes to xtrtol were not
+run. A bound on the time step other than 0.5 ns is in section 5.
+
+5. Device bypass
+================
+
+With ``.option bypass=1`` ngspice keeps the currents and charges of a MOSFET
+whose terminal voltages moved less than the tolerances since its last
+evaluation. The converter spends most of its analysis time loading the
+1328 kit MOSFETs (7357 circuit equations), and most of them sit still while
+the clock edges move the switches and latches. ``make integration_bypass``
+runs the same short staircase at gear and reltol 1e-3 without and with
+bypass, side by side, at tt 27 C 1.80 V on the schematic. The table comes from
+the same two runs made with a working copy of the integration deck that set
+bypass from a parameter, as the committed deck now does:
+
+==============  ===========  ==========  ==========  ==========  ==========
+Setting         Codes off    Analysis    Accepted    Rejected    Newton
+                             time (s)    timepoints  timepoints  iterations
+==============  ===========  ==========  ==========  ==========  ==========
+No bypass       0 of 16      467.7       15214       4989        95484
+Bypass          0 of 16      280.7       15206       4995        95547
+==============  ===========  ==========  ==========  ==========  ==========
+
+Both runs returned the ideal code at every level, with nearly the same
+timepoints and iterations, and bypass took 0.60 times the analysis time. The
+two ran at once, with one other converter run on the 8-core machine. The
+converter benches (through ``include_logic.sp``) and the block decks of the
+trim prediction (the residue table and the back end) now set bypass. That
+working copy also tried, one at a time and without bypass, a 2 ns bound on the time step (one level off by
+1 LSB), chgtol 1e-13 (codes up to 18 LSB off), abstol 1e-10 and vntol 1e-5
+(no change in timepoints); none of them is used, and the deck that ran them
+is not committed. About three quarters of the
+timepoints fall in the 6 ns after each clock edge, where the clock generator,
+the latches, the DAC switches and the logic move one after another.
+
+The three corners of the staircase with bypass are recorded in the README
+(staircase bench, sign-off run). The ss and ff corners were not compared
+without bypass.

@@ -347,3 +347,29 @@ def test_prediction_fails_when_the_back_end_misses_its_end_codes(tmp_path, monke
     with pytest.raises(MeasurementError):
         prediction.predict(*corner_files(tmp_path))
 
+
+
+def test_prediction_without_ends_gives_the_same_trim_on_fewer_levels(tmp_path, monkeypatch):
+    table = standin_table(0.013)
+    counted = {True: 0, False: 0}
+
+    def counting_backend(ends):
+        def simulate(run, name, levels):
+            counted[ends] += len(levels)
+            return standin_backend(run, name, levels)
+        return simulate
+
+    monkeypatch.setattr(prediction, "simulate_residue_table", lambda run: (table, 2.0))
+    results = {}
+    for ends in (True, False):
+        monkeypatch.setattr(prediction, "simulate_backend", counting_backend(ends))
+        folder = tmp_path / str(ends)
+        folder.mkdir()
+        results[ends] = prediction.predict(*corner_files(folder), ends=ends)
+
+    assert results[False].trim == results[True].trim
+    assert results[False].sums == results[True].sums
+    assert counted[False] < counted[True] - 30
+    # without the end windows the span is not known, and asking for it fails
+    with pytest.raises(MeasurementError):
+        results[False].backend.span

@@ -410,19 +410,21 @@ def interleave(first, second):
     return merged
 
 
-def measure_backend(run: Setup, residue):
-    """Back-end windows around the forced calibration points and at both ends of the range.
+def measure_backend(run: Setup, residue, ends=True):
+    """Back-end windows around the forced calibration points and, with ends, at both ends of the range.
 
     A coarse pass finds the step of each window that holds a transition, and
     each later pass splits every such step in three. Points alternate between
     the windows below and above zero, as the calibration's forced conversions
-    do.
+    do. The replay reads only the windows around the forced points; the end
+    windows give the span.
     """
     table = checked_residue(residue)
     regions = [(float(table[:, 1, :].min()), float(table[:, 1, :].max())),
                (float(table[:, 0, :].min()), float(table[:, 0, :].max()))]
     levels = [coarse_levels(*region) for region in regions]
-    levels += [list(np.arange(low, high + 0.5 * COARSE_STEP, COARSE_STEP)) for low, high in END_WINDOWS]
+    if ends:
+        levels += [list(np.arange(low, high + 0.5 * COARSE_STEP, COARSE_STEP)) for low, high in END_WINDOWS]
     found = [([], [], []) for _ in levels]
     seconds = 0.0
 
@@ -430,7 +432,9 @@ def measure_backend(run: Setup, residue):
         if number:
             levels = [refined_levels(region[0], region[2], REFINE_POINTS) for region in found]
         pairs = [[(region, level) for level in region_levels] for region, region_levels in enumerate(levels)]
-        sequence = interleave(pairs[0], pairs[1]) + interleave(pairs[2], pairs[3])
+        sequence = interleave(pairs[0], pairs[1])
+        if ends:
+            sequence += interleave(pairs[2], pairs[3])
         currents, codes, pass_seconds = simulate_backend(run, name, [level for _, level in sequence])
         seconds += pass_seconds
         for (region, level), current, code in zip(sequence, currents, codes):
@@ -439,6 +443,8 @@ def measure_backend(run: Setup, residue):
             found[region][2].append(code)
 
     windows = tuple(window_from_points(currents, codes, RESOLUTION) for _, currents, codes in found)
+    if not ends:
+        return Backend(windows), seconds
     low_end, high_end = windows[2], windows[3]
     if low_end.code != 0 or not low_end.transitions:
         raise MeasurementError(f"the first back-end transition lies outside {END_WINDOWS[0]} uA")
@@ -461,15 +467,17 @@ class Prediction:
     cpu_seconds: float
 
 
-def predict(folder, header, netlist) -> Prediction:
+def predict(folder, header, netlist, ends=True) -> Prediction:
     """Trim code that the start-up calibration settles to, from block simulations at one corner.
 
     folder is the corner's run folder, and header and netlist are the files that
     signoff gives a command bench (models, seed, temperature, vdd; the cells).
+    Without ends the back end's end windows are not run, so its span is not
+    known; the trim is the same.
     """
     run = setup(folder, header, netlist)
     table, table_seconds = simulate_residue_table(run)
-    backend, backend_seconds = measure_backend(run, table.residue)
+    backend, backend_seconds = measure_backend(run, table.residue, ends)
     replay: TrimPrediction = predict_trim(backend.code, table.residue)
     return Prediction(replay.trim, replay.trials, replay.sums, table, backend, table_seconds + backend_seconds)
 

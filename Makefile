@@ -16,7 +16,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: test rtl-check logic-figures cosim layout layout-plot sine staircase calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
-        calibration_minus2 calibration_plus2 staircase_mismatch integration integration_bypass clean
+        calibration_minus2 calibration_plus2 staircase_mismatch integration integration_bypass crossings clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -105,6 +105,20 @@ integration: cosim
 integration_bypass: cosim
 	signoff sim $(SWEEPS) integration --corner $(CORNER) --at bypass=0,1 -j 2 \
 	    --out $(BUILD)/signoff/integration_bypass
+
+# the shortest bench of each block at the corner crossings and with the
+# passives against the transistors, one folder a point; a point with a missed
+# row does not stop the others
+CROSSING_BENCHES := sh_linearity stage1_gain comparator clkgen
+CROSSINGS_OUT    := $(BUILD)/signoff/crossings
+crossings: cosim
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_n40C_1v71 -j 4 --out $(CROSSINGS_OUT)/ss_n40C_1v71
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_125C_1v89 --at vdd=1.71 -j 4 --out $(CROSSINGS_OUT)/ff_125C_1v71
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_n40C_1v71 --at temp=125 -j 4 --out $(CROSSINGS_OUT)/ss_125C_1v71
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_125C_1v89 --at vdd=1.71 --at temp=-40 -j 4 \
+	    --out $(CROSSINGS_OUT)/ff_n40C_1v71
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_n40C_1v71_rclow -j 4 --out $(CROSSINGS_OUT)/ss_n40C_1v71_rclow
+	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_125C_1v89_rchigh -j 4 --out $(CROSSINGS_OUT)/ff_125C_1v89_rchigh
 
 # ----------------------------------------------------------------------------
 # Housekeeping

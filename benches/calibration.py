@@ -29,8 +29,8 @@ from rawcurrent.prediction import predict  # noqa: E402
 RECORD       = "calibration.data"
 CAL_K_BITS   = ["v(k2)", "v(k1)", "v(k0)"]
 STAGE1_BITS  = ["v(s1a)", "v(s1b)"]
-# cal_done is due 99 periods after the clock starts, so stop 6 periods later
-STOP         = TSTART + 105 * PERIOD
+# cal_done is due 109 periods after the clock starts, so stop 6 periods later
+STOP         = TSTART + 115 * PERIOD
 # the search starts from trim_in, held at mid-scale
 MID_TRIM     = 16
 SIGNALS      = ["v(clkl)", "v(rst_n)", "v(done)", "v(valid)", *CODE_BITS, *STAGE1_BITS, *TRIM_BITS,

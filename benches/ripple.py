@@ -41,8 +41,9 @@ HOLD_OFFSET     = 24e-9
 INPUT_OFFSET    = 32e-9
 
 # quiet run: the predicted trim loaded, then one conversion a staircase step
-# of 1/8 LSB from the period in which the rippled run's square starts
-STAIR_PERIOD    = 16
+# of 1/8 LSB from the period in which the rippled run's square starts, four
+# periods after reset release
+STAIR_PERIOD    = 20
 STAIR_START_UA  = -1.0
 STAIR_STOP_UA   = 3.0
 STAIR_STEP_UA   = 0.25
@@ -50,8 +51,8 @@ TARGET_UA       = 1.0
 
 # rippled run: trim loaded, input at the centre
 SQUARE_HZ       = 3.7e6
-SQUARE_PERIOD   = 16
-RECORD_PERIOD   = 22
+SQUARE_PERIOD   = 20
+RECORD_PERIOD   = 26
 CONVERSIONS     = 64
 
 SIGNALS = ["v(clkl)", "v(valid)", *CODE_BITS, "v(done)", *TRIM_BITS, "v(vdd)", "v(vdig)"]

@@ -244,3 +244,47 @@ simulated from its schematic (the n-side copy cascode drawn as a
 standard-threshold device), and sh_linearity reads 1.00 uA at tt and 1.81 uA
 at ff with it (0.39 uA at ss). A slip in the drawn core is planted in its layout script
 instead, and LVS of the core catches it.
+
+26. Residue table unsettled with device bypass
+==============================================
+
+Device bypass cut the converter's analysis time to 0.60 of its value with the
+same codes (integration settings, section 5), and was set in the converter
+benches and in both block decks of the trim prediction. In the first sign-off
+run with it, every residue table stopped the prediction: the settled residue
+still moved by 0.028 to 0.068 uA between the middle and the end of a dwell
+(limit 0.005 uA), at every corner and seed. With bypass a device whose
+voltages move less than the tolerances keeps its old currents, and the
+residue table creeps towards its operating point in such steps. The residue
+table decks run without bypass again (25 s of analysis a table at tt, so
+nothing is lost).
+
+The back-end deck was then compared on its own: the residue_jump bench at tt,
+seeds 1 and 2 (``signoff sim signoff/adc.toml residue_jump --corner
+tt_027C_1v80 --samples 2``), with the table settled and the back end with and
+without bypass. With bypass the transitions moved by 0.2 to 0.3 uA (the first
+one at seed 1 from -57.769 to -57.547 uA), the span of seed 2 from 127.45 to
+126.97 uA, and the replayed trim from 13 to 12; the error figure read 0.488 and
+0.906 % against 0.373 and 1.292 %. Bypass buys a 0.60 time for a shift of a
+tenth of a back-end step, which the trim prediction can't afford, so the
+back-end deck runs without it too. The converter benches keep it; their codes
+are compared in the integration settings, section 5.
+
+27. First conversions of the trim search taken before the bias settled
+======================================================================
+
+The converter benches released reset 210 ns after the end of the supply ramp
+and 110 ns after the clock started. In the calibration bench of the first
+sign-off run after the DAC and mirror repairs, the first forced conversion of
+the search read back-end code 16 for 24 at every corner, and at ss -40 C
+1.71 V the next two read 16 for 8 and 19 for 24, so the first bit's sum was
+118, 108 and 121 at tt, ss and ff where every later sum lay within 3 of 128.
+The first decision of the search then went the wrong way, and the trim found
+differed from a search on settled blocks by several steps. The DAC unit gates
+(vbd) and the calibration currents charge from the 20 uA reference after the
+supply comes up, and were still settling. With reset released 700 ns after
+the supply ramp (calibration bench at tt and ss -40 C 1.71 V, ``signoff sim``
+with the release moved), every forced conversion read 23 or 24 and 7 or 8,
+every difference lay between 15 and 17, and cycles stayed at 97. The benches
+now release reset 700 ns after the supply ramp, and the datasheet asks for
+that delay between supply and reference being up and reset release.

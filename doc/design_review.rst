@@ -279,8 +279,9 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
      - Stage-1 gain bench: DAC jump referred to the input 32.00, 31.94 and
        31.95 uA at the three corners. Staircase with the schematic core
        (``signoff sim signoff/adc.toml staircase`` on commit 4dc2af7): 0, 0
-       and 0 LSB, 64, 64 and 64 codes at tt, ss and ff. With the extracted
-       core: CI run, README.
+       and 0 LSB, 64, 64 and 64 codes at tt, ss and ff. Not run with the
+       extracted core: the converter benches simulate the schematic of
+       sh_core (pending row sh_core-in-converter).
    * - R10
      - The calibrated trim spread over corners: 17, 20 and 5.
      - high
@@ -288,7 +289,8 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        (design failure 23).
      - Staircase with the schematic core (same run as R9): trims 16, 19 and
        21 at tt, ss and ff, at least 10 steps (2.5 %) from either end.
-       Trims with mismatch and with the extracted core: CI run, README.
+       With mismatch, the residue_jump bench's replayed trims (README). Not
+       run with the extracted core (pending row sh_core-in-converter).
    * - R11
      - At ff 125 C 1.89 V a 50 mV supply square gave codes 40, 34 and 31 for
        32 (trap integration).

@@ -10,8 +10,8 @@ Back end from the stage-2 pins: stages 2 to 4 and the flash on a bench staircase
 * Gear integration: with the trapezoidal rule 7 of 34 coarse levels at tt (seed 3)
 * read up to 5 codes off, where gear reads a monotonic staircase
 .option klu method=gear
-* device bypass, as in the converter benches (integration settings, section 5)
-.option bypass=1
+* No device bypass: with it the back end's transitions moved by up to 0.3 uA
+* and the replayed trim by one step (design failure 26).
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

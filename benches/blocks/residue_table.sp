@@ -10,8 +10,8 @@ Stage-1 residue into stage 2, settled, over trim, calibration step and forced di
 .include ${netlist}
 .include ${root}/benches/blocks/stage1_block.sp
 .option klu method=gear
-* device bypass, as in the converter benches (integration settings, section 5)
-.option bypass=1
+* No device bypass: with it the settled residue still drifted by 0.03 to
+* 0.07 uA at the end of a dwell (design failure 26).
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

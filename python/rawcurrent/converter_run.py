@@ -22,7 +22,10 @@ ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"
 # clock period, 20 MS/s (the Vclk pulse of include_logic.sp and blocks/backend.sp)
 PERIOD      = 50e-9
 TSTART      = 200e-9
-TRELEASE    = 310e-9
+# reset is released 700 ns after the supply ramp, once the bias has settled:
+# released 210 ns after it, the first forced conversions of the trim search read
+# up to 8 back-end codes off (design failure 27)
+TRELEASE    = 810e-9
 SUPPLY_RAMP = 100e-9
 QUIET       = "* supply ramp of include_logic.sp"
 

@@ -12,11 +12,11 @@
 * staircase of the converter at ss -40 C read 47 for 32, where gear reads
 * clean staircases (design failure 19).
 .option klu method=gear
-* Device bypass: a MOSFET whose terminal voltages moved less than the tolerances
-* since the last iteration keeps its currents and charges. On the short
-* staircase of the integration bench it returned the same 16 codes with the
-* same timepoints and took 0.60 times the analysis time (integration settings, section 5).
-.option bypass=1
+* No device bypass. It took 0.60 times the analysis time on the short
+* staircase of the integration bench with the same codes, but moved the
+* calibrated trim at ff 125 C 1.89 V from 21 to 19 and lost code 1 on the long
+* staircase (integration settings, section 5; design failure 26).
+.option bypass=0
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

@@ -6,54 +6,72 @@
 rawcurrent-adc corner crossings
 ===============================
 
-1. Sample-and-hold
-==================
+1. Runs
+=======
 
-The sh_linearity bench was run once at the three sign-off corners and at two
-crossings of the specification's ranges, on the schematic with the bias cell,
-by ``signoff sim signoff/adc.toml sh_linearity --corner CORNER [--at ...]``. The
-table gives the printed figures.
+``make crossings`` runs the shortest bench of each block once at each point
+below, on the schematic, through ``signoff sim signoff/long/sweeps.toml`` with
+``--corner`` and ``--at``. The figures here come from that target at commit
+209e26f (after the DAC and mirror repairs of design failures 22 and 23):
 
-=========================  ===========  =======  ==============
-Corner                     max_dev_ua   gain     hold_change_ua
-=========================  ===========  =======  ==============
-tt 27 C 1.80 V             0.0018       1.0003   0.0074
-ss -40 C 1.71 V            0.0021       0.9981   0.0023
-ff 125 C 1.89 V            0.0221       1.0055   0.0184
-ss 125 C 1.71 V            0.0014       0.9993   0.0019
-ff -40 C 1.71 V            0.0018       1.0007   0.0104
-=========================  ===========  =======  ==============
+- sh_linearity: stage-1 S/H with its bias, loaded by sh_out, the residue cell
+  with its trim DAC at code 16 and both comparators;
+- stage1_gain: stage 1 tracking into stage 2, trim 16 (full-scale error from
+  the DAC jump referred to the input, residue gain, S/H copy gain);
+- comparator: four comparators on held gates with the bench's own bias
+  (offset, decision delay, supply current, and whether q follows +/-1 uA
+  steps about each threshold);
+- clkgen: the clock generator loaded as in the converter (smallest
+  non-overlap of ph1 and ph2, skew).
 
-The linearity row holds everywhere with a wide margin. The copy gain at ff
-125 C is 0.55 % high, over the 0.3 % full-scale budget, and is open.
+The points are the four crossings of the specification's process, supply and
+temperature ranges, and the two corners with the passives against the
+transistors, which signoff/long/sweeps.toml adds as corners of its own
+(ss -40 C 1.71 V with resistors and capacitors low, ff 125 C 1.89 V with them
+high). The sign-off corners themselves move the passives with the
+transistors.
 
-2. Residue cell
-===============
-
-The residue cell and trim DAC at code 16 were swept in DC with the bias cell,
-the mirror inputs fed by current sources and the outputs loaded by the next
-stage's input diodes. The table gives the small-signal gain error at d = 0.
-
-=========================  ===========
-Corner                     gain error
-=========================  ===========
-tt 27 C 1.80 V             -0.8 %
-ss -40 C 1.71 V            -1.1 %
-ff 125 C 1.89 V            +0.8 %
-ss 125 C 1.71 V            -2.1 %
-ff -40 C 1.71 V            -0.7 %
-ff 125 C 1.71 V            +0.5 %
-=========================  ===========
-
-Stage 1 is trimmed, so only stages 2 to 4 carry this error. It is over the
-0.5 % target at every corner and is open.
-
-3. Not run
+2. Results
 ==========
 
-The passive corners against the transistor corners (low resistance and
-capacitance with slow transistors, and the reverse) were not run, and neither
-were the comparator and clock generator benches at the crossings under the sign-off
-command. The comparator and clock generator were run by hand at ss 125 C 1.71 V
-and ff -40 C 1.71 V with their own bench bias; the comparator's decision time
-was 0.68 and 0.52 ns there and the smallest clock non-overlap 1.53 and 1.11 ns.
+=====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
+Point                  S/H dev   S/H      Residue  Full    Comp.    Comp.  Comp.   Comp.  Clock
+                       (uA)      gain     gain     scale   offset   delay  misses  (uA)   gap
+                                                   (%)     (uA)     (ns)                  (ns)
+=====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
+ss -40 C 1.71 V        0.0475    0.99844  1.9992   0.197   1.945    1.049  3       45.3   1.551
+ff 125 C 1.71 V        0.0536    1.0046   1.9804   0.259   0.555    0.489  0       48.3   1.113
+ss 125 C 1.71 V        0.0628    0.99983  1.9985   0.195   0.445    0.684  0       46.3   1.530
+ff -40 C 1.71 V        0.0431    1.0012   2.0138   -0.014  0.945    0.518  0       46.4   1.113
+ss -40 C, RC low       0.0490    0.99918  1.9990   0.247   1.945    1.049  3       45.3   1.551
+ff 125 C 1.89 V,       0.0885    1.0028   1.9906   -0.243  0.555    0.403  0       49.7   1.001
+RC high
+=====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
+
+Limits and targets: S/H deviation 0.5 uA (sh_linearity row); full scale
+within 0.3 % (design review budget); residue gain 2 within 0.5 % (design
+target); flash comparator offset 2 uA (design target).
+
+3. What the table shows
+=======================
+
+- The S/H row holds everywhere with a margin of five or more.
+- Full scale stays within its 0.3 % budget at all six points (-0.243 % with
+  fast transistors and high resistors and capacitors).
+- The residue gain of stages 2 to 4 misses its 0.5 % target at ff 125 C
+  1.71 V (-0.98 %) and ff -40 C 1.71 V (+0.69 %). This is review item R8 and
+  is open; stage 1 is trimmed and does not carry it.
+- The comparator at ss -40 C 1.71 V has an offset of 1.945 uA at its +32 uA
+  threshold, under the flash's 2 uA target by 0.055 uA, and so does not
+  follow the bench's +/-1 uA steps about that threshold (the three misses).
+  The comparator holds no resistor or capacitor, so the RC-low point repeats
+  the figures. The stages' comparators at +/-16 uA have +/-16 uA of
+  redundancy behind them.
+- The clock generator keeps at least 1.0 ns between ph1 and ph2 everywhere.
+
+4. Not run
+==========
+
+The diode step and comparator supply benches were run at their own points
+(pipeline operating data, sections 5 and 6), not at the RC points. The
+converter benches were not run at the crossings.

@@ -135,8 +135,8 @@ Bypass          0 of 16      280.7       15206       4995        95547
 Both runs returned the ideal code at every level, with nearly the same
 timepoints and iterations, and bypass took 0.60 times the analysis time. The
 two ran at once, with one other converter run on the 8-core machine. The
-converter benches (through ``include_logic.sp``) and the block decks of the
-trim prediction (the residue table and the back end) now set bypass. That
+block decks of the trim prediction were tried with bypass too and went back
+without it (design failure 26). That
 working copy also tried, one at a time and without bypass, a 2 ns bound on the time step (one level off by
 1 LSB), chgtol 1e-13 (codes up to 18 LSB off), abstol 1e-10 and vntol 1e-5
 (no change in timepoints); none of them is used, and the deck that ran them
@@ -144,6 +144,11 @@ is not committed. About three quarters of the
 timepoints fall in the 6 ns after each clock edge, where the clock generator,
 the latches, the DAC switches and the logic move one after another.
 
-The three corners of the staircase with bypass are recorded in the README
-(staircase bench, sign-off run). The ss and ff corners were not compared
-without bypass.
+The long staircase (staircase bench, calibration in the loop, reset released
+700 ns after the supply) was then run at ss -40 C 1.71 V and ff 125 C 1.89 V
+without and with bypass (``signoff sim signoff/adc.toml staircase`` on commit
+209e26f with the bypass option set each way). Without bypass: 0 and 0 LSB, 64
+and 64 codes, trims 20 (ss, from the first run of the pair) and 21 (ff). With
+bypass: ss 0 LSB, 64 codes, trim 20; ff 1 LSB, 63 codes (code 1 read 0), trim
+19. The converter benches therefore run without bypass, at 1.67 times the
+analysis time (design failure 26).

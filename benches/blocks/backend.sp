@@ -12,6 +12,7 @@ Back end from the stage-2 pins: stages 2 to 4 and the flash on a bench staircase
 .option klu method=gear
 * No device bypass: with it the back end's transitions moved by up to 0.3 uA
 * and the replayed trim by one step (design failure 26).
+.option bypass=0
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

@@ -12,6 +12,7 @@ Stage-1 residue into stage 2, settled, over trim, calibration step and forced di
 .option klu method=gear
 * No device bypass: with it the settled residue still drifted by 0.03 to
 * 0.07 uA at the end of a dwell (design failure 26).
+.option bypass=0
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

@@ -31,6 +31,13 @@ Each stage holds a sample-and-hold (`sh_core`, `sh_out`), two latched current
 comparators at +16 and -16 uA, and a residue cell with two 16 uA DAC units and a
 gain-2 wide-swing mirror whose common mode is returned through a replica.
 
+Power-up: hold `rst_n` low until 700 ns after the supply and the 20 uA
+reference are up, with the clock running. The bias of the DAC units and the
+calibration currents settle in that time; with reset released 210 ns after
+the supply, the first forced conversions of the trim search read up to 8
+back-end codes off and the search went astray (design failure 27). The search
+then takes 97 clock cycles from reset release to `cal_done`.
+
 ## 2. Results
 
 Every figure below comes from a run that can be repeated, named beside it. The

@@ -3,7 +3,7 @@ Converter on a short staircase across two thresholds, one integration setting
 * integration.sp   short staircase at a chosen method and reltol
 * ------------------------------------------------------------------------------
 .param vdd=1.8
-.param gear=1 tolerance=1e-3 bypass=0
+.param gear=1 tolerance=1e-3 bypass=1
 .param tstart=200n trelease=310n skip=1 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
 * cal_skip loads trim 16 on the first edge after reset and no search is run.
 * The first level is sampled in period 22, when the rippled run of the ripple

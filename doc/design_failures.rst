@@ -245,8 +245,8 @@ standard-threshold device), and sh_linearity reads 1.00 uA at tt and 1.81 uA
 at ff with it (0.39 uA at ss). A slip in the drawn core is planted in its layout script
 instead, and LVS of the core catches it.
 
-26. Residue table unsettled with device bypass
-==============================================
+26. Device bypass moving the residue table, the back end and the trim
+======================================================================
 
 Device bypass cut the converter's analysis time to 0.60 of its value with the
 same codes (integration settings, section 5), and was set in the converter
@@ -267,8 +267,18 @@ one at seed 1 from -57.769 to -57.547 uA), the span of seed 2 from 127.45 to
 126.97 uA, and the replayed trim from 13 to 12; the error figure read 0.488 and
 0.906 % against 0.373 and 1.292 %. Bypass buys a 0.60 time for a shift of a
 tenth of a back-end step, which the trim prediction can't afford, so the
-back-end deck runs without it too. The converter benches keep it; their codes
-are compared in the integration settings, section 5.
+back-end deck runs without it too.
+
+Last, the long staircase with the calibration in the loop was run at ff
+125 C 1.89 V with and without bypass in the converter benches. Without it:
+0 LSB, 64 codes, trim 21. With it: 1 LSB, 63 codes (code 1 read 0), trim 19.
+The calibration's sums lie within a count or two of 128 over several trim
+steps, so a small numerical difference moves the trim, and the codes with
+it. The block decks of the trim prediction run without bypass
+(``.option bypass=0``). The converter benches keep it, since without it the
+sign-off run would take about 800 CPU-minutes; the trim it moves lies within
+the search's resolution of about three steps, so a chip may land on it as
+well, and the staircase at ff on that trim is listed in signoff/pending.
 
 27. First conversions of the trim search taken before the bias settled
 ======================================================================

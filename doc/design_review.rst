@@ -215,7 +215,12 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        ``make integration``), trap at reltol 1e-3 read 37 for 36 at one level,
        while trap at 1e-4 and gear at 1e-3 and 1e-4 read every level right.
        Gear at 1e-3 is the cheapest of these, 507.8 s of analysis against
-       811.8 s for trap at 1e-4 (integration settings, section 3).
+       811.8 s for trap at 1e-4 (integration settings, section 3). Device
+       bypass took 0.60 times the analysis time with the same 16 codes, but
+       moved the block runs of the trim prediction and, on the long
+       staircase at ff 125 C 1.89 V, the trim from 21 to 19 with code 1 lost.
+       The converter benches keep it for time, the block decks run without
+       it (integration settings, section 5; design failure 26).
    * - R4
      - sh_linearity loaded the S/H with stand-ins: a plain PMOS diode for the
        residue cell's cascoded mirror and bare comparator copies.

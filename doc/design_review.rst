@@ -294,8 +294,11 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        (design failure 23).
      - Staircase with the schematic core (same run as R9): trims 16, 19 and
        21 at tt, ss and ff, at least 10 steps (2.5 %) from either end.
-       With mismatch, the residue_jump bench's replayed trims (README). Not
-       run with the extracted core (pending row sh_core-in-converter).
+       With reset released after the bias settled and device bypass
+       (sign-off run of commit ab38591): staircase trims 14, 20 and 19; the
+       replay on block runs gives 11 to 13 at tt and 17 to 19 at ss over
+       three mismatch seeds, and 26 at ff seed 1 (residue_jump bench, README). Not run
+       with the extracted core (pending row sh_core-in-converter).
    * - R11
      - At ff 125 C 1.89 V a 50 mV supply square gave codes 40, 34 and 31 for
        32 (trap integration).

@@ -24,7 +24,7 @@ from rawcurrent.conversion import (CODE_BITS, READ_DELAY, TRIM_BITS, check_searc
                                    stage1_digits, steady_word, word_at)
 from rawcurrent.converter_run import PERIOD, TSTART, environment, simulate  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
-from rawcurrent.prediction import predict  # noqa: E402
+from rawcurrent.prediction import predict_in_run  # noqa: E402
 
 RECORD       = "calibration.data"
 CAL_K_BITS   = ["v(k2)", "v(k1)", "v(k0)"]
@@ -71,15 +71,6 @@ def measure(folder, vdd):
     return cycles, trim, sums
 
 
-def predicted_trim(folder):
-    """Trim replayed on block simulations at this run's corner; needs signoff's header and cells."""
-    unset = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if unset:
-        raise MeasurementError(f"{' and '.join(unset)} not set, so the trim can't be predicted")
-    return predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                   ends=False)
-
-
 def print_sums(sums, prefix):
     for position, total in enumerate(sums):
         bit = len(sums) - 1 - position
@@ -119,7 +110,7 @@ def main():
         return
 
     try:
-        prediction = predicted_trim(folder)
+        prediction = predict_in_run(folder, ends=False)
     except MeasurementError as failure:
         sys.exit(f"calibration: {failure}")
     print_sums(prediction.sums, "replay_")

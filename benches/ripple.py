@@ -9,7 +9,6 @@
 # the input there with a square on both supplies and reads 64 codes.
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -21,7 +20,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from rawcurrent.conversion import CODE_BITS, TRIM_BITS, word  # noqa: E402
 from rawcurrent.converter_run import PERIOD, SUPPLY_RAMP, TSTART, environment, pwl_text, simulate  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
-from rawcurrent.prediction import predict  # noqa: E402
+from rawcurrent.prediction import predict_in_run  # noqa: E402
 from rawcurrent.ripple import (  # noqa: E402
     codes_of_samples,
     nearest_code_span,
@@ -41,8 +40,8 @@ HOLD_OFFSET     = 24e-9
 INPUT_OFFSET    = 32e-9
 
 # quiet run: the predicted trim loaded, then one conversion a staircase step
-# of 1/8 LSB from the period in which the rippled run's square starts, four
-# periods after reset release
+# of 1/8 LSB from the period in which the rippled run's square starts, about
+# eight periods after reset release
 STAIR_PERIOD    = 20
 STAIR_START_UA  = -1.0
 STAIR_STOP_UA   = 3.0
@@ -72,10 +71,7 @@ def trim_held(table, vdd):
 
 def predicted_trim(folder):
     """Trim that the replay of the start-up search predicts from block runs at this corner."""
-    unset = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if unset:
-        raise MeasurementError(f"{' and '.join(unset)} not set, so the trim can't be predicted")
-    found = predict(folder / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ends=False)
+    found = predict_in_run(folder, ends=False)
     print(f"prediction: {found.cpu_seconds:.1f} s of analysis (rusage)", file=sys.stderr)
     return found.trim
 

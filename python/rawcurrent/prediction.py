@@ -2,6 +2,7 @@
 # prediction.py: predicted trim from stage-1 and back-end block simulations
 # ============================================================================
 
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -480,6 +481,14 @@ def predict(folder, header, netlist, ends=True) -> Prediction:
     backend, backend_seconds = measure_backend(run, table.residue, ends)
     replay: TrimPrediction = predict_trim(backend.code, table.residue)
     return Prediction(replay.trim, replay.trials, replay.sums, table, backend, table_seconds + backend_seconds)
+
+
+def predict_in_run(folder, ends=True) -> Prediction:
+    """predict() in folder/prediction with the header and cells that signoff gives a command bench."""
+    unset = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
+    if unset:
+        raise MeasurementError(f"{' and '.join(unset)} not set, so the trim can't be predicted")
+    return predict(Path(folder) / "prediction", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ends)
 
 
 def jump_error_pct(jumps, half_span):

@@ -12,15 +12,10 @@
 * staircase of the converter at ss -40 C read 47 for 32, where gear reads
 * clean staircases (design failure 19).
 .option klu method=gear
-* Device bypass: a MOSFET whose voltages moved less than the tolerances keeps
-* its currents. It takes 0.60 times the analysis time with the same codes on
-* the short staircase, and without it the sign-off run does not fit its time.
-* It moves the calibrated trim by up to two steps (21 to 19 at ff 125 C
-* 1.89 V on the long staircase), within the search's resolution of about
-* three steps, and that trim then loses code 1 there (integration settings,
-* section 5; design failure 26). The block decks of the trim prediction run
-* without it.
-.option bypass=1
+* No device bypass: it moved the calibrated trim by two steps and lost a code
+* at ff 125 C 1.89 V (design failure 26), so every converter bench computes
+* each device at every timepoint.
+.option bypass=0
 
 * ---- supply ramp and reference ------------------------------------------------------
 Vvdd    vdd   0     pwl(0 0 100n {vdd})

@@ -7,8 +7,8 @@
 # against the trim predicted from block simulations of stage 1 and the back end
 # at the same corner and seed (rawcurrent.prediction), run here again in a
 # folder of this run. The sums of both searches are printed, each with its
-# distance from the target. Given a folder, the script reads the record already
-# in it.
+# distance from the target, and the forced back-end codes of each bit go to the
+# log. Given a folder, the script reads the record already in it.
 
 import argparse
 import os
@@ -17,7 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from rawcurrent.calibration import SUM_TARGET  # noqa: E402
+from rawcurrent.calibration import SUM_TARGET, dead_band, forced_codes, sums_over_trims  # noqa: E402
 from rawcurrent.conversion import (CODE_BITS, READ_DELAY, TRIM_BITS, check_search_controls,  # noqa: E402
                                    difference_sums, edges_between, first_rise, first_search_period,
                                    forced_backend_codes, logic_edges, read_record, search_trials,
@@ -29,8 +29,8 @@ from rawcurrent.prediction import predict_in_run  # noqa: E402
 RECORD       = "calibration.data"
 CAL_K_BITS   = ["v(k2)", "v(k1)", "v(k0)"]
 STAGE1_BITS  = ["v(s1a)", "v(s1b)"]
-# cal_done is due 109 periods after the clock starts, so stop 6 periods later
-STOP         = TSTART + 115 * PERIOD
+# cal_done is due 101 periods after the clock starts, so stop 3 periods later
+STOP         = TSTART + 104 * PERIOD
 # the search starts from trim_in, held at mid-scale
 MID_TRIM     = 16
 SIGNALS      = ["v(clkl)", "v(rst_n)", "v(done)", "v(valid)", *CODE_BITS, *STAGE1_BITS, *TRIM_BITS,
@@ -56,7 +56,8 @@ def measure(folder, vdd):
     codes = word_at(table, CODE_BITS, reads, vdd)
     digits = stage1_digits(steady_word(table, STAGE1_BITS, edges, CAPTURE_GUARD, vdd))
     first = first_search_period(edges, release)
-    sums = difference_sums(forced_backend_codes(codes, digits, first))
+    backend = forced_backend_codes(codes, digits, first)
+    sums = difference_sums(backend)
 
     # The sums must replay the search that the trim nodes show
     trials, final = search_trials(sums)
@@ -68,7 +69,17 @@ def measure(folder, vdd):
                           trials)
     if final != trim:
         raise MeasurementError(f"the sums read back lead to trim {final}, the logic settled at {trim}")
-    return cycles, trim, sums
+    return cycles, trim, sums, trials, backend
+
+
+def print_forced(trials, backend, source):
+    """Each bit's eight d1 = 0 and eight d1 = +1 back-end codes, k = 0 to 7, on the log."""
+    for position, (trial, codes) in enumerate(zip(trials, backend)):
+        bit = len(trials) - 1 - position
+        codes = list(codes)
+        for digit, name in enumerate(("0", "+1")):
+            listed = " ".join(f"{code:2d}" for code in codes[digit::2])
+            print(f"{source} bit {bit}, trim {trial:2d}, d1 = {name:>2}: {listed}", file=sys.stderr)
 
 
 def print_sums(sums, prefix):
@@ -93,13 +104,14 @@ def main():
             _, seconds = simulate(folder, RECORD.removesuffix(".data"), SIGNALS, STOP, skip=0, trim=MID_TRIM,
                                   input_points=((0.0, arguments.input_ua),))
             print(f"converter run: {seconds:.1f} s of analysis (rusage)", file=sys.stderr)
-        cycles, trim, sums = measure(folder, vdd)
+        cycles, trim, sums, trials, backend = measure(folder, vdd)
     except MeasurementError as failure:
         sys.exit(f"calibration: {failure}")
 
     print(f"cycles = {cycles}")
     print(f"trim_code = {trim}")
     print_sums(sums, "")
+    print_forced(trials, backend, "converter")
     sys.stdout.flush()
 
     # The block runs of the replay hold the input at zero, so an offset run is
@@ -111,9 +123,20 @@ def main():
 
     try:
         prediction = predict_in_run(folder, ends=False)
-    except MeasurementError as failure:
+        code, residue = prediction.backend.code, prediction.table.residue
+        replayed = [forced_codes(code, residue, trial).reshape(-1) for trial in prediction.trials]
+        sums = sums_over_trims(code, residue)
+    except (MeasurementError, ValueError) as failure:
         sys.exit(f"calibration: {failure}")
     print_sums(prediction.sums, "replay_")
+    print_forced(prediction.trials, replayed, "replay")
+
+    # trims over which the replayed sum stays on the target
+    band = dead_band(sums)
+    print("replay sums, trim 0 to 31: " + " ".join(str(total) for total in sums), file=sys.stderr)
+    print(f"replay_dead_band_low = {band.low}")
+    print(f"replay_dead_band_high = {band.high}")
+    print(f"replay_dead_band_trims = {band.count}")
     print(f"predicted_trim = {prediction.trim}")
     print(f"trim_error_steps = {abs(trim - prediction.trim)}")
 

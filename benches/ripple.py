@@ -41,8 +41,8 @@ INPUT_OFFSET    = 32e-9
 
 # quiet run: the predicted trim loaded, then one conversion a staircase step
 # of 1/8 LSB from the period in which the rippled run's square starts, about
-# eight periods after reset release
-STAIR_PERIOD    = 20
+# four periods after reset release, once trim_in is loaded
+STAIR_PERIOD    = 8
 STAIR_START_UA  = -1.0
 STAIR_STOP_UA   = 3.0
 STAIR_STEP_UA   = 0.25
@@ -50,8 +50,8 @@ TARGET_UA       = 1.0
 
 # rippled run: trim loaded, input at the centre
 SQUARE_HZ       = 3.7e6
-SQUARE_PERIOD   = 20
-RECORD_PERIOD   = 26
+SQUARE_PERIOD   = 8
+RECORD_PERIOD   = 14
 CONVERSIONS     = 64
 
 SIGNALS = ["v(clkl)", "v(valid)", *CODE_BITS, "v(done)", *TRIM_BITS, "v(vdd)", "v(vdig)"]

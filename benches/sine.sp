@@ -3,11 +3,11 @@ Converter on a 0.9375 MHz sine at 20 MS/s after start-up calibration
 * sine.sp   calibration, then 64 conversions of a sine, and power
 * ------------------------------------------------------------------------------
 .param vdd=1.8
-.param tstart=200n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
+.param tstart=600n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
 * Reset is released 700 ns after the supply ramp, once the bias has settled
-* (design failure 27); the sine starts 104 periods after reset release, once
+* (design failure 27); the sine starts 100 periods after reset release, once
 * calibration has finished
-.param tsine={tstart+116*50n}
+.param tsine={tstart+104*50n}
 .param amplitude=30u
 .include include_logic.sp
 

@@ -3,15 +3,16 @@ Converter on a 64-step staircase at the code centres after start-up calibration
 * staircase.sp   calibration, then one conversion at each code centre
 * ------------------------------------------------------------------------------
 .param vdd=1.8
-.param tstart=200n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
+.param tstart=600n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
 * Reset is released 700 ns after the supply ramp, once the bias has settled
-* (design failure 27); cal_done is due 109 periods after the clock starts, and
-* the first level is sampled in period 116. Levels change 12.5 ns before each bench clock edge,
+* (design failure 27), and 4 periods after the clock starts; cal_done is due
+* 101 periods after the clock starts, and the first level is sampled in period
+* 104. Levels change 12.5 ns before each bench clock edge,
 * midway through the stage-1 hold, so every level has settled when stage 1
 * samples it 37.5 ns later.
-.param tstair={tstart+116*50n-12.5n}
-* the code of the last level is read 25 ns into period 182
-.csparam tstop={tstart+184*50n}
+.param tstair={tstart+104*50n-12.5n}
+* the code of the last level is read 25 ns into period 170
+.csparam tstop={tstart+172*50n}
 .include include_logic.sp
 
 * ---- input: differential staircase in uA, code c at 2c - 63 ------------------------------

@@ -274,11 +274,13 @@ Last, the long staircase with the calibration in the loop was run at ff
 0 LSB, 64 codes, trim 21. With it: 1 LSB, 63 codes (code 1 read 0), trim 19.
 The calibration's sums lie within a count or two of 128 over several trim
 steps, so a small numerical difference moves the trim, and the codes with
-it. The block decks of the trim prediction run without bypass
-(``.option bypass=0``). The converter benches keep it, since without it the
-sign-off run would take about 800 CPU-minutes; the trim it moves lies within
-the search's resolution of about three steps, so a chip may land on it as
-well, and the staircase at ff on that trim is listed in signoff/pending.
+it. A figure that moves with a simulator option is not a figure of the
+circuit, so no sign-off bench uses device bypass: the block decks of the trim
+prediction and the converter benches all set ``.option bypass=0``, and the
+time is found in the benches instead (README, section 2). An earlier version
+of this note kept bypass in the converter benches, on the argument that the
+trim it moved lay within the search's resolution; that argument let the
+simulator choose a code that the staircase row then judged.
 
 27. First conversions of the trim search taken before the bias settled
 ======================================================================

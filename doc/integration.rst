@@ -150,10 +150,8 @@ without and with bypass (``signoff sim signoff/adc.toml staircase`` on commit
 209e26f with the bypass option set each way). Without bypass: 0 and 0 LSB, 64
 and 64 codes, trims 19 (ss) and 21 (ff). With bypass: ss 0 LSB, 64 codes,
 trim 20; ff 1 LSB, 63 codes (code 1 read 0), trim
-19. Without bypass the whole sign-off run was estimated, from the analysis
-times of a partial run with 8 runs sharing the 8 cores, at about 800
-CPU-minutes, over 100 minutes of wall time; with bypass in the converter
-benches about 600. The converter benches therefore keep bypass, and the loss
-of code 1 at ff is a finding about the calibration's resolution, listed in
-signoff/pending (design failure 26). The block decks of the trim prediction
-run without it.
+19. Since a setting that moves a printed code is not a property of the
+circuit, no sign-off bench uses bypass: the converter benches and the block
+decks of the trim prediction all run with ``.option bypass=0`` (design
+failure 26), and CI time is bought with shorter benches instead (README,
+section 2).

@@ -8,9 +8,13 @@ import numpy as np
 import pytest
 
 from rawcurrent.calibration import (
+    DeadBand,
     backend_from_transitions,
+    dead_band,
     difference_sum,
+    forced_codes,
     predict_trim,
+    sums_over_trims,
 )
 
 # ----------------------------------------------------------------------------
@@ -169,3 +173,46 @@ def test_bad_backend_code_raises(backend):
 def test_trim_outside_range_raises():
     with pytest.raises(ValueError):
         difference_sum(IDEAL_TRANSITIONS, standin_residue(0.0), 32)
+
+
+# ----------------------------------------------------------------------------
+# Sums over the trim range and the dead band
+# ----------------------------------------------------------------------------
+
+def test_sums_over_trims_rise_one_count_a_step():
+    sums = sums_over_trims(IDEAL_TRANSITIONS, one_count_per_step_residue())
+    assert sums[16] == 128
+    assert sums[0] == 112
+    assert np.all(np.diff(sums[:25]) == 1)
+    # the d1 = 0 points reach the last back-end code from trim 24 on
+    assert np.all(sums[24:] == 136)
+
+
+def test_dead_band_of_a_flat_stretch():
+    sums = np.array([120] * 10 + [128] * 7 + [131] * 15)
+    assert dead_band(sums) == DeadBand(10, 16, 7)
+    assert dead_band(sums[::-1]) == DeadBand(15, 21, 7)
+
+
+def test_dead_band_empty_names_the_trims_either_side():
+    sums = np.array([126] * 12 + [130] * 20)
+    assert dead_band(sums) == DeadBand(11, 12, 0)
+    assert dead_band(np.full(32, 140)) == DeadBand(-1, 0, 0)
+    assert dead_band(np.full(32, 100)) == DeadBand(31, 32, 0)
+
+
+def test_dead_band_refuses_a_short_or_real_list():
+    with pytest.raises(ValueError):
+        dead_band(np.full(31, 128))
+    with pytest.raises(ValueError):
+        dead_band(np.full(32, 128.0))
+
+
+def test_forced_codes_of_the_stand_in():
+    codes = forced_codes(IDEAL_TRANSITIONS, one_count_per_step_residue(), 16)
+    assert codes.shape == (8, 2)
+    # d1 = +1 from -7.75 to -4.25 uA, between the transitions at -8 and -4 uA
+    assert list(codes[:, 1]) == [14] * 8
+    assert list(codes[:, 0] - codes[:, 1]) == [16] * 8
+    with pytest.raises(ValueError):
+        forced_codes(IDEAL_TRANSITIONS, one_count_per_step_residue(), 32)

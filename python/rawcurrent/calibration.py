@@ -125,3 +125,48 @@ def predict_trim(backend: BackendCode, residue) -> TrimPrediction:
         trim = trial & ~(1 << bit) if total > SUM_TARGET else trial
 
     return TrimPrediction(trim=trim, trials=tuple(trials), sums=tuple(sums))
+
+
+# ----------------------------------------------------------------------------
+# Sum over the trim range
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class DeadBand:
+    low: int
+    high: int
+    count: int
+
+
+def sums_over_trims(backend: BackendCode, residue) -> np.ndarray:
+    """Difference sum at every trim code, 0 to 31."""
+    code = _backend_callable(backend)
+    table = checked_residue(residue)
+    return np.array([difference_sum(code, table, trim) for trim in range(TRIM_CODES)], dtype=int)
+
+
+def dead_band(sums) -> DeadBand:
+    """Lowest and highest trim whose sum equals the target, and how many do.
+
+    With no sum on the target the band is empty: low is the last trim below
+    it and high the first above it (-1 or 32 where the range has none).
+    """
+    sums = np.asarray(sums)
+    if sums.shape != (TRIM_CODES,) or not np.issubdtype(sums.dtype, np.integer):
+        raise ValueError(f"expected {TRIM_CODES} integer sums, got {sums.dtype} of shape {sums.shape}")
+    on_target = np.nonzero(sums == SUM_TARGET)[0]
+    if on_target.size:
+        return DeadBand(int(on_target[0]), int(on_target[-1]), int(on_target.size))
+    below = np.nonzero(sums < SUM_TARGET)[0]
+    above = np.nonzero(sums > SUM_TARGET)[0]
+    return DeadBand(int(below[-1]) if below.size else -1, int(above[0]) if above.size else TRIM_CODES, 0)
+
+
+def forced_codes(backend: BackendCode, residue, trim: int) -> np.ndarray:
+    """Back-end codes of one bit's forced conversions, [k, forced digit]."""
+    code = _backend_callable(backend)
+    table = checked_residue(residue)
+    if not 0 <= trim < TRIM_CODES:
+        raise ValueError(f"trim {trim} lies outside 0..{TRIM_CODES - 1}")
+    return np.array([[_checked_code(code, table[k, digit, trim]) for digit in range(FORCED_DIGITS)]
+                     for k in range(CAL_STEPS)], dtype=int)

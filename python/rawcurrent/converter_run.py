@@ -21,7 +21,9 @@ ENVIRONMENT = ["SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"
 # Bench timing shared by every converter run
 # clock period, 20 MS/s (the Vclk pulse of include_logic.sp and blocks/backend.sp)
 PERIOD      = 50e-9
-TSTART      = 200e-9
+# The clock starts 4 periods before reset release: the bias settles as well
+# without it, and a clocked period before release costs as much as any other.
+TSTART      = 600e-9
 # reset is released 700 ns after the supply ramp, once the bias has settled:
 # released 210 ns after it, the first forced conversions of the trim search read
 # up to 8 back-end codes off (design failure 27)

@@ -16,7 +16,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: test rtl-check logic-figures cosim layout layout-plot sine staircase calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
-        calibration_minus2 calibration_plus2 staircase_mismatch integration integration_bypass crossings clean
+        calibration_minus2 calibration_plus2 staircase_mismatch integration integration_bypass crossings hold_kick clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -119,6 +119,18 @@ crossings: cosim
 	    --out $(CROSSINGS_OUT)/ff_n40C_1v71
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_n40C_1v71_rclow -j 4 --out $(CROSSINGS_OUT)/ss_n40C_1v71_rclow
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_125C_1v89_rchigh -j 4 --out $(CROSSINGS_OUT)/ff_125C_1v89_rchigh
+
+# the held value of a stage against an input step right after its hold edge,
+# on the extracted core and on the schematic, printed side by side
+HOLD_KICK_OUT := $(BUILD)/signoff/hold_kick/$(CORNER)
+hold_kick: layout
+	signoff sim signoff/adc.toml hold_kick --corner $(CORNER) --out $(HOLD_KICK_OUT)/extracted
+	signoff sim signoff/adc.toml hold_kick --corner $(CORNER) --schematic --out $(HOLD_KICK_OUT)/schematic
+	@awk 'FNR == 1 { view++ } /^[a-z_]+ = / { value[view, $$1] = $$3; if (view == 1) names[++count] = $$1 } \
+	     END { printf "%-22s %12s %12s\n", "$(CORNER)", "extracted", "schematic"; \
+	           for (i = 1; i <= count; i++) printf "%-22s %12s %12s\n", names[i], value[1, names[i]], value[2, names[i]] }' \
+	    $(HOLD_KICK_OUT)/extracted/spec/hold_kick/$(CORNER)/run.log \
+	    $(HOLD_KICK_OUT)/schematic/spec/hold_kick/$(CORNER)/run.log
 
 # ----------------------------------------------------------------------------
 # Housekeeping

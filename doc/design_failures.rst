@@ -298,3 +298,70 @@ with the release moved), every forced conversion read 23 or 24 and 7 or 8,
 every difference lay between 15 and 17, and cycles stayed at 97. The benches
 now release reset 700 ns after the supply ramp, and the datasheet asks for
 that delay between supply and reference being up and reset release.
+
+28. Held memory gate kicked by the next input step
+==================================================
+
+In stages 2 to 4 and the flash the input steps by up to 64 uA within a
+nanosecond after the hold edge, when the previous residue returns to its
+tracking state. The first drawing of sh_core coupled each held memory gate to
+the diode gate of its own side, so that step moved the held value (design
+review R17: the d1 = +1 stage-2 input read 0.53 mV, 0.8 % of the jump, smaller
+than on the schematic). The coupling had four parts. The metal3 straps of gp
+and inp ran side by side for 10.7 um (0.85 fF, found by moving the inp strap
+away). Every row put a diode unit beside a memory unit four times (about
+0.09 fF a pair, found by regrouping the units). The switch strips and the gate
+stubs crossed the other gate's tracks. The rest was the switch and its dummy.
+
+The memory gate tracks now run on metal3 over a vss plane on metal2, between
+two metal3 vss shields, and the diode gate stubs pass under the plane to their
+metal2 tracks beyond it. The memory gate straps are on metal4 over a metal3 vss
+strap, so the diode gate and drain tracks that pass under them on their way out
+are screened. The diode units fill one half of each row and the memory units
+the other, the halves swapped between the rows, with a third dummy finger in
+the middle. The centroid of every device stays at the array's centre, and each
+device has one unit beside an end dummy, one beside the middle dummy and two
+inside. The switches and their dummies sit beside the array between the two
+straps of their side, mirrored about the centre. The gate stubs of a p net and
+its n twin end level, so gp and gn see the same plane (15.50 and 15.49 fF to
+vss, 1.41 and 1.38 fF to their own drains).
+
+The table gives the couplings extracted from both drawings (``signoff extract
+signoff/sh_core.toml sh_core``, commits 090cddd and ab02cd1). The switch and
+its dummy alone, with their strips and jogs, extract 0.21 fF between their gate
+and input terminals, so the new drawing adds 0.15 and 0.13 fF beyond them.
+
+==========  ===================  ===================
+Coupling    090cddd (fF)         ab02cd1 (fF)
+==========  ===================  ===================
+gp to inp   2.136                0.363
+gn to inn   2.122                0.341
+gp to inn   0.323                0.031
+gn to inp   0.408                0.011
+==========  ===================  ===================
+
+The hold_kick bench measures the effect on a stage. Two copies of a stage,
+each loaded by a next-stage sh_core and sh_out, track +24 uA (then -24 uA in
+the next period). About 0.6 to 0.8 ns after the hold edge the input of one copy
+moves by 64 uA towards the other sign, through the 1 Mohm || 0.5 pF Norton
+sources. The kick is the difference between the copies at the next stage's
+sampling instant, in the held gate voltage difference (change from just before
+the step) and in the output current. The figures come from ``make hold_kick
+CORNER=...`` on commit 9540b2e, and the first row from the same bench with the
+layout script of commit 090cddd. On the schematic the kick reads 0 at tt and
+ss, and 0.0001 mV and 0.0003 uA at ff.
+
+=======================  ===================  ==================
+Core, corner             Gate kick (mV)       Output kick (uA)
+=======================  ===================  ==================
+090cddd, tt              -0.528, +0.522       -0.973, +0.979
+ab02cd1, tt              -0.113, +0.111       -0.208, +0.208
+ab02cd1, ss -40 C 1.71   -0.095, +0.095       -0.206, +0.207
+ab02cd1, ff 125 C 1.89   -0.135, +0.132       -0.202, +0.203
+=======================  ===================  ==================
+
+Each cell gives the step down and the step up. The kick falls to about a
+fifth, and more than half of the coupling that is left belongs to the switch
+itself. The sh_linearity row on the extracted core reads 0.0578, 0.0539 and
+0.0496 uA at tt, ss and ff (sign-off run of ``signoff/sh_core.toml`` on commit
+ab02cd1). The converter benches have not been rerun on the new drawing.

@@ -68,7 +68,7 @@ of the specification that are not met or not built yet are listed in
 | Supply ripple 100 mV p-p (stretch) | tt 0 LSB and 0.0000 LSB (trim 13); ss 0 LSB and 0.0000 LSB (trim 19); ff 0 LSB and 0.0000 LSB (trim 21) | 1 LSB, 0.35 LSB | schematic with the logic, trim from the replay | ripple_100mv bench, sign-off run |
 | Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.3730, 1.2919, 2.1750 % (trims 13, 13, 11); ss: 0.3506, 1.0171, 1.8293 % (trims 19, 19, 17); ff: 1.5966 % at seed 1 (trim 26); seeds 2 and 3 gave no figure, the back end's codes not monotonic in a window (seeds 1 to 3; missed, pending) | 1 % | schematic, block runs | residue_jump bench, sign-off run |
 | Same, at trim 16 before calibration (stretch, printed only) | tt: 0.9821, 2.0263, 3.4039 %; ss: 0.4953, 0.3403, 1.6293 %; ff: 1.1385 % at seed 1 (seeds 1 to 3) | | schematic, block runs | same run |
-| S/H deviation from best-fit line, stage 1, ±64 uA, loaded by sh_out, the residue cell with its trim DAC at code 16 and both comparators | 0.0767, 0.0745, 0.0696 uA (tt, ss, ff) | 0.5 uA | extracted core, the rest schematic | sh_linearity bench in the sign-off run of `signoff/sh_core.toml` |
+| S/H deviation from best-fit line, stage 1, ±64 uA, loaded by sh_out, the residue cell with its trim DAC at code 16 and both comparators | 0.0578, 0.0539, 0.0496 uA (tt, ss, ff) | 0.5 uA | extracted core, the rest schematic | sh_linearity bench in `signoff run signoff/sh_core.toml` on commit ab02cd1 |
 | Drawn core: DRC errors (kit KLayout deck, Magic full rules), LVS | 0 and 0, match | 0, match | layout | same run |
 | Drawn core: area | 1007.5 um² | | layout | same run |
 | Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` in the same `.ci/run` |
@@ -106,7 +106,10 @@ Run the tests (logic self-check, reset test, measurement scripts):
 
 The stage-1 S/H core is drawn by `layout/sh_core.tcl` from the kit's device
 generators; `make layout` writes it to `build/layout/`, and `make layout-plot`
-renders `doc/sh_core_layout.png` with the KLayout Python module.
+renders `doc/sh_core_layout.png` with the KLayout Python module. `make
+hold_kick` steps a stage's input by 64 uA right after its hold edge and prints
+the kick on the held value for the extracted core and the schematic side by
+side (design failure 28).
 
 CI runs `.ci/run`, which installs what it needs, builds the logic for
 co-simulation and the layout, runs `make test` and then `signoff run` on every configuration in

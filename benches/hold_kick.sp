@@ -89,7 +89,8 @@ meas tran read_down when v(ph1)=$&half fall=1 from=$&from_down
 meas tran read_up   when v(ph1)=$&half fall=1 from=$&from_up
 let step_delay_down_ns = 1e9 * ($&edge + 0.75e-9 - hold_down)
 let step_delay_up_ns   = 1e9 * ($&edge + $&period + 0.75e-9 - hold_up)
-print step_delay_down_ns step_delay_up_ns
+echo step_delay_down_ns = $&step_delay_down_ns
+echo step_delay_up_ns = $&step_delay_up_ns
 
 * Held gate difference just before the step and at the next stage's sampling
 * instant, in both copies. The quiet copy's change is the droop and settling

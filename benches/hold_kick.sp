@@ -6,6 +6,8 @@ Hold kick: held stage value against an input step right after the hold edge
 * one copy steps by 64 uA, as the previous residue returns to its tracking
 * state, and the other copy's input stays. Their held gate voltages and output
 * currents differ by the kick that the step couples onto the memory gates.
+* edge is the tt hold edge (ph2 falling). Other corners move it by up to
+* 0.15 ns, so the step's delay is printed at every corner.
 .param period=50n edge=400.83n step=64u level=24u
 
 * ---- supply, reference, clock ------------------------------------------------------

@@ -347,7 +347,7 @@ moves by 64 uA towards the other sign, through the 1 Mohm || 0.5 pF Norton
 sources. The kick is the difference between the copies at the next stage's
 sampling instant, in the held gate voltage difference (change from just before
 the step) and in the output current. The figures come from ``make hold_kick
-CORNER=...`` on commit 9540b2e, and the first row from the same bench with the
+CORNER=...`` on commit 8617fd0, and the first row from the same bench with the
 layout script of commit 090cddd. On the schematic the kick reads 0 at tt and
 ss, and 0.0001 mV and 0.0003 uA at ff.
 

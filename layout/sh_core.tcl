@@ -168,8 +168,6 @@ set ring_y0 -0.6
 set ring_x1 [expr {$row_width + 4.7}]
 set ring_y1 37.0
 
-proc net_side {net} { return [expr {[string index $net end] eq "p" ? "left" : "right"}] }
-
 # horizontal track from the column of its net to the farthest point it feeds
 proc track {layer net y half xs} {
     global column_x

@@ -305,8 +305,8 @@ that delay between supply and reference being up and reset release.
 In stages 2 to 4 and the flash the input steps by up to 64 uA within a
 nanosecond after the hold edge, when the previous residue returns to its
 tracking state. The first drawing of sh_core coupled each held memory gate to
-the diode gate of its own side, so that step moved the held value (design
-review R17: the d1 = +1 stage-2 input read 0.53 mV, 0.8 % of the jump, smaller
+the diode gate of its own side, so that step moved the held value (in design
+review R17 the d1 = +1 stage-2 input read 0.53 mV, 0.8 % of the jump, smaller
 than on the schematic). The coupling had four parts. The metal3 straps of gp
 and inp ran side by side for 10.7 um (0.85 fF, found by moving the inp strap
 away). Every row put a diode unit beside a memory unit four times (about
@@ -360,8 +360,9 @@ ab02cd1, ss -40 C 1.71   -0.095, +0.095       -0.206, +0.207
 ab02cd1, ff 125 C 1.89   -0.135, +0.132       -0.202, +0.203
 =======================  ===================  ==================
 
-Each cell gives the step down and the step up. The kick falls to about a
-fifth, and more than half of the coupling that is left belongs to the switch
-itself. The sh_linearity row on the extracted core reads 0.0578, 0.0539 and
-0.0496 uA at tt, ss and ff (sign-off run of ``signoff/sh_core.toml`` on commit
-ab02cd1). The converter benches have not been rerun on the new drawing.
+Each cell gives the step down and the step up. The first row agrees with the
+0.53 mV of R17. The kick falls to about a fifth, and more than half of the
+coupling that is left belongs to the switch itself. The sh_linearity row on
+the extracted core reads 0.0578, 0.0539 and 0.0496 uA at tt, ss and ff
+(sign-off run of ``signoff/sh_core.toml`` on commit ab02cd1). The converter
+benches have not been rerun on the new drawing.

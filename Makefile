@@ -16,7 +16,8 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: test rtl-check logic-figures cosim layout layout-plot sine staircase calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
-        calibration_minus2 calibration_plus2 staircase_mismatch integration integration_bypass crossings clean
+        calibration_minus2 calibration_plus2 cal_steps cal_steps_corners cal_steps_mismatch staircase_mismatch integration integration_bypass \
+        crossings clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -88,8 +89,22 @@ SWEEPS := signoff/long/sweeps.toml
 sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
-comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2:
+comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2 cal_steps:
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
+
+# the calibration currents at the three corners and the two crossings, one
+# folder a point
+CAL_STEPS_OUT := $(BUILD)/signoff/cal_steps
+cal_steps_corners:
+	signoff sim $(SWEEPS) cal_steps --corner tt_027C_1v80 --out $(CAL_STEPS_OUT)/tt_027C_1v80
+	signoff sim $(SWEEPS) cal_steps --corner ss_n40C_1v71 --out $(CAL_STEPS_OUT)/ss_n40C_1v71
+	signoff sim $(SWEEPS) cal_steps --corner ff_125C_1v89 --out $(CAL_STEPS_OUT)/ff_125C_1v89
+	signoff sim $(SWEEPS) cal_steps --corner ss_n40C_1v71 --at temp=125 --out $(CAL_STEPS_OUT)/ss_125C_1v71
+	signoff sim $(SWEEPS) cal_steps --corner ff_125C_1v89 --at vdd=1.71 --at temp=-40 --out $(CAL_STEPS_OUT)/ff_n40C_1v71
+
+# 20 fixed mismatch draws of the calibration currents at tt, two at a time
+cal_steps_mismatch:
+	signoff sim $(SWEEPS) cal_steps --corner tt_027C_1v80 --samples 20 -j 2 --out $(BUILD)/signoff/cal_steps_mismatch
 
 # two fixed mismatch draws at ss -40 C 1.71 V, one run each at a time
 staircase_mismatch: cosim

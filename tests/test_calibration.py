@@ -26,10 +26,15 @@ def ideal_code(x2):
     return min(31, max(0, math.floor((x2 + 64.0) / 4.0)))
 
 
-def standin_residue(gain_error, cal_base=28.125):
+# calibration currents at tt, uA
+CAL_BASE = 15.15
+CAL_STEP = 0.32
+
+
+def standin_residue(gain_error, cal_base=CAL_BASE):
     table = np.empty((8, 2, 32))
     for k in range(8):
-        x1 = cal_base + 0.25 * k
+        x1 = cal_base + CAL_STEP * k
         for trim in range(32):
             gain = 2.0 * (1.0 + (trim - 16) * 0.0025 + gain_error)
             table[k, 0, trim] = gain * x1
@@ -58,25 +63,28 @@ def test_one_count_per_step_settles_at_mid_code():
     assert prediction.sums == (128, 136, 132, 130, 129)
 
 
-def test_ideal_standin_settles_one_step_high():
-    # A sum of 128 keeps the bit, and +0.25 % of gain still sums to 128
+def test_ideal_standin_settles_two_steps_high():
+    # A sum of 128 keeps the bit. At trim 18 (+0.5 % of gain) every difference
+    # is still 16; at trim 19 the d1 = +1 point at k = 3 reads -32.02 uA, one
+    # code lower, so the sum is 129.
     prediction = predict_trim(IDEAL_TRANSITIONS, standin_residue(0.0))
-    assert prediction.trim == 17
-    assert prediction.sums == (128, 130, 129, 129, 128)
+    assert prediction.trim == 18
+    assert prediction.trials == (16, 24, 20, 18, 19)
+    assert prediction.sums == (128, 130, 129, 128, 129)
 
 
 def test_gain_error_moves_trim_the_opposite_way():
     high = predict_trim(IDEAL_TRANSITIONS, standin_residue(0.01))
     low = predict_trim(IDEAL_TRANSITIONS, standin_residue(-0.01))
-    assert high.trim == 13
-    assert high.sums == (129, 127, 128, 129, 128)
-    assert low.trim == 21
+    assert high.trim == 14
+    assert high.sums == (129, 127, 128, 128, 129)
+    assert low.trim == 22
 
 
 def test_trim_falls_as_gain_rises():
     errors = [-0.03, -0.02, -0.01, 0.0, 0.01, 0.02, 0.03]
     trims = [predict_trim(IDEAL_TRANSITIONS, standin_residue(e)).trim for e in errors]
-    assert trims == [29, 25, 21, 17, 13, 9, 5]
+    assert trims == [30, 26, 22, 18, 14, 10, 6]
     reverse = [predict_trim(IDEAL_TRANSITIONS, standin_residue(e)).trim for e in reversed(errors)]
     assert reverse == trims[::-1]
 
@@ -108,7 +116,7 @@ def test_sum_of_128_keeps_bit_and_129_clears_it():
 
 def test_callable_and_transitions_agree():
     for gain_error in (-0.02, 0.0, 0.015):
-        table = standin_residue(gain_error, cal_base=16.125)
+        table = standin_residue(gain_error)
         assert predict_trim(ideal_code, table) == predict_trim(IDEAL_TRANSITIONS, table)
 
 

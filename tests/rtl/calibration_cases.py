@@ -22,7 +22,7 @@ THRESHOLD   = 16.0
 DAC_UNIT    = 32.0
 FLASH_STEP  = 32.0
 TRIM_STEP   = 0.0025
-CAL_STEP    = 0.25
+CAL_STEP    = 0.32
 
 
 def stage(x, gain_error, offset_high, offset_low):
@@ -77,13 +77,11 @@ ROUGH_BACKEND = dict(gain2=0.004, gain3=-0.006, gain4=0.008,
 
 def cases():
     rows = []
-    for gain1 in (-0.03, -0.02, -0.01, -0.005, 0.0, 0.005, 0.01, 0.02, 0.03):
-        rows.append(dict(cal_base=28.125, rest=0.0, gain1=gain1, **IDEAL_BACKEND))
-    for gain1 in (-0.03, -0.0125, 0.0075, 0.03):
-        rows.append(dict(cal_base=16.125, rest=0.0, gain1=gain1, **IDEAL_BACKEND))
+    for gain1 in (-0.03, -0.02, -0.0125, -0.005, 0.0, 0.0075, 0.01, 0.02, 0.03):
+        rows.append(dict(cal_base=15.15, rest=0.0, gain1=gain1, **IDEAL_BACKEND))
     for gain1 in (-0.025, 0.0, 0.015):
-        rows.append(dict(cal_base=28.125, rest=0.5, gain1=gain1, **ROUGH_BACKEND))
-    rows.append(dict(cal_base=16.125, rest=-0.25, gain1=0.02, **ROUGH_BACKEND))
+        rows.append(dict(cal_base=15.15, rest=0.5, gain1=gain1, **ROUGH_BACKEND))
+    rows.append(dict(cal_base=15.15, rest=-0.25, gain1=0.02, **ROUGH_BACKEND))
     return rows
 
 

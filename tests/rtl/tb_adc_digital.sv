@@ -16,7 +16,7 @@ module tb_adc_digital;
     localparam real DAC_UNIT       = 32.0;
     localparam real FLASH_STEP     = 32.0;
     localparam real TRIM_STEP      = 0.0025;
-    localparam real CAL_STEP       = 0.25;
+    localparam real CAL_STEP       = 0.32;
     localparam int  CYCLE_LIMIT    = 97;
     localparam int  LATENCY        = 3;
     localparam int  SKIP_LIMIT     = 3;
@@ -57,7 +57,7 @@ module tb_adc_digital;
     // round identically.
 
     real input_current = 0.0;
-    real cal_base      = 28.125;
+    real cal_base      = 15.15;
     real gain_error  [0:4];
     real offset_high [0:4];
     real offset_low  [0:4];
@@ -86,7 +86,7 @@ module tb_adc_digital;
         end
         for (int i = 1; i <= 3; i++)
             offset_flash[i] = 0.0;
-        cal_base      = 28.125;
+        cal_base      = 15.15;
         input_current = 0.0;
     endtask
 

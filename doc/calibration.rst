@@ -52,7 +52,71 @@ The same resolution sets how far the trim may land from the gain's best
 setting: at ff 125 C 1.89 V the long staircase read trim 21 without device
 bypass and 19 with it, and trim 19 lost code 1 (design failure 26).
 
-4. Input offset
+4. Calibration currents
+=======================
+
+The calibration DAC steers a base current and three binary steps (k0, k1, k2)
+into the stage-1 p input, so the eight points lie at base + k x step. A back-end
+code is 4 uA wide at the stage-2 input, and its ideal transitions lie at even
+currents referred to the stage-1 input with either forced digit. The eight
+points tile one back-end code only if each step, times the stage-1 gain, is at
+least 0.5 uA, which is 0.26 uA at the input at the lowest trim (gain 1.92).
+A smaller step leaves a gap, and a transition inside it holds every sum at 128
+over several trims (design review, R17). The steps should also be even, and no
+point should lie within about 0.1 uA of an ideal transition.
+
+The cal_steps bench drives cal_dac from the bias cell into the stage-1 input,
+which the S/H diodes, the Ie sources and the 1 Mohm || 0.5 pF source hold at
+its operating voltage (0.58 to 0.69 V over the points below). It settles each
+k for 200 ns and prints the eight currents, the seven steps and each point's
+distance from the nearest even uA (clearance). The first cut drew the steps
+from single W=0.42 copies at L=6.4, 3.2 and 1.6. The present design draws
+them from one, two and four units of W=2 L=9.5, with the base at 15.15 uA at
+tt. Both sets of figures are schematic, from ``make cal_steps_corners`` and
+``make cal_steps_mismatch`` on commit f3d17a3 (first cut) and commit 45f51cd
+(present design).
+
+The table gives the smallest and largest of the seven steps and the smallest
+clearance, in uA at the stage-1 input.
+
+=======================  =====  =====  =========  =====  =====  =========
+\                        First cut                Present design
+-----------------------  -----------------------  -----------------------
+Point                    Min    Max    Clearance  Min    Max    Clearance
+=======================  =====  =====  =========  =====  =====  =========
+tt 27 C 1.80 V           0.216  0.236  0.061      0.323  0.323  0.122
+ss -40 C 1.71 V          0.218  0.250  0.005      0.329  0.330  0.146
+ff 125 C 1.89 V          0.196  0.299  0.186      0.318  0.318  0.071
+ss 125 C 1.71 V          0.161  0.198  0.070      0.328  0.329  0.139
+ff -40 C 1.71 V          0.226  0.282  0.112      0.314  0.315  0.062
+=======================  =====  =====  =========  =====  =====  =========
+
+The next table gives the 20 mismatch draws at tt (seeds 1 to 20). The step
+from k = 3 to 4 swaps k2 for k1 and k0, so it carries the mismatch of every
+device and spreads the most.
+
+=====================================  =========  ==============
+Figure                                 First cut  Present design
+=====================================  =========  ==============
+Smallest step, mean                    0.205      0.314
+Smallest step, σ                       0.015      0.009
+Smallest step, worst draw              0.165      0.289
+Step from k = 3 to 4, σ                0.042      0.012
+Largest over smallest step, worst      1.58       1.12
+Base (k = 0), σ                        0.41       0.39
+=====================================  =========  ==============
+
+In the present design the smallest step at any corner is 0.314 uA (ff -40 C
+1.71 V). Less 3σ of the k = 3 to 4 step (3.7 % of the step at tt) it is
+0.279 uA, above 0.26 uA. The points run from 15.15 to 17.41 uA at tt and from
+14.83 to 17.66 uA over the five points of the table, so the flash input stays
+within 64 uA with d1 = 0. The base moves by 0.6 uA over corners, which is more
+than the free room between two points, so the clearance is 0.12 uA or more at
+tt and at ss and 0.06 to 0.07 uA at the fast corners. The base's own mismatch (σ
+0.39 uA) moves all eight points together and leaves no clearance in some
+draws, as does an input offset. The tiling does not depend on it.
+
+5. Input offset
 ===============
 
 ``make calibration_minus2`` and ``make calibration_plus2`` hold the input at
@@ -73,9 +137,15 @@ the first bit. The first bit's sum in all three is low for the start-up
 reason of section 2; the runs were not repeated with the later reset
 release.
 
-5. Not run
+6. Not run
 ==========
 
 The staircase with one fixed mismatch draw at ss -40 C 1.71 V and the
 calibration in the loop (``make staircase_mismatch``) was not run after the
 changes of this note. The offset runs were not repeated at ss and ff.
+
+The calibration currents of section 4 were measured on the block alone. The
+converter benches (calibration, staircase, residue_jump) were not run with
+them, so the trims of sections 3 and 5 and the dead band of the extracted-core
+staircase (design review, R17) are figures of the first-cut currents. The
+calibration currents were not simulated on the extracted core.

@@ -298,3 +298,21 @@ with the release moved), every forced conversion read 23 or 24 and 7 or 8,
 every difference lay between 15 and 17, and cycles stayed at 97. The benches
 now release reset 700 ns after the supply ramp, and the datasheet asks for
 that delay between supply and reference being up and reset release.
+
+28. Calibration steps narrower than an eighth of a back-end code
+================================================================
+
+The first-cut calibration steps were single W=0.42 copies of the vbp
+reference at L=6.4, 3.2 and 1.6, sized at tt. Into the stage-1 input they gave
+steps of 0.216 to 0.236 uA at tt and 0.161 uA at ss 125 C 1.71 V, against the
+0.26 uA that makes the eight points tile one back-end code at the lowest trim.
+With the points 0.85 uA short of a whole code at the stage-2 input, the
+staircase on the extracted core at tt ended at trim 22 (design review, R17).
+The narrow devices did not track the reference's 2 um fingers, so their ratio
+moved by about 40 % over corners, and the step from k = 3 to 4, where k2
+replaces k1 and k0, spread with a σ of 0.042 uA over 20 draws because the
+three devices were small and unlike. The steps are now one, two and four
+repeated units of W=2 L=9.5, which read 0.314 to 0.330 uA over the corners
+and crossings with a σ of 0.012 uA on that step, and the base is lowered to
+15.15 uA to keep the points off the ideal transitions (cal_steps bench,
+start-up calibration note, section 4).

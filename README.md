@@ -86,7 +86,7 @@ diode loops and the comparator's current in reset and evaluation are in
 the block benches at the corner crossings in `doc/crossings.rst`; the design
 review and what covers each finding in `doc/design_review.rst`; failures met
 during design in `doc/design_failures.rst`; the calibration against its replay, with
-the input offset runs, in `doc/calibration.rst`.
+the input offset runs and the calibration currents, in `doc/calibration.rst`.
 
 ## 3. Getting started
 

@@ -116,6 +116,27 @@ tt and at ss and 0.06 to 0.07 uA at the fast corners. The base's own mismatch (Ï
 0.39 uA) moves all eight points together and leaves no clearance in some
 draws, as does an input offset. The tiling does not depend on it.
 
+With the present currents the calibration and staircase benches were run at
+tt with the extracted sh_core and no device bypass (``signoff sim
+signoff/adc.toml calibration`` and ``staircase``, commit 63d3792). The table
+gives the converter's sums beside the replay on block runs.
+
+=========  ========================  =====
+Run        Sums, bit 4 to bit 0      Trim
+=========  ========================  =====
+Converter  127, 129, 129, 128, 129   18
+Replay     127, 128, 130, 130, 129   24
+=========  ========================  =====
+
+The search took 97 cycles. The first-cut currents held every sum at 128 from
+trim 16 to 22 on the same core (design review, R17), while trial 20 now sums
+to 129. The staircase at trim 18 returned 62 codes (codes 2 and 57 missing)
+with a worst error of 1 LSB. The replay differs from the converter by one
+count at bit 3, which moves the trim by 6 steps (calibration_trim, pending).
+The coupling of the held gates to the diode gates in the drawn core, the
+second cause in R17, is not mended, and the missing codes were not traced
+further.
+
 5. Input offset
 ===============
 
@@ -144,8 +165,7 @@ The staircase with one fixed mismatch draw at ss -40 C 1.71 V and the
 calibration in the loop (``make staircase_mismatch``) was not run after the
 changes of this note. The offset runs were not repeated at ss and ff.
 
-The calibration currents of section 4 were measured on the block alone. The
-converter benches (calibration, staircase, residue_jump) were not run with
-them, so the trims of sections 3 and 5 and the dead band of the extracted-core
-staircase (design review, R17) are figures of the first-cut currents. The
-calibration currents were not simulated on the extracted core.
+With the currents of section 4 the calibration and staircase benches were run
+at tt only, and residue_jump, the offset runs and the runs at ss and ff were
+not repeated. The trims of sections 3 and 5 are figures of the first-cut
+currents.

@@ -16,7 +16,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: test rtl-check logic-figures cosim layout layout-plot sine staircase calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
-        calibration_minus2 calibration_plus2 staircase_mismatch integration integration_bypass crossings clean
+        calibration_minus2 calibration_plus2 staircase_mismatch trim_steps integration integration_bypass crossings clean
 
 # ----------------------------------------------------------------------------
 # Tests: measurement code and logic
@@ -94,6 +94,13 @@ comparator comparator_supply clkgen chain diode_step stage1_gain calibration_min
 # two fixed mismatch draws at ss -40 C 1.71 V, one run each at a time
 staircase_mismatch: cosim
 	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 2 --seed $(SEED) -j 2
+
+# stage-1 jump over the 32 trim codes at 20 fixed draws at tt, two runs at a
+# time, then the smallest and largest step over the draws
+TRIM_STEPS_OUT := $(BUILD)/signoff/trim_steps
+trim_steps:
+	signoff sim $(SWEEPS) $@ --corner tt_027C_1v80 --samples 20 -j 2 --out $(TRIM_STEPS_OUT)
+	$(PYTHON) benches/trim_steps.py $(TRIM_STEPS_OUT) --draws 20
 
 # trapezoidal rule and gear, each at reltol 1e-3 and 1e-4, without device
 # bypass, two runs at a time

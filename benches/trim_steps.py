@@ -15,6 +15,10 @@ from rawcurrent.trim_steps import read_draw, step_sigma, worst_draws  # noqa: E4
 RECORD = "trim_steps.data"
 
 
+def between(code):
+    return f"{code} to {code + 1}"
+
+
 def draw_order(path):
     name = path.parent.name
     stem, _, number = name.rpartition("_")
@@ -40,14 +44,16 @@ def main(argv):
 
     # ---- each draw
     for draw in draws:
-        print(f"{draw.name}: smallest {draw.smallest:.3f} ({draw.smallest_code} to {draw.smallest_code + 1}), "
-              f"largest {draw.largest:.3f} ({draw.largest_code} to {draw.largest_code + 1})")
+        print(f"{draw.name}: smallest {draw.smallest:.3f} ({between(draw.smallest_code)}), "
+              f"largest {draw.largest:.3f} ({between(draw.largest_code)})")
 
     # ---- over the draws
     widest = int(sigma.argmax())
-    print(f"smallest_step = {low.smallest:.3f}  ({low.name}, {low.smallest_code} to {low.smallest_code + 1})")
-    print(f"largest_step = {high.largest:.3f}  ({high.name}, {high.largest_code} to {high.largest_code + 1})")
-    print(f"largest_step_sigma = {sigma[widest]:.3f}  ({widest} to {widest + 1})")
+    figures = [("smallest_step", low.smallest, f"{low.name}, {between(low.smallest_code)}"),
+               ("largest_step", high.largest, f"{high.name}, {between(high.largest_code)}"),
+               ("largest_step_sigma", sigma[widest], between(widest))]
+    for name, value, where in figures:
+        print(f"{name} = {value:.3f}  ({where})")
     return 0
 
 

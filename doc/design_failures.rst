@@ -298,3 +298,32 @@ with the release moved), every forced conversion read 23 or 24 and 7 or 8,
 every difference lay between 15 and 17, and cycles stayed at 97. The benches
 now release reset 700 ns after the supply ramp, and the datasheet asks for
 that delay between supply and reference being up and reset release.
+
+28. Binary trim DAC not monotonic
+=================================
+
+The first trim DAC copied the residue mirror diode into five binary legs of
+different shapes: bit 0 at W = 0.42, L = 1.68 um, bit 1 at L = 0.84 um, and
+bits 2 to 4 at L = 0.5 um with bit 4 two 1 um fingers (1 um² of
+pfet_01v8_lvt). The legs did not keep their ratios even without mismatch. The
+trim-step bench read a step of 0.53 nominal steps from code 15 to 16 and 1.14
+at every second code at tt, and -0.37 from code 15 to 16 at ff 125 C 1.89 V.
+Over 20 fixed draws at tt the step from 15 to 16 had a standard deviation of
+0.245 nominal steps and fell to -0.003 in one draw. The DAC is now built from
+one unit finger, with bits 3 and 4 decoded into three thermometer segments, and
+bit 2 and every segment half drawn as the same 4-finger instance (section 7 of
+the operating data).
+
+29. Wide and narrow legs parting at the corners
+===============================================
+
+The first segmented DAC drew each segment as one 8-finger device of the unit
+finger. At tt every step read 0.97 nominal steps, but at ss -40 C 1.71 V the
+step onto a segment read 1.06 and at ff 125 C 1.89 V 0.96, against 0.99 and
+1.00 for the step onto the 4-finger bit 2. The kit scales a device's corner
+threshold shift with its total width and area, not with its finger width, so
+devices of equal fingers and unequal finger counts move apart at the corners.
+Bit 2 and each half of a segment are now the same 4-finger instance with its
+own cascode, and the steps onto a segment read 0.99 at ss and 1.00 at ff. Bits
+0 and 1 are still single devices of one and two fingers, and their steps read
+0.84 and 0.92 at ss and 1.10 and 1.05 at ff.

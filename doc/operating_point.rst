@@ -57,9 +57,9 @@ Period    +60 uA (uA)   -60 uA (uA)
 ========  ============  ============
 
 The residue at 50 ns lies within 0.015 uA (0.03 %) of the long-period value,
-inside the 0.1 % settling target. The same comparison at ss and ff has not
-been run. The step responses of the two cascoded diode loops are given in
-section 5.
+inside the 0.1 % settling target. At ss -40 C 1.71 V the comparison is given
+in section 7.5, and at ff it has not been run. The step responses of the two
+cascoded diode loops are given in section 5.
 
 3. Branch currents
 ==================
@@ -252,3 +252,193 @@ sample. The loads carry 3.5 to 9.3 uA more in evaluation than in reset. This
 agrees with the latch kickback noted in the cell, which pulls the load nodes
 down as the tail turns on, after which the loads recharge them. The load node
 waveforms were not examined.
+
+7. Trim DAC matching
+====================
+
+The trim DAC adds 0 to 31 steps of 0.005 of the residue mirror diode current to
+each output of the stage-1 gain mirror, so that one code moves the gain by
+0.25 %. Every leg copies the diode through the same unit finger, a
+pfet_01v8_lvt of W = 0.42 um and L = 1.68 um, whose W/L is a quarter of a
+diode finger's. Bits 0 to 2 are binary legs of one, two and four fingers. Bits
+3 and 4 are decoded by kit-transistor gates into three thermometer legs of
+eight fingers, on from codes 8, 16 and 24. Every leg has its own cascode on
+vcpl at the diode cascode's current density, so the unit drains sit where the
+diode's drain does, and is steered to the output or dumped, so the load on
+the diode never changes with the code. The untrimmed stages 2 to 4 carry the
+two thermometer legs that code 16 turns on, held on (trim_fixed).
+
+The table gives the sizes and the reason for each.
+
+==================  =======  =====================  ==================  =================================================
+Leg                 Fingers  Mirror device          Cascode             Reason
+==================  =======  =====================  ==================  =================================================
+Bit 0               1        W 0.42, L 1.68, nf 1   W 0.5, L 0.7, nf 1  least area at W/L 0.25, the minimum width
+Bit 1               2        W 0.84, L 1.68, nf 2   W 1, L 0.7, nf 2    two unit fingers
+Bit 2               4        W 1.68, L 1.68, nf 4   W 2, L 0.7, nf 4    the 4-finger instance
+Legs 3, 4 and 5     8        two 4-finger           two, one per        repeated instance, so the legs keep their
+                             instances              instance            ratio at the corners (design failure 29)
+==================  =======  =====================  ==================  =================================================
+
+The switches are pfet_01v8_lvt at L = 0.35 um, W = 0.42 um on bits 0 to 2 and
+W = 1 um on the thermometer legs, as before.
+
+7.1 Sizing
+----------
+
+The worst step is the one onto a thermometer leg, where eight fingers replace
+the seven of bits 0 to 2, so 15 finger draws enter it on each side, and the
+jump sums the p and n sides. The 20-draw run of the binary DAC gave a standard
+deviation of 0.025 nominal steps for the bit-0 step, one finger a side, which
+is the measured unit. From it the worst step of the segmented DAC is expected
+at 0.025 x sqrt(15) = 0.097 nominal steps, and that of a binary DAC of the same
+fingers at 0.025 x sqrt(31) = 0.14. Both lie under the 0.17 that a half step
+at 3 sigma allows, but the binary one with little margin, and the thermometer
+legs cost only a leg and four gates more on each side. A smaller unit can't
+be used, because W/L 0.25 at the minimum width fixes L = 1.68 um. Note that the
+measured spread of a finger is about half of what its threshold spread
+(10.89 mV um over sqrt(W L), 13 mV) and its DC gm/Id would give, since the
+jump is an incremental gain.
+
+7.2 Steps over mismatch
+-----------------------
+
+The trim-step bench (``benches/trim_steps.sp``) holds the residue cell and
+the trim DAC with the bias cell, fed by 80 uA bench sinks on the diode nodes
+and loaded by stage 2's sh_core and sh_out, tracking. In one run it sweeps the
+code from 0 to 31 at d1 = +1 and again at d1 = -1, and takes the jump as half
+the difference of the residue. A step is the change of the jump from one code
+to the next, in units of 0.25 % of the code-16 jump. ``make trim_steps`` runs
+20 fixed draws at tt and prints the smallest and largest step of each draw
+and over the draws. The table gives the figures, all schematic, for the
+binary DAC (commit ef8a732) and the segmented DAC (commit bdbe07e).
+
+===============================  ==========================  ==========================
+Figure (nominal steps)           Binary DAC                  Segmented DAC
+===============================  ==========================  ==========================
+Smallest step, 20 draws          -0.003 (draw 4, 15 to 16)   0.729 (draw 8, 7 to 8)
+Largest step, 20 draws           1.397 (draw 6, 3 to 4)      1.162 (draw 17, 23 to 24)
+Largest standard deviation       0.245 (15 to 16)            0.119 (23 to 24)
+Bit-0 step, standard deviation   0.025                       0.029
+===============================  ==========================  ==========================
+
+The steps onto the thermometer legs (7 to 8, 15 to 16 and 23 to 24) have
+standard deviations of 0.107, 0.099 and 0.119 and means of 0.95, 0.94 and
+0.95, so every step lies between 0.60 and 1.31 at 3 sigma, inside the half
+step. Note that 20 draws give the standard deviation only to about 16 %.
+
+The next table gives the smallest and largest step without mismatch at the
+three corners (``signoff sim signoff/long/sweeps.toml trim_steps --corner
+CORNER``), and the span from code 0 to code 31 in percent of the code-16
+jump.
+
+===============  ==========================  ==========================  =========  =========
+Corner           Binary DAC, steps           Segmented DAC, steps        Binary     Segmented
+                                                                         span (%)   span (%)
+===============  ==========================  ==========================  =========  =========
+tt 27 C 1.80 V   0.526 to 1.137              0.970 to 0.974              7.80       7.54
+ss -40 C 1.71 V  0.861 to 1.549              0.844 to 0.992              7.44       6.95
+ff 125 C 1.89 V  -0.367 to 1.328             0.998 to 1.097              8.14       8.22
+===============  ==========================  ==========================  =========  =========
+
+The binary DAC was not monotonic at ff even without mismatch (design failure
+28). In the segmented DAC every leg holds its ratio at tt. At ss and ff bits
+0 and 1, the only legs not drawn from the 4-finger instance, part from it by
+up to 16 % of a step, and the whole DAC moves with the corner against the
+L = 0.5 um diode (0.90 of its nominal current at ss, 1.06 at ff), so its span
+at ss falls short of the 7.75 % that 31 steps of 0.25 % make.
+
+The segmented DAC was also drawn 20 times at ss and ff (``signoff sim
+signoff/long/sweeps.toml trim_steps --corner CORNER --samples 20 -j 2 --out
+FOLDER``, then ``python3 benches/trim_steps.py FOLDER --draws 20``, commit
+bdbe07e). The table gives the figures over the draws, with the band of mean
+plus and minus 3 sigma over all steps. The binary DAC was drawn at tt only.
+
+===============  ========  ========  ===========  ============
+Corner           Smallest  Largest   Largest      Mean -3 sigma
+                 step      step      sigma        to +3 sigma
+===============  ========  ========  ===========  ============
+tt 27 C 1.80 V   0.729     1.162     0.119        0.60 to 1.31
+ss -40 C 1.71 V  0.689     1.232     0.149        0.52 to 1.42
+ff 125 C 1.89 V  0.815     1.168     0.091        0.71 to 1.26
+===============  ========  ========  ===========  ============
+
+Every band lies inside half a step, at ss by 0.02 only, where the spread of
+a finger is about a quarter larger than at tt.
+
+7.3 Gain at codes 0, 16 and 31
+------------------------------
+
+The table gives the residue gain of stage 1 from the stage1_gain bench
+(``signoff sim signoff/long/sweeps.toml stage1_gain --corner CORNER --at
+trim=0,16,31``), schematic, before (commit ef8a732) and after (commit
+bdbe07e). The DAC jump referred to the input read between 31.935 and 31.999 uA
+in every run.
+
+===============  ======  ======  ======  ======  ======  ======
+Corner           Code 0          Code 16         Code 31
+---------------  --------------  --------------  --------------
+\                Before  After   Before  After   Before  After
+===============  ======  ======  ======  ======  ======  ======
+tt 27 C 1.80 V   1.9362  1.9362  2.0162  2.0126  2.0930  2.0842
+ss -40 C 1.71 V  1.9210  1.9210  1.9992  1.9902  2.0688  2.0545
+ff 125 C 1.89 V  1.9102  1.9102  1.9902  1.9929  2.0714  2.0707
+===============  ======  ======  ======  ======  ======  ======
+
+The code-16 gain is also the gain of stages 2 to 4, whose trim_fixed is the
+same two legs. It moves by -0.18 % at tt, -0.45 % at ss and +0.14 % at ff, and
+its spread over the corners narrows from 1.3 % to 1.1 %, set mostly by the
+gain mirror itself (code 0). The trim range at ss is 6.7 % of the code-16 gain against
+7.4 % before.
+
+7.4 Load on the diode nodes
+---------------------------
+
+The gate area on each diode node rises from 2.8 to 21.9 um². At tt and code 16
+the DAC's mirror devices present 115 fF of gate capacitance (cgg from an
+operating point), and the imaginary part of the admittance at ip at 10 MHz
+rises by 108 fF when the DAC is added to the residue cell. Scaled by area, the
+binary DAC presented about 15 fF, so about 100 fF is added to each of ip and
+in. The DAC has 82 MOSFETs against 50 and trim_fixed 20 against 6, so the
+converter holds 74 more.
+
+7.5 Settling with the added load
+--------------------------------
+
+The diode step bench of section 5 was run on both DACs at ss -40 C 1.71 V,
+where the branch current is lowest, and at ff 125 C 1.89 V (``signoff sim
+signoff/long/sweeps.toml diode_step --corner CORNER``, schematic, commits
+ef8a732 and bdbe07e). The table gives the residue loop's settling error 20 ns
+after the step, in percent of the final value, and its overshoot.
+
+=====================  ==============  ==============  ==============  ==============
+Residue loop           ss error (%)    ss overshoot    ff error (%)    ff overshoot
+                       before / after  before / after  before / after  before / after
+=====================  ==============  ==============  ==============  ==============
+Final branch 48 uA     0.081 / 0.083   1.11 / 1.17     0.264 / 0.268   0.00 / 0.00
+Final branch 112 uA    0.027 / 0.031   1.30 / 1.23     0.041 / 0.042   0.36 / 0.22
+=====================  ==============  ==============  ==============  ==============
+
+The added 100 fF moves the settling error by 0.004 % at most. The loop stays
+inside 0.1 % at ss and still misses it at 48 uA at ff, where the tail comes
+from the vcpl line (section 5). The vcpl kick of the 48 uA residue step reads
+4.69 against 4.41 mV at ss and 13.43 against 13.72 mV at ff.
+
+The chain bench at ss -40 C 1.71 V (``signoff sim signoff/long/sweeps.toml
+chain --corner ss_n40C_1v71``, with and without ``--at period=200n``) gives the
+residue read as stage 2 samples it. The table gives the mean magnitude of the
+two conversions of each sign.
+
+==========================  ===============  ===============  ===============  ===============
+Run                         +60 uA, before   +60 uA, after    -60 uA, before   -60 uA, after
+==========================  ===============  ===============  ===============  ===============
+50 ns period (uA)           55.046           54.843           -55.375          -55.138
+200 ns period (uA)          55.707           55.449           -55.707          -55.449
+==========================  ===============  ===============  ===============  ===============
+
+The 50 ns values lie 1.1 to 1.2 % (positive) and 0.6 % (negative) below the
+200 ns ones with either DAC, so the DAC does not change them. They do not measure
+the residue loop alone, however. At the 50 ns period the four conversions read
+54.541, -54.979, 55.145 and -55.297 uA (segmented DAC), so the residue still
+rises by about 0.6 uA over 100 ns, while the 200 ns run samples about 2 us
+later. The cause has not been traced and is open.

@@ -20,10 +20,10 @@ XI6    u5b   u5    vdd vss  gate_inv
 * ---- p side ------------------------------------------------------------------------
 * Every leg copies the residue mirror diode (W=25 L=0.5) through unit fingers of
 * W=0.42 L=1.68, a quarter of a diode finger's W/L, so one finger is 0.005 of the
-* diode. Bits 2 to 4 are built from one repeated 4-finger instance with its own
-* cascode, so their ratios hold at every corner; the kit shifts a device's
-* threshold with its total width. Each leg is steered to the output or dumped, so
-* the mirror load never changes with the code.
+* diode. Bit 2 and each half of legs 3 to 5 are one repeated 4-finger instance
+* with its own cascode. The kit shifts a device's corner threshold with its total
+* width, so a wider device would part from them at ss and ff. Each leg is steered
+* to the output or dumped, so the mirror load never changes with the code.
 * bit 0: one unit finger, the least area at W/L 0.25
 XMU0p   x0p    ip     vdd    vdd   sky130_fd_pr__pfet_01v8_lvt  W=0.42  L=1.68  nf=1  ad=0.122  as=0.122  pd=1.42   ps=1.42
 * cascodes at the diode cascode's current density, so the unit drains match the diode's

@@ -294,10 +294,11 @@ is the measured unit. From it the worst step of the segmented DAC is expected
 at 0.025 x sqrt(15) = 0.097 nominal steps, and that of a binary DAC of the same
 fingers at 0.025 x sqrt(31) = 0.14. Both lie under the 0.17 that a half step
 at 3 sigma allows, but the binary one with little margin, and the thermometer
-legs cost only a leg and four gates more on each side. A smaller unit can't
-be used, because W/L 0.25 at the minimum width fixes L = 1.68 um. Note that the
-measured spread of a finger is about half of what its threshold spread
-(10.89 mV um over sqrt(W L), 13 mV) and its DC gm/Id would give, since the
+legs cost one leg more on each side and four gates. A smaller unit can't be
+used, because W/L 0.25 at the minimum width fixes L = 1.68 um. One finger's
+threshold spread is 13 mV (10.89 mV um over sqrt(W L)), and the bit-0 figure,
+0.035 of a step on each side, puts its effect at 2.7 % of the finger's current
+per 10 mV. This measured figure is used in place of a DC gm/Id, because the
 jump is an incremental gain.
 
 7.2 Steps over mismatch
@@ -388,8 +389,8 @@ ff 125 C 1.89 V  1.9102  1.9102  1.9902  1.9929  2.0714  2.0707
 The code-16 gain is also the gain of stages 2 to 4, whose trim_fixed is the
 same two legs. It moves by -0.18 % at tt, -0.45 % at ss and +0.14 % at ff, and
 its spread over the corners narrows from 1.3 % to 1.1 %, set mostly by the
-gain mirror itself (code 0). The trim range at ss is 6.7 % of the code-16 gain against
-7.4 % before.
+gain mirror itself (code 0). The trim range at ss is 6.7 % of the code-16
+gain against 7.4 % before.
 
 7.4 Load on the diode nodes
 ---------------------------
@@ -400,7 +401,10 @@ operating point), and the imaginary part of the admittance at ip at 10 MHz
 rises by 108 fF when the DAC is added to the residue cell. Scaled by area, the
 binary DAC presented about 15 fF, so about 100 fF is added to each of ip and
 in. The DAC has 82 MOSFETs against 50 and trim_fixed 20 against 6, so the
-converter holds 74 more.
+converter holds 74 more. The chain bench at ss took 190 s of analysis against
+143 s before, 296 against 268 s at the 200 ns period, and the diode step bench
+76.9 against 73.5 s. Each pair ran side by side on a machine shared with
+other work, so these times are loose.
 
 7.5 Settling with the added load
 --------------------------------
@@ -426,8 +430,8 @@ from the vcpl line (section 5). The vcpl kick of the 48 uA residue step reads
 
 The chain bench at ss -40 C 1.71 V (``signoff sim signoff/long/sweeps.toml
 chain --corner ss_n40C_1v71``, with and without ``--at period=200n``) gives the
-residue read as stage 2 samples it. The table gives the mean magnitude of the
-two conversions of each sign.
+residue read as stage 2 samples it. The table gives the mean of the two
+conversions of each sign.
 
 ==========================  ===============  ===============  ===============  ===============
 Run                         +60 uA, before   +60 uA, after    -60 uA, before   -60 uA, after
@@ -437,8 +441,8 @@ Run                         +60 uA, before   +60 uA, after    -60 uA, before   -
 ==========================  ===============  ===============  ===============  ===============
 
 The 50 ns values lie 1.1 to 1.2 % (positive) and 0.6 % (negative) below the
-200 ns ones with either DAC, so the DAC does not change them. They do not measure
-the residue loop alone, however. At the 50 ns period the four conversions read
+200 ns ones with either DAC, so the DAC does not change them. They do not
+measure the residue loop alone, however. At the 50 ns period the four conversions read
 54.541, -54.979, 55.145 and -55.297 uA (segmented DAC), so the residue still
 rises by about 0.6 uA over 100 ns, while the 200 ns run samples about 2 us
 later. The cause has not been traced and is open.

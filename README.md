@@ -73,6 +73,7 @@ of the specification that are not met or not built yet are listed in
 | Drawn core: area | 1007.5 um² | | layout | same run |
 | Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` in the same `.ci/run` |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 | | schematic | chain bench, `make chain` |
+| Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
 | Converter speed, converter and logic, one thread | 6.2 to 6.3 s of analysis per 50 ns period (staircase, 186 periods, 1169, 1150 and 1173 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | schematic | staircase bench, sign-off run (`rusage all`) |
 | Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 19, 19, 20; calibration 21, 21, 21; ripple 20, 22, 21; ripple_100mv 22, 22, 20; residue_jump 13 to 21 a seed; sine 22; sh_linearity 0.6 or less | | schematic | sign-off run; sums of each run's `rusage all` |
@@ -81,8 +82,8 @@ of the specification that are not met or not built yet are listed in
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents, headroom, the step response of the cascoded
-diode loops and the comparator's current in reset and evaluation are in
-`doc/operating_point.rst`;
+diode loops, the comparator's current in reset and evaluation and the trim
+DAC's matching are in `doc/operating_point.rst`;
 the block benches at the corner crossings in `doc/crossings.rst`; the design
 review and what covers each finding in `doc/design_review.rst`; failures met
 during design in `doc/design_failures.rst`; the calibration against its replay, with

@@ -428,6 +428,13 @@ inside 0.1 % at ss and still misses it at 48 uA at ff, where the tail comes
 from the vcpl line (section 5). The vcpl kick of the 48 uA residue step reads
 4.69 against 4.41 mV at ss and 13.43 against 13.72 mV at ff.
 
+The S/H linearity bench, which loads stage 1's S/H with the residue cell and
+the trim DAC at code 16, was run before and after as well (``signoff sim
+signoff/adc.toml sh_linearity --corner CORNER``, extracted core, the rest
+schematic). Its deviation from the best-fit line reads 0.0821, 0.0810 and
+0.0702 uA at tt, ss and ff against 0.0767, 0.0745 and 0.0696 uA before, with
+a limit of 0.5 uA.
+
 The chain bench at ss -40 C 1.71 V (``signoff sim signoff/long/sweeps.toml
 chain --corner ss_n40C_1v71``, with and without ``--at period=200n``) gives the
 residue read as stage 2 samples it. The table gives the mean of the two

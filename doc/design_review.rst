@@ -309,3 +309,96 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        ss -40 C 1.71 V and ff 125 C 1.89 V at 50 mV, and at tt and ss at
        100 mV. The waveforms of the trap run were not examined, so the
        mechanism is taken to be numerical only on this evidence.
+
+4. Review of the corner work
+============================
+
+The built design was reviewed after the corner work (design review of the
+plan, "Review of the built design after the corner work"). The table gives
+each failing case with its fix and the run that covers it. R12 and R14 are
+planned here and analysed and mended later; until then the rows they touch
+stay in ``signoff/pending`` with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - R12
+     - Mismatch offsets and uneven back-end code widths fail the
+       residue_jump row: at tt the stage-1 residue at +16 uA with d1 = 0
+       read 34.59, 39.53 and 24.41 uA over seeds 1 to 3 (32 ideal), and seed
+       3's back-end end transitions lay at -63.3 and +53.1 uA.
+     - high
+     - Planned, not done: a decomposition run of every term of the mismatch
+       budget (architecture, section 11) over 20 fixed draws as a make
+       target, then device area where the measured σ is largest.
+     - Open. Row residue_jump at 3 seeds and every corner on the extracted
+       core: @R12@ (pending).
+   * - R13
+     - The binary trim DAC was not monotonic under mismatch: in the residue
+       tables the jump fell by 0.054 uA from trim 15 to 16 at ff seed 1 and
+       rose by 0.040 uA from 7 to 8 at tt seed 2 (nominal step 0.16 uA).
+     - high
+     - The DAC is built from one unit finger, bits 3 and 4 decoded into three
+       thermometer segments, bit 2 and each segment half drawn as the same
+       4-finger instance with its own cascode (design failures 30 and 31).
+     - ``make trim_steps`` (20 fixed draws, schematic, commit bdbe07e;
+       operating data, section 7): the steps of the jump over the 32 codes
+       lie between 0.729 and 1.162 nominal steps at tt, largest σ 0.119
+       (code 23 to 24); mean ± 3σ of every step lies inside 0.5 to 1.5 at
+       tt, ss and ff (0.52 to 1.42 at ss, σ 0.149). The binary DAC read
+       -0.003 to 1.397 with σ 0.245. Met.
+   * - R14
+     - Comparator offsets of 6 to 8 uA σ at a stage input, with stage-2
+       residue offsets up to 7.6 uA, use up the ±16 uA redundancy.
+     - high
+     - Planned, not done: comparators sized for 3 uA σ at a stage and 1 uA
+       at the flash.
+     - Open. The run asked for (comparator offset over 20 draws, staircase
+       at one fixed seed) is not built yet.
+   * - R15
+     - Device bypass moved sign-off figures: at ff the staircase read trim
+       21 and 64 codes without it and 19 and 63 with it.
+     - high
+     - No bench that signoff runs uses device bypass: the converter benches
+       (``include_logic.sp``) and the block decks of the trim prediction set
+       ``.option bypass=0`` (design failure 26, integration settings,
+       section 5). The time was found in the benches (README, CI time).
+     - Sign-off run in the clean-clone ``.ci/run`` of the commit that the
+       README names: @R15@
+   * - R16
+     - The converter benches simulated the schematic of sh_core.
+     - high
+     - sh_core has its layout key in ``signoff/adc.toml``, so every converter
+       bench simulates the extracted core (``make layout`` draws it); it
+       carried no estimated wire load of its own. The pending row
+       sh_core-in-converter is gone.
+     - Same sign-off run: @R16@
+   * - R17
+     - On the extracted core without bypass the calibration went astray
+       (staircase at tt: trim 22, codes 5 and 57 lost). The eight
+       calibration currents stepped 0.45 uA at the stage-2 input against
+       0.5 uA, leaving a gap, and the d1 = +1 stage-2 input read 0.53 mV
+       (0.8 % of the jump) smaller on the drawn core.
+     - high
+     - (1) The drawn core screens each held memory gate from the diode
+       gates: couplings gp to inp 2.136 to 0.363 fF, gn to inn 2.122 to
+       0.341 fF, cross terms 0.323 and 0.408 to 0.031 and 0.011 fF (design
+       failure 28). The hold_kick bench steps a stage's input by 64 uA right
+       after its hold edge and prints the kick on the held value for the
+       extracted core and the schematic side by side (``make hold_kick``);
+       it compares the cause of the jump difference, not the stage-1 jump
+       itself. (2) The calibration steps are one, two and four units of
+       W=2 L=9.5, 0.314 to 0.330 uA at the stage-1 input over the corners
+       and crossings, above the 0.26 uA that tiles a back-end code at the
+       lowest trim (design failure 29; calibration note, section 4). (3) The
+       calibration bench prints the eight d1 = 0 and eight d1 = +1 back-end
+       codes of every bit and the band of trims that hold the sum at 128.
+     - hold_kick at tt: gate kick -0.528/+0.522 mV before, -0.113/+0.111 mV
+       after (ss -0.095/+0.095, ff -0.135/+0.132 mV); 0 on the schematic at
+       tt and ss. Sign-off run: @R17@

@@ -11,8 +11,9 @@ import pytest
 import rawcurrent.prediction as prediction
 from rawcurrent.calibration import predict_trim
 from rawcurrent.linearity import MeasurementError
-from rawcurrent.prediction import (Backend, Window, decode_backend, interleave, jump_error_pct, parse_residue_table,
-                                   staircase, window_from_points)
+from rawcurrent.prediction import (Backend, Window, bracket_span, decode_backend, inside, interleave, jump_error_pct,
+                                   measure_backend, parse_residue_table, staircase, transition_span,
+                                   window_from_points)
 
 VDD = 1.8
 STEP = 0.1e-9
@@ -375,3 +376,80 @@ def test_prediction_without_ends_gives_the_same_trim_on_fewer_levels(tmp_path, m
     # without the end windows the span is not known, and asking for it fails
     with pytest.raises(MeasurementError):
         results[False].backend.span
+
+
+# ----------------------------------------------------------------------------
+# Parts of a window that are refined
+# ----------------------------------------------------------------------------
+
+def test_bracket_span_takes_the_points_nearest_outside_the_residues():
+    levels = [27.5, 28.5, 29.5, 30.5, 31.5, 32.5, 33.5]
+    currents = [level * 0.99 for level in levels]
+    # residues from 29.0 to 31.3 uA: 29.5 reads 29.205 and 31.5 reads 31.185 uA,
+    # so the points outside them are 28.5 and 32.5
+    assert bracket_span(levels, currents, 29.0, 31.3) == (28.5, 32.5)
+    assert bracket_span(levels[::-1], currents[::-1], 29.0, 31.3) == (28.5, 32.5)
+    # below zero the same rule holds with the sign turned
+    assert bracket_span([-level for level in levels], [-c for c in currents], -31.3, -29.0) == (-32.5, -28.5)
+
+
+@pytest.mark.parametrize("low, high", [(27.0, 31.0), (29.5, 34.0)])
+def test_bracket_span_refuses_residues_beyond_the_levels(low, high):
+    levels = [27.5, 28.5, 29.5, 30.5, 31.5, 32.5, 33.5]
+    with pytest.raises(MeasurementError):
+        bracket_span(levels, levels, low, high)
+
+
+def test_transition_span_brackets_one_transition_in_either_order():
+    levels = list(np.arange(-68.5, -50.0, 2.0))
+    codes = [ideal_code(level) for level in levels]
+    # transition 1 at -60 uA lies between -60.5 and -58.5; transition 2 at -56 is not asked for
+    assert transition_span(levels, levels, codes, 1) == (-60.5, -58.5)
+    assert transition_span(levels[::-1], levels[::-1], codes[::-1], 1) == (-60.5, -58.5)
+    high = list(np.arange(50.5, 69.0, 2.0))
+    assert transition_span(high, high, [ideal_code(level) for level in high], 31) == (58.5, 60.5)
+
+
+def test_transition_span_refuses_a_transition_outside_the_window():
+    levels = list(np.arange(-56.5, -40.0, 2.0))
+    with pytest.raises(MeasurementError):
+        transition_span(levels, levels, [ideal_code(level) for level in levels], 1)
+
+
+def test_inside_keeps_matching_entries_of_every_list():
+    region = ([1.0, 3.0, 2.0, 5.0], [1.1, 3.1, 2.1, 5.1], [0, 1, 0, 2])
+    assert inside(region, (2.0, 3.0)) == ([3.0, 2.0], [3.1, 2.1], [1, 0])
+
+
+def ideal_residue():
+    """Residues like stage 1's: d1 = 0 near +30 uA and d1 = +1 near -30 uA, trim-dependent."""
+    table = np.zeros((8, 2, 32))
+    for k in range(8):
+        for trim in range(32):
+            gain = 1.92 + 0.005 * trim
+            table[k, 0, trim] = gain * (15.15 + 0.32 * k)
+            table[k, 1, trim] = gain * (15.15 + 0.32 * k - 32.0)
+    return table
+
+
+def test_measure_backend_finds_the_span_and_the_forced_codes(monkeypatch):
+    passes = []
+
+    def simulate(run, name, levels):
+        currents = 0.995 * np.asarray(levels)
+        passes.append(len(levels))
+        return currents, np.array([ideal_code(current) for current in currents]), 1.0
+
+    monkeypatch.setattr(prediction, "simulate_backend", simulate)
+    backend, seconds = measure_backend(None, ideal_residue())
+    assert seconds == 3.0
+    assert backend.first == pytest.approx(-60.0, abs=0.06)
+    assert backend.last == pytest.approx(60.0, abs=0.06)
+    # every residue farther from an ideal transition than the bracket reads its ideal code
+    for value in ideal_residue().ravel():
+        if abs(value / 4.0 - round(value / 4.0)) * 4.0 > prediction.RESOLUTION:
+            assert backend.code(value) == ideal_code(value)
+    # only the transitions that a figure reads are refined: two in each end
+    # window (1 and 31) and those between the forced residues
+    assert set(backend.transitions) == {1, 8, 9, 24, 25, 31}
+    assert passes[1] == passes[2] == 2 * 4 + 4 * 2

@@ -47,6 +47,11 @@ WINDOW_MARGIN   = 1.0
 # ideally the first and last transitions lie at -60 and +60 uA; with mismatch
 # (tt, seed 2) the back end moved both by more than 3.5 uA
 END_WINDOWS     = ((-68.5, -50.5), (50.5, 68.5))
+# Only the first and last transitions of an end window give the span, so the
+# end windows start at 2 uA steps and split the one step that holds each of
+# them in five twice: brackets of 0.08 uA
+END_STEP        = 2.0
+END_REFINE      = 4
 FIRST           = 1
 LAST            = BACKEND_CODES - 1
 # the 1 Mohm of each Norton source takes under 1 % of the level
@@ -400,6 +405,39 @@ def refined_levels(levels, codes, count):
     return refined
 
 
+def bracket_span(levels, currents, low, high):
+    """Levels of the points nearest low from below and nearest high from above, by measured current.
+
+    A forced window needs its transitions resolved only between the lowest and
+    highest residue that the replay looks up; beyond the points that bracket
+    those residues a transition changes no code that is read.
+    """
+    levels, currents = np.asarray(levels, dtype=float), np.asarray(currents, dtype=float)
+    below, above = currents <= low, currents >= high
+    if not below.any() or not above.any():
+        raise MeasurementError(f"the levels do not reach from {low:.3f} to {high:.3f} uA")
+    return float(levels[below][np.argmax(currents[below])]), float(levels[above][np.argmin(currents[above])])
+
+
+def transition_span(levels, currents, codes, index):
+    """Levels of the points on either side of back-end transition index, by measured current."""
+    levels, currents, codes = (np.asarray(levels, dtype=float), np.asarray(currents, dtype=float),
+                               np.asarray(codes, dtype=int))
+    under, over = codes < index, codes >= index
+    if not under.any() or not over.any():
+        raise MeasurementError(f"back-end transition {index} lies outside the levels from "
+                               f"{levels.min():.1f} to {levels.max():.1f} uA")
+    low = float(levels[under][np.argmax(currents[under])])
+    high = float(levels[over][np.argmin(currents[over])])
+    return min(low, high), max(low, high)
+
+
+def inside(region, span):
+    """The (levels, currents, codes) of a region whose level lies inside span."""
+    keep = [number for number, level in enumerate(region[0]) if span[0] <= level <= span[1]]
+    return tuple([values[number] for number in keep] for values in region)
+
+
 def interleave(first, second):
     """Alternate two lists, repeating the shorter one, so that the input swings as in calibration."""
     if not first or not second:
@@ -415,23 +453,33 @@ def measure_backend(run: Setup, residue, ends=True):
     """Back-end windows around the forced calibration points and, with ends, at both ends of the range.
 
     A coarse pass finds the step of each window that holds a transition, and
-    each later pass splits every such step in three. Points alternate between
+    each later pass splits every such step again. Points alternate between
     the windows below and above zero, as the calibration's forced conversions
-    do. The replay reads only the windows around the forced points; the end
-    windows give the span.
+    do. The replay reads only the windows around the forced points, and only
+    their part between the points that bracket the forced residues is refined;
+    of the end windows, which give the span, only the steps that hold the
+    first and the last transition are.
     """
     table = checked_residue(residue)
     regions = [(float(table[:, 1, :].min()), float(table[:, 1, :].max())),
                (float(table[:, 0, :].min()), float(table[:, 0, :].max()))]
     levels = [coarse_levels(*region) for region in regions]
+    refine = [REFINE_POINTS, REFINE_POINTS]
     if ends:
-        levels += [list(np.arange(low, high + 0.5 * COARSE_STEP, COARSE_STEP)) for low, high in END_WINDOWS]
+        levels += [list(np.arange(low, high + 0.5 * END_STEP, END_STEP)) for low, high in END_WINDOWS]
+        refine += [END_REFINE, END_REFINE]
     found = [([], [], []) for _ in levels]
+    spans = None
     seconds = 0.0
 
     for number, name in enumerate(PASSES):
         if number:
-            levels = [refined_levels(region[0], region[2], REFINE_POINTS) for region in found]
+            if spans is None:
+                spans = [bracket_span(*found[0][:2], *regions[0]), bracket_span(*found[1][:2], *regions[1])]
+                if ends:
+                    spans += [transition_span(*found[2], FIRST), transition_span(*found[3], LAST)]
+            levels = [refined_levels(*inside(region, span)[::2], count)
+                      for region, span, count in zip(found, spans, refine)]
         pairs = [[(region, level) for level in region_levels] for region, region_levels in enumerate(levels)]
         sequence = interleave(pairs[0], pairs[1])
         if ends:
@@ -443,7 +491,7 @@ def measure_backend(run: Setup, residue, ends=True):
             found[region][1].append(current)
             found[region][2].append(code)
 
-    windows = tuple(window_from_points(currents, codes, RESOLUTION) for _, currents, codes in found)
+    windows = tuple(window_from_points(*inside(region, span)[1:], RESOLUTION) for region, span in zip(found, spans))
     if not ends:
         return Backend(windows), seconds
     low_end, high_end = windows[2], windows[3]

@@ -284,9 +284,8 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
      - Stage-1 gain bench: DAC jump referred to the input 32.00, 31.94 and
        31.95 uA at the three corners. Staircase with the schematic core
        (``signoff sim signoff/adc.toml staircase`` on commit 4dc2af7): 0, 0
-       and 0 LSB, 64, 64 and 64 codes at tt, ss and ff. Not run with the
-       extracted core: the converter benches simulate the schematic of
-       sh_core (pending row sh_core-in-converter).
+       and 0 LSB, 64, 64 and 64 codes at tt, ss and ff. On the extracted
+       core see R16 and R17 of the review of the corner work.
    * - R10
      - The calibrated trim spread over corners: 17, 20 and 5.
      - high
@@ -297,8 +296,8 @@ stay open and are listed in ``signoff/pending`` where they touch a row.
        With reset released after the bias settled and device bypass
        (sign-off run of commit ab38591): staircase trims 14, 20 and 19; the
        replay on block runs gives 11 to 13 at tt and 17 to 19 at ss over
-       three mismatch seeds, and 26 at ff seed 1 (residue_jump bench, README). Not run
-       with the extracted core (pending row sh_core-in-converter).
+       three mismatch seeds, and 26 at ff seed 1 (residue_jump bench, README). On
+       the extracted core see R16 and R17 of the review of the corner work.
    * - R11
      - At ff 125 C 1.89 V a 50 mV supply square gave codes 40, 34 and 31 for
        32 (trap integration).

@@ -2,9 +2,9 @@
 .. calibration.rst: start-up calibration on transistors against its replay
 .. ============================================================================
 
-==================================
+===================================
 rawcurrent-adc start-up calibration
-==================================
+===================================
 
 1. What is compared
 ===================
@@ -40,10 +40,12 @@ forced residues to a few hundredths of a uA. At tt with reset released late
 (calibration bench, release moved by hand, device bypass in the converter and
 in the back end), the converter's sums were 129, 127, 128, 128 and 128 (trim
 15) and the replay's 129, 128, 129, 128 and 128 (trim 11): one count apart at
-two bits, four steps apart in trim. This is case 4 of the second review. The
-calibration_trim row (within one step of the prediction) is listed in
-signoff/pending; a finer last stage of the search, or more calibration
-currents, would be needed to resolve single steps. In the sign-off run of
+two bits, four steps apart in trim. This is case 4 of the second review. A
+finer last stage of the search, or more calibration currents, would be
+needed to resolve single steps. With the present currents and the redrawn
+core the converter lies one step from the replay at every corner (section 5),
+so the calibration_trim row (within one step of the prediction) is met; the
+sums still move in steps of two counts there. In the sign-off run of
 commit ab38591 (reset released late, bypass in the converter only) the
 converter found 15, 21 and 19 at tt, ss and ff against predicted 13, 19 and
 21, two steps apart at each corner, with 97 cycles everywhere.
@@ -132,12 +134,78 @@ The search took 97 cycles. The first-cut currents held every sum at 128 from
 trim 16 to 22 on the same core (design review, R17), while trial 20 now sums
 to 129. The staircase at trim 18 returned 62 codes (codes 2 and 57 missing)
 with a worst error of 1 LSB. The replay differs from the converter by one
-count at bit 3, which moves the trim by 6 steps (calibration_trim, pending).
+count at bit 3, which moved the trim by 6 steps (calibration_trim, then
+pending).
 The coupling of the held gates to the diode gates in the drawn core, the
-second cause in R17, is not mended, and the missing codes were not traced
-further.
+second cause in R17, was mended afterwards (design failure 28); section 5
+gives the runs on the redrawn core.
 
-5. Input offset
+5. On the extracted core at three corners
+=========================================
+
+The figures of this section come from the sign-off run in the clean-clone
+``.ci/run`` of commit 0227c61: the redrawn sh_core extracted in every
+converter bench and block run, the calibration currents of section 4, no
+device bypass. The calibration bench prints, for each bit of the search, the
+trial trim and the eight back-end codes with d1 = 0 and with d1 = +1, from
+the converter with the logic in the loop and from the replay on block runs.
+The replay also sums the differences at all 32 trims; the dead band is the
+run of trims over which that sum is 128.
+
+==========  ==========  ========================  =========  ========================  =========
+Corner      Converter   Converter sums,           Replay     Replay sums,              Dead band
+            trim        bit 4 to bit 0            trim       bit 4 to bit 0            (replay)
+==========  ==========  ========================  =========  ========================  =========
+tt          17          128, 130, 130, 129, 128   18         128, 130, 130, 128, 130   11 to 18
+ss          22          127, 129, 128, 128, 129   23         127, 129, 128, 128, 128   18 to 23
+ff          21          128, 130, 128, 129, 128   20         128, 130, 128, 129, 129   15 to 20
+==========  ==========  ========================  =========  ========================  =========
+
+Corners: tt 27 C 1.80 V, ss -40 C 1.71 V, ff 125 C 1.89 V. Every search took
+97 cycles, and the converter's trim lies one step from the replay's at each
+corner, so the calibration_trim row is met. The staircase bench of the same
+run, which calibrates on its own, found the same trims (17, 22, 21) and read
+0, 0 and 1 LSB with 64, 64 and 63 codes; at ff the level of code 62 reads 63.
+
+The forced back-end codes of the converter, for the eight calibration points
+in order of k. The replay's codes are the same at every bit where its trial
+and its sum are the same as the converter's:
+
+::
+
+    tt  bit 4  trim 16  d1 =  0: 23 23 23 24 24 24 24 24   d1 = +1:  7  7  7  8  8  8  8  8
+        bit 3  trim 24  d1 =  0: 23 23 24 24 24 24 24 24   d1 = +1:  7  7  7  7  8  8  8  8
+        bit 2  trim 20  d1 =  0: 23 23 24 24 24 24 24 24   d1 = +1:  7  7  7  7  8  8  8  8
+        bit 1  trim 18  d1 =  0: 23 23 24 24 24 24 24 24   d1 = +1:  7  7  7  8  8  8  8  8
+        bit 0  trim 17  d1 =  0: 23 23 23 24 24 24 24 24   d1 = +1:  7  7  7  8  8  8  8  8
+    ss  bit 4  trim 16  d1 =  0: 23 23 23 23 24 24 24 24   d1 = +1:  7  7  7  8  8  8  8  8
+        bit 3  trim 24  d1 =  0: 23 23 23 24 24 24 24 24   d1 = +1:  7  7  7  7  8  8  8  8
+        bit 2  trim 20  d1 =  0: 23 23 23 23 24 24 24 24   d1 = +1:  7  7  7  7  8  8  8  8
+        bit 1  trim 22  d1 =  0: 23 23 23 23 24 24 24 24   d1 = +1:  7  7  7  7  8  8  8  8
+        bit 0  trim 23  d1 =  0: 23 23 23 24 24 24 24 24   d1 = +1:  7  7  7  7  8  8  8  8
+    ff  bit 4  trim 16  d1 =  0: 23 23 24 24 24 24 24 24   d1 = +1:  7  7  8  8  8  8  8  8
+        bit 3  trim 24  d1 =  0: 23 24 24 24 24 24 24 24   d1 = +1:  7  7  7  8  8  8  8  8
+        bit 2  trim 20  d1 =  0: 23 23 24 24 24 24 24 24   d1 = +1:  7  7  8  8  8  8  8  8
+        bit 1  trim 22  d1 =  0: 23 24 24 24 24 24 24 24   d1 = +1:  7  7  8  8  8  8  8  8
+        bit 0  trim 21  d1 =  0: 23 23 24 24 24 24 24 24   d1 = +1:  7  7  8  8  8  8  8  8
+
+Every point now reads one of two neighbouring codes, so the eight points
+straddle one back-end transition on each side and no gap holds a sum at 128
+for want of a point (R17). The dead band is still 8 trims wide at tt and 6 at
+ss and ff, 1.5 to 2 % of gain, because the sum moves in steps of two: at tt
+the replay's sum goes from 126 to 128 between trims 10 and 11 and from 128 to
+130 between 18 and 19. In the residue table of that run the d1 = +1 residues
+lie within about 0.15 uA of the d1 = 0 residues mirrored about zero (for
+example 31.39 and -31.54 uA for points 2 and 3 at trim 10), and the back end's
+transitions near +32 and -32 uA read +32.08 and -32.19 uA, so a d1 = 0 point
+and a d1 = +1 point cross their transitions at the same trim. Where the
+search ends inside the band depends on which trims it tries, not on the gain:
+at ff the staircase trim 21 sits at the top of the band and loses code 62.
+Placing the calibration base so that the two sets of points interleave
+rather than mirror, half a point step apart, would halve the steps of the
+sum; this has not been tried.
+
+6. Input offset
 ===============
 
 ``make calibration_minus2`` and ``make calibration_plus2`` hold the input at
@@ -158,14 +226,11 @@ the first bit. The first bit's sum in all three is low for the start-up
 reason of section 2; the runs were not repeated with the later reset
 release.
 
-6. Not run
+7. Not run
 ==========
 
 The staircase with one fixed mismatch draw at ss -40 C 1.71 V and the
-calibration in the loop (``make staircase_mismatch``) was not run after the
-changes of this note. The offset runs were not repeated at ss and ff.
-
-With the currents of section 4 the calibration and staircase benches were run
-at tt only, and residue_jump, the offset runs and the runs at ss and ff were
-not repeated. The trims of sections 3 and 5 are figures of the first-cut
-currents.
+calibration in the loop (``make staircase_mismatch``) has not been run on the
+present design. The offset runs of section 6 were not repeated with the
+present currents, the redrawn core or the later reset release, and not at ss
+and ff. The trims of sections 3 and 6 are figures of the first-cut currents.

@@ -366,8 +366,9 @@ Each cell gives the step down and the step up. The first row agrees with the
 0.53 mV of R17. The kick falls to about a fifth, and more than half of the
 coupling that is left belongs to the switch itself. The sh_linearity row on
 the extracted core reads 0.0578, 0.0539 and 0.0496 uA at tt, ss and ff
-(sign-off run of ``signoff/sh_core.toml`` on commit ab02cd1). The converter
-benches have not been rerun on the new drawing.
+(sign-off run of ``signoff/sh_core.toml`` on commit ab02cd1). On the new
+drawing the converter benches read the figures of the README (sign-off run of
+commit 0227c61).
 
 29. Calibration steps narrower than an eighth of a back-end code
 ================================================================

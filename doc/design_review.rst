@@ -160,7 +160,11 @@ what was done about it.
        move the predicted trim by three steps.
      - The replay must be checked with small input offsets; a finer last
        stage of the search is the suggested cure.
-     - still open, listed with calibration_trim in the pending list
+     - calibration_trim met at every corner in the sign-off run of commit
+       0227c61 (one step at each, start-up calibration note, section 5);
+       the back end's transitions still move by up to 0.34 uA with the
+       levels around them (R12 of the review of the corner work), so the
+       case is not closed
 
 3. Review of the first cut
 ==========================
@@ -337,7 +341,18 @@ stay in ``signoff/pending`` with their figures.
        budget (architecture, section 11) over 20 fixed draws as a make
        target, then device area where the measured σ is largest.
      - Open. Row residue_jump at 3 seeds and every corner on the extracted
-       core: @R12@ (pending).
+       core: tt 0.15 and 1.50 % at seeds 1 and 2, ss 0.04 and 0.82 %, ff 1.26 % at seed 2; tt and ss seed 3 and ff seeds 1 and 3 give no figure (sign-off run of commit 0227c61) (pending). The back end's transitions also move with the
+       levels simulated around them: at tt seed 1 the first and last
+       transitions read -59.157 and 58.937 uA when the refinement points of
+       the neighbouring transitions lay between them, and -59.355 and
+       59.276 uA when only points of the same two transitions did (``signoff
+       sim signoff/adc.toml residue_jump`` at tt on commits 7f7e836 and
+       b750399); the replayed trim of seed 2 moved from 19 to 22 and its
+       figure from 0.82 to 1.50 %. At seed 3 transition 28 reads 28 at
+       46.558 uA and 27 at 46.669 uA in both runs, blurred over more than the
+       0.1 uA that the window accepts, so that seed gives no figure. A
+       spread of about 0.3 uA in the back end's transitions is part of what
+       R12 must analyse.
    * - R13
      - The binary trim DAC was not monotonic under mismatch: in the residue
        tables the jump fell by 0.054 uA from trim 15 to 16 at ff seed 1 and
@@ -349,9 +364,9 @@ stay in ``signoff/pending`` with their figures.
      - ``make trim_steps`` (20 fixed draws, schematic, commit bdbe07e;
        operating data, section 7): the steps of the jump over the 32 codes
        lie between 0.729 and 1.162 nominal steps at tt, largest σ 0.119
-       (code 23 to 24); mean ± 3σ of every step lies inside 0.5 to 1.5 at
-       tt, ss and ff (0.52 to 1.42 at ss, σ 0.149). The binary DAC read
-       -0.003 to 1.397 with σ 0.245. Met.
+       (code 23 to 24); mean ± 3σ over all steps lies within 0.60 to 1.31
+       at tt, 0.52 to 1.42 at ss and 0.71 to 1.26 at ff, inside 0.5 to 1.5.
+       The binary DAC read -0.003 to 1.397 with σ 0.245. Met.
    * - R14
      - Comparator offsets of 6 to 8 uA σ at a stage input, with stage-2
        residue offsets up to 7.6 uA, use up the ±16 uA redundancy.
@@ -368,16 +383,16 @@ stay in ``signoff/pending`` with their figures.
        (``include_logic.sp``) and the block decks of the trim prediction set
        ``.option bypass=0`` (design failure 26, integration settings,
        section 5). The time was found in the benches (README, CI time).
-     - Sign-off run in the clean-clone ``.ci/run`` of the commit that the
-       README names: @R15@
+     - Sign-off run in the clean-clone ``.ci/run`` of commit 0227c61: the
+       staircase reads 0, 0 and 1 LSB with 64, 64 and 63 codes at tt, ss and ff (ff: the level of code 62 reads 63, pending row staircase_codes), and the converter's trim lies 1 step from the replay's at every corner (17, 22, 21 against 18, 23, 20), so calibration_trim is met and its pending row is gone.
    * - R16
      - The converter benches simulated the schematic of sh_core.
      - high
      - sh_core has its layout key in ``signoff/adc.toml``, so every converter
-       bench simulates the extracted core (``make layout`` draws it); it
-       carried no estimated wire load of its own. The pending row
-       sh_core-in-converter is gone.
-     - Same sign-off run: @R16@
+       bench simulates the extracted core (``make layout`` draws it); its
+       estimated wire loads went when it was drawn (commit 89ccf46). The
+       pending row sh_core-in-converter is gone.
+     - Same sign-off run: every converter bench and block run of that sign-off run simulates the extracted core. Sine at tt: 37.808 dB, 8.07 mW, full-scale error 0.84 % (codes 1 to 62, trim 17); sh_linearity 0.0634, 0.0599 and 0.0487 uA at tt, ss and ff; sh_core DRC clean and LVS matched (SIGNOFF PASS on sh_core).
    * - R17
      - On the extracted core without bypass the calibration went astray
        (staircase at tt: trim 22, codes 5 and 57 lost). The eight
@@ -400,4 +415,4 @@ stay in ``signoff/pending`` with their figures.
        codes of every bit and the band of trims that hold the sum at 128.
      - hold_kick at tt: gate kick -0.528/+0.522 mV before, -0.113/+0.111 mV
        after (ss -0.095/+0.095, ff -0.135/+0.132 mV); 0 on the schematic at
-       tt and ss. Sign-off run: @R17@
+       tt and ss. Sign-off run: every forced point reads one of two neighbouring back-end codes, the converter's sums lie within 2 of 128 at every bit, and the replay's sum stays at 128 over trims 11 to 18 at tt, 18 to 23 at ss and 15 to 20 at ff (start-up calibration note, section 5). That band is 6 to 8 trims wide because a d1 = 0 and a d1 = +1 point cross their transitions at the same trim; at ff the search ended at the top of it and the staircase lost code 62. Open as to the band.

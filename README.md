@@ -32,7 +32,8 @@ comparators at +16 and -16 uA, and a residue cell with two 16 uA DAC units and a
 gain-2 wide-swing mirror whose common mode is returned through a replica.
 
 Power-up: hold `rst_n` low until 700 ns after the supply and the 20 uA
-reference are up, with the clock running. The bias of the DAC units and the
+reference are up, with the clock running for at least the last four periods
+of it. The bias of the DAC units and the
 calibration currents settle in that time; with reset released 210 ns after
 the supply, the first forced conversions of the trim search read up to 8
 back-end codes off and the search went astray (design failure 27). The search
@@ -42,43 +43,87 @@ then takes 97 clock cycles from reset release to `cal_done`.
 
 Every figure below comes from a run that can be repeated, named beside it.
 "Sign-off run" is `signoff run signoff/adc.toml` (or `signoff/sh_core.toml`)
-inside the clean-clone `.ci/run` of commit ab38591, with an empty HOME, on an
-8-core machine. The converter benches simulate the schematics, with the logic
-in Icarus inside ngspice (d_cosim), gear integration at reltol 1e-3 and device
-bypass (integration settings, sections 3 and 5). The stage-1 S/H core is drawn
-(`make layout`) and judged extracted in `signoff/sh_core.toml`; the converter
-benches still simulate its schematic (pending row sh_core-in-converter). Rows
-of the specification that are not met or not built yet are listed in
+inside the clean-clone `.ci/run` of commit 0227c61, with an empty HOME, on an
+8-core machine. Every converter bench simulates the drawn stage-1 S/H core as
+extracted from its layout (`make layout`; the `layout` key of sh_core in
+`signoff/adc.toml`) and the other cells as schematics, with the logic in
+Icarus inside ngspice (d_cosim), gear integration at reltol 1e-3 and no
+device bypass (integration settings, sections 3 and 5). The clock starts 600
+ns after the supply, four periods before reset release. Rows of the
+specification that are not met or not built yet are listed in
 `signoff/pending`, which CI prints. `signoff sim signoff/adc.toml BENCH
 --corner CORNER` (or `make BENCH CORNER=...`) repeats one bench at one corner.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | 37.465 dB (tt) | 32 dB | schematic with the logic | sine bench, sign-off run |
-| Supply power while converting | 8.21 mW (tt) | 15 mW | schematic | same run |
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.67 % (tt; codes 1 to 62, trim 14), over its budget at the trim the search found | 0.3 % budget (design review) | schematic with the logic | same run |
+| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | 37.808 dB (tt) | 32 dB | extracted core, the rest schematic, with the logic | sine bench, sign-off run |
+| Supply power while converting | 8.07 mW (tt) | 15 mW | same | same run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.84 % (tt; codes 1 to 62, trim 17), over its budget | 0.3 % budget (design review) | same | same run |
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.197, 0.259, 0.195, -0.014 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.247 and -0.243 % with the passives against the transistors | 0.3 % budget (design review) | schematic, stage 1 tracking into stage 2 | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 209e26f (the rest, corner crossings, section 2) |
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.999 to 2.014 at the crossings, 1.9804 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | schematic | same runs |
-| Staircase, worst code error at 64 ideal code centres, calibrated trim | 0, 0, 1 LSB (tt, ss, ff) | 1 LSB | schematic with the logic | staircase bench, sign-off run |
-| Staircase, distinct codes returned | 64, 64, 63 (tt, ss, ff); at ff code 1 reads 0 (pending row) | 64 | schematic with the logic | same run |
-| Calibrated trim code, staircase | 14, 20, 19 (tt, ss, ff); 21 at ff without device bypass | | schematic with the logic | same run; the ff figure without bypass from `signoff sim` on commit 209e26f (integration settings, section 5) |
-| Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff) | 100 | schematic with the logic | calibration bench, sign-off run |
-| Trim against the trim predicted from block runs at the same corner | converter 15, 21, 19 against predicted 13, 19, 21 (tt, ss, ff): 2, 2, 2 steps | 1 step | schematic; prediction from block runs | same run (pending row calibration_trim; start-up calibration note) |
-| Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at the centre of code 32 | tt 0 LSB and 0.0000 LSB (trim 13, centre 1.0000 uA); ss 0 LSB and 0.0000 LSB (trim 19, centre 0.8750 uA); ff 0 LSB and 0.0000 LSB (trim 21, centre 1.0000 uA) | 1 LSB, 0.35 LSB | schematic with the logic, trim from the replay | ripple bench, sign-off run |
-| Supply ripple 100 mV p-p (stretch) | tt 0 LSB and 0.0000 LSB (trim 13); ss 0 LSB and 0.0000 LSB (trim 19); ff 0 LSB and 0.0000 LSB (trim 21) | 1 LSB, 0.35 LSB | schematic with the logic, trim from the replay | ripple_100mv bench, sign-off run |
-| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.3730, 1.2919, 2.1750 % (trims 13, 13, 11); ss: 0.3506, 1.0171, 1.8293 % (trims 19, 19, 17); ff: 1.5966 % at seed 1 (trim 26); seeds 2 and 3 gave no figure, the back end's codes not monotonic in a window (seeds 1 to 3; missed, pending) | 1 % | schematic, block runs | residue_jump bench, sign-off run |
-| Same, at trim 16 before calibration (stretch, printed only) | tt: 0.9821, 2.0263, 3.4039 %; ss: 0.4953, 0.3403, 1.6293 %; ff: 1.1385 % at seed 1 (seeds 1 to 3) | | schematic, block runs | same run |
-| S/H deviation from best-fit line, stage 1, ±64 uA, loaded by sh_out, the residue cell with its trim DAC at code 16 and both comparators | 0.0578, 0.0539, 0.0496 uA (tt, ss, ff) | 0.5 uA | extracted core, the rest schematic | sh_linearity bench in `signoff run signoff/sh_core.toml` on commit ab02cd1 |
-| Drawn core: DRC errors (kit KLayout deck, Magic full rules), LVS | 0 and 0, match | 0, match | layout | same run |
-| Drawn core: area | 1007.5 um² | | layout | same run |
-| Logic bench failures | 0 of 3733; 97 cycles worst of 17 cases | 0 | logic (Icarus) | `make rtl-check` in the same `.ci/run` |
+| Staircase, worst code error at 64 ideal code centres, calibrated trim | 0, 0, 1 LSB (tt, ss, ff) | 1 LSB | extracted core, the rest schematic, with the logic | staircase bench, sign-off run |
+| Staircase, distinct codes returned | 64, 64, 63 (tt, ss, ff); at ff the level of code 62 reads 63 (pending row) | 64 | same | same run |
+| Calibrated trim code, staircase | 17, 22, 21 (tt, ss, ff) | | same | same run |
+| Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff) | 100 | same | calibration bench, sign-off run |
+| Trim against the trim predicted from block runs at the same corner | converter 17, 22, 21 against predicted 18, 23, 20 (tt, ss, ff): 1, 1, 1 step | 1 step | same; prediction from block runs | same run (calibration note, section 5) |
+| Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at the centre of code 32 | tt 0 LSB and 0.0000 LSB (trim 18, centre 0.75 uA); ss 0 LSB and 0.0000 LSB (trim 23, centre 0.75 uA); ff 0 LSB and 0.0000 LSB (trim 20, centre 1.00 uA) | 1 LSB, 0.35 LSB | same, trim from the replay | ripple bench, sign-off run |
+| Supply ripple 100 mV p-p (stretch) | tt 0 LSB and 0.0000 LSB (trim 18, centre 0.75 uA); ss 0 LSB and 0.0000 LSB (trim 23, centre 0.75 uA); ff 0 LSB and 0.0000 LSB (trim 20, centre 1.00 uA) | 1 LSB, 0.35 LSB | same, trim from the replay | ripple_100mv bench, sign-off run |
+| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.1472, 1.4953 % (seeds 1, 2; trims 7, 22); ss: 0.0361, 0.8161 % (trims 11, 26); ff: 1.2568 % at seed 2 (trim 23). Seed 3 at tt and ss and seeds 1 and 3 at ff give no figure: a back-end transition in a window reads out of order over 0.111 uA (tt and ss, transition 28), 0.555 and 1.553 uA (ff, transitions 10 and 27), more than the 0.1 uA that the window accepts (missed, pending) | 1 % | block runs: extracted core, the rest schematic | residue_jump bench, sign-off run |
+| Same, at trim 16 before calibration (stretch, printed only) | tt: 2.3652, 0.1793 %; ss: 1.1897, 2.9399 %; ff: 0.7582 % (same seeds) | | same | same run |
+| S/H deviation from best-fit line, stage 1, ±64 uA, loaded by sh_out, the residue cell with its trim DAC at code 16 and both comparators | 0.0634, 0.0599, 0.0487 uA (tt, ss, ff) | 0.5 uA | extracted core, the rest schematic | sh_linearity bench, sign-off run of `signoff/adc.toml`; the same figures in that of `signoff/sh_core.toml` |
+| Drawn core: DRC errors (kit KLayout deck, Magic full rules), LVS | 0 and 0, match | 0, match | layout | sign-off run of `signoff/sh_core.toml` |
+| Drawn core: area | 1124.1 um² | | layout | same run |
+| Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic | | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
+| Logic bench failures | 0 of 3289; 97 cycles worst of 13 calibration cases; reset test 0 unknowns in 46074 samples | 0 | logic (Icarus) | `make rtl-check` in the same `.ci/run` |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 | | schematic | chain bench, `make chain` |
 | Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
-| Converter speed, converter and logic, one thread | 6.2 to 6.3 s of analysis per 50 ns period (staircase, 186 periods, 1169, 1150 and 1173 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | schematic | staircase bench, sign-off run (`rusage all`) |
-| Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 19, 19, 20; calibration 21, 21, 21; ripple 20, 22, 21; ripple_100mv 22, 22, 20; residue_jump 13 to 21 a seed; sine 22; sh_linearity 0.6 or less | | schematic | sign-off run; sums of each run's `rusage all` |
-| CI wall time, 8 cores | 3574 s (59.6 min) for the whole .ci/run, exit 0: SIGNOFF OPEN on adc with the failures matching signoff/pending, SIGNOFF PASS on sh_core; the adc spec check took 3493 s. Without device bypass the same run was estimated at over 100 min | 60 min (target), 120 min | | `.ci/run` on a clean clone of commit ab38591, empty HOME |
-| Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass reads the same codes in 0.60 of the time, and is used in the converter benches only | | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
+| Converter speed, converter and logic, one thread | 14.3 s of analysis per 50 ns period (staircase, 172 periods after 600 ns without clock: 2459, 2647 and 2438 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | extracted core, the rest schematic | staircase bench, sign-off run (`rusage all`) |
+| Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 41.0, 44.1, 40.6; calibration 28.6, 29.8, 27.8; ripple 34.7, 37.8, 35.1; ripple_100mv 35.5, 38.6, 33.5; residue_jump 15.2 to 18.9 a seed; sine 34.8 (tt); sh_linearity 0.5; 621 CPU-minutes in all | | same | sign-off run; sums of each run's `rusage all` |
+| CI wall time, 8 cores | 5522 s (92.0 min) for the whole .ci/run, exit 0: SIGNOFF OPEN on adc with the failures matching signoff/pending, SIGNOFF PASS on sh_core; the adc spec check took 5479 s. Over both the 60-minute target and the 90-minute bound (see below) | 60 min (target), 90 min at most | | `.ci/run` on a clean clone of commit 0227c61, empty HOME |
+| Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it | | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
+
+### Where the time goes
+
+The converter benches without device bypass and with the extracted core
+cost 14 s of analysis a period with the machine full (the extracted core
+holds 58 transistors where its schematic holds 10, and device evaluation is
+80 % of the analysis time). Before the benches were cut, each bench was run
+once at tt with `signoff sim` on commit 7f7e836, seven runs side by side, and
+its analysis time read from `rusage all`:
+
+| Bench | Runs, periods of 50 ns | Analysis time at tt, 7f7e836 | In the sign-off run of 0227c61 (tt) |
+|---|---|---|---|
+| staircase | converter: 600 ns, then 172 periods | 2556 s | 2459 s |
+| sine | converter: 600 ns, then 176 periods | 2609 s | 2090 s |
+| calibration | converter: 600 ns, then 104 periods; replay: residue table and three back-end passes | 1555 + 682 s | 1364 + 350 s |
+| ripple, ripple_100mv | replay; quiet converter run, 29 periods (21 now); rippled run, 82 periods | 696 + 455 + 1175 s | 689 + 292 + 1100 s (ripple) |
+| residue_jump, each seed | residue table and three back-end passes with the end windows | 1432, 1357, 1446 s | 1034, 913, 1087 s |
+
+Already in both columns: the clock starts four periods before reset release
+instead of at the supply ramp, 12 periods less in every converter run (commit
+649c216). Cut between them: the quiet staircase of the ripple benches steps a
+quarter code (9 levels instead of 17), which places the centre within 1/8
+LSB; and the back-end block runs refine
+only the transitions that a figure reads (the part of each forced window
+between the points that bracket the forced residues, and the steps of the
+end windows that hold the first and the last transition, which start at
+2 uA). At tt the same residue_jump seeds took 1086, 979 and 1095 s after
+the last cut (commit b750399, same setup as the first column), and the
+replay's later passes 159 and 158 s instead of 194 and 199. At tt the
+replay's trims and sums and the calibration figures did not move; the
+residue_jump figures did, because the back end's transitions move with the levels simulated
+around them (design review, R12).
+
+The run is still over 90 minutes because of its order: signoff starts the
+benches in the order of the specification's rows, so the sine (34.8 CPU-min)
+and the three calibration runs (28 to 30) start only after the nine
+residue_jump runs, 57 minutes in, and from 72 minutes on these four runs
+alone leave four or more of the eight cores idle. The sine ended at 91.5
+minutes. The
+converter periods left are the start-up calibration (104 periods in each of
+the staircase, sine and calibration runs), the 64 conversions that each row
+asks for, and the replays that the calibration and ripple benches need.
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents, headroom, the step response of the cascoded
@@ -97,7 +142,7 @@ Verilog, Magic, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`,
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
 Run the converter on a sine at the typical corner (start-up calibration with the
-logic in the loop, then 64 conversions; one thread, about 22 minutes of analysis with the machine fully loaded):
+logic in the loop, then 64 conversions; one thread, about 35 to 45 minutes of analysis):
 
     make sine
 

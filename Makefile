@@ -62,7 +62,10 @@ $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 # ----------------------------------------------------------------------------
 
 # Magic runs in the build folder, where it writes the generated device cells.
-layout: $(LAYOUT_BUILD)/sh_core.gds
+# The converter benches simulate the core from sh_core_merged.spice: signoff's
+# extraction of the drawn core (build/extracted/sh_core.spice) with its
+# parallel fingers merged and its shorted dummies dropped.
+layout: $(LAYOUT_BUILD)/sh_core.gds $(LAYOUT_BUILD)/sh_core_merged.spice
 
 $(LAYOUT_BUILD)/sh_core.gds: layout/sh_core.tcl
 	mkdir -p $(@D)
@@ -70,6 +73,10 @@ $(LAYOUT_BUILD)/sh_core.gds: layout/sh_core.tcl
 		|| { tail -20 magic.log; exit 1; }
 	! grep -E "wrong # args|invalid command name|can't read|can't use|syntax error|expected .* but got" $(@D)/magic.log
 	test -s $@
+
+$(LAYOUT_BUILD)/sh_core_merged.spice: $(LAYOUT_BUILD)/sh_core.gds layout/merge_fingers.py python/rawcurrent/fingers.py
+	signoff extract signoff/sh_core.toml sh_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/sh_core.spice $@
 
 # PNG of the drawn core for the documentation
 layout-plot: doc/sh_core_layout.png

@@ -14,7 +14,7 @@ COSIM_BUILD := $(BUILD)/cosim
 LAYOUT_BUILD := $(BUILD)/layout
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test rtl-check logic-figures cosim layout layout-plot sine staircase calibration ripple ripple_100mv \
+.PHONY: test rtl-check logic-figures cosim layout extraction layout-plot sine staircase calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
         calibration_minus2 calibration_plus2 cal_steps cal_steps_corners cal_steps_mismatch staircase_mismatch \
         trim_steps integration integration_bypass crossings hold_kick clean
@@ -62,10 +62,14 @@ $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 # ----------------------------------------------------------------------------
 
 # Magic runs in the build folder, where it writes the generated device cells.
+layout: $(LAYOUT_BUILD)/sh_core.gds
+
 # The converter benches simulate the core from sh_core_merged.spice: signoff's
 # extraction of the drawn core (build/extracted/sh_core.spice) with its
-# parallel fingers merged and its shorted dummies dropped.
-layout: $(LAYOUT_BUILD)/sh_core.gds $(LAYOUT_BUILD)/sh_core_merged.spice
+# parallel fingers merged and its shorted dummies dropped. It is a target of
+# its own because the extraction refuses a layout that does not match its
+# schematic, and the layout fault of signoff/sh_core.toml must reach LVS.
+extraction: $(LAYOUT_BUILD)/sh_core_merged.spice
 
 $(LAYOUT_BUILD)/sh_core.gds: layout/sh_core.tcl
 	mkdir -p $(@D)
@@ -93,16 +97,16 @@ CORNER ?= tt_027C_1v80
 SEED   ?= 1
 SWEEPS := signoff/long/sweeps.toml
 
-sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim
+sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim extraction
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
-comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2 cal_steps:
+comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2 cal_steps: cosim extraction
 	signoff sim $(SWEEPS) $@ --corner $(CORNER)
 
 # the calibration currents at the three corners and the two crossings, one
 # folder a point
 CAL_STEPS_OUT := $(BUILD)/signoff/cal_steps
-cal_steps_corners:
+cal_steps_corners: extraction
 	signoff sim $(SWEEPS) cal_steps --corner tt_027C_1v80 --out $(CAL_STEPS_OUT)/tt_027C_1v80
 	signoff sim $(SWEEPS) cal_steps --corner ss_n40C_1v71 --out $(CAL_STEPS_OUT)/ss_n40C_1v71
 	signoff sim $(SWEEPS) cal_steps --corner ff_125C_1v89 --out $(CAL_STEPS_OUT)/ff_125C_1v89
@@ -110,28 +114,28 @@ cal_steps_corners:
 	signoff sim $(SWEEPS) cal_steps --corner ff_125C_1v89 --at vdd=1.71 --at temp=-40 --out $(CAL_STEPS_OUT)/ff_n40C_1v71
 
 # 20 fixed mismatch draws of the calibration currents at tt, two at a time
-cal_steps_mismatch:
+cal_steps_mismatch: extraction
 	signoff sim $(SWEEPS) cal_steps --corner tt_027C_1v80 --samples 20 -j 2 --out $(BUILD)/signoff/cal_steps_mismatch
 
 # two fixed mismatch draws at ss -40 C 1.71 V, one run each at a time
-staircase_mismatch: cosim
+staircase_mismatch: cosim extraction
 	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 2 --seed $(SEED) -j 2
 
 # stage-1 jump over the 32 trim codes at 20 fixed draws at tt, two runs at a
 # time, then the smallest and largest step over the draws
 TRIM_STEPS_OUT := $(BUILD)/signoff/trim_steps
-trim_steps:
+trim_steps: extraction
 	signoff sim $(SWEEPS) $@ --corner tt_027C_1v80 --samples 20 -j 2 --out $(TRIM_STEPS_OUT)
 	$(PYTHON) benches/trim_steps.py $(TRIM_STEPS_OUT) --draws 20
 
 # trapezoidal rule and gear, each at reltol 1e-3 and 1e-4, without device
 # bypass, two runs at a time
-integration: cosim
+integration: cosim extraction
 	signoff sim $(SWEEPS) $@ --corner $(CORNER) --at gear=0,1 --at tolerance=1e-3,1e-4 --at bypass=0 -j 2 \
 	    --out $(BUILD)/signoff/integration
 
 # gear at reltol 1e-3 without and with device bypass, side by side
-integration_bypass: cosim
+integration_bypass: cosim extraction
 	signoff sim $(SWEEPS) integration --corner $(CORNER) --at bypass=0,1 -j 2 \
 	    --out $(BUILD)/signoff/integration_bypass
 
@@ -140,7 +144,7 @@ integration_bypass: cosim
 # row does not stop the others
 CROSSING_BENCHES := sh_linearity stage1_gain comparator clkgen
 CROSSINGS_OUT    := $(BUILD)/signoff/crossings
-crossings: cosim
+crossings: cosim extraction
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_n40C_1v71 -j 4 --out $(CROSSINGS_OUT)/ss_n40C_1v71
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_125C_1v89 --at vdd=1.71 -j 4 --out $(CROSSINGS_OUT)/ff_125C_1v71
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_n40C_1v71 --at temp=125 -j 4 --out $(CROSSINGS_OUT)/ss_125C_1v71
@@ -152,7 +156,7 @@ crossings: cosim
 # the held value of a stage against an input step right after its hold edge,
 # on the extracted core and on the schematic, printed side by side
 HOLD_KICK_OUT := $(BUILD)/signoff/hold_kick/$(CORNER)
-hold_kick: layout
+hold_kick: extraction
 	signoff sim signoff/adc.toml hold_kick --corner $(CORNER) --out $(HOLD_KICK_OUT)/extracted
 	signoff sim signoff/adc.toml hold_kick --corner $(CORNER) --schematic --out $(HOLD_KICK_OUT)/schematic
 	@awk 'FNR == 1 { view++ } /^[a-z_]+ = / { value[view, $$1] = $$3; if (view == 1) names[++count] = $$1 } \

@@ -416,3 +416,23 @@ Bit 2 and each half of a segment are now the same 4-finger instance with its
 own cascode, and the steps onto a segment read 0.99 at ss and 1.00 at ff. Bits
 0 and 1 are still single devices of one and two fingers, and their steps read
 0.84 and 0.92 at ss and 1.10 and 1.05 at ff.
+
+32. Merged fingers that left the extraction
+===========================================
+
+The first merge of the extracted core's parallel fingers (layout/merge_fingers.py,
+which the converter benches simulate to save device evaluations) wrote each
+group of eight 3 um fingers in the schematic's own form, one device of
+W = 24 um with nf = 8. On the first 40 periods of the staircase deck at tt the
+held stage-1 and stage-2 memory gates then sat 7.6 to 7.9 mV below those of the
+unmerged extraction at every sample instant, and the first decision of the
+trim search (bit 4) went the other way, while they agreed with the schematic core within 0.05 mV. The cause is
+the one of design failure 31: the kit's threshold term scales with the
+device's total width and area, so one 24 um device with eight fingers is not
+eight 3 um devices. The merge now keeps the finger's own width and length and
+multiplies the device by the count (m, with the kit's mult so that the
+mismatch term draws the figure of that many fingers); on the same 40 periods
+the gates agree with the unmerged extraction within 0.02 mV, with the same
+trims and codes. The same term puts the schematic core's memory gates about
+7.8 mV below the drawn core's at tt, which is part of what any comparison of
+the two cores reads.

@@ -151,7 +151,10 @@ Run the tests (logic self-check, reset test, measurement scripts):
     make test
 
 The stage-1 S/H core is drawn by `layout/sh_core.tcl` from the kit's device
-generators; `make layout` writes it to `build/layout/`, and `make layout-plot`
+generators; `make layout` writes it to `build/layout/`, together with
+`sh_core_merged.spice`, signoff's extraction of it with its parallel fingers
+merged into multiplied devices and its shorted dummies dropped
+(`layout/merge_fingers.py`), which the converter benches simulate. `make layout-plot`
 renders `doc/sh_core_layout.png` with the KLayout Python module. `make
 hold_kick` steps a stage's input by 64 uA right after its hold edge and prints
 the kick on the held value for the extracted core and the schematic side by
@@ -166,7 +169,7 @@ co-simulation and the layout, runs `make test` and then `signoff run` on every c
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a cell; `stage1`, `stage`, `flash` and `adc` only instantiate |
-| `layout/` | Magic script of the drawn S/H core and the script of its picture |
+| `layout/` | Magic script of the drawn S/H core, the merge of its extracted fingers, and the script of its picture |
 | `rtl/` | `adc_digital.sv`: digit alignment, correction and start-up calibration |
 | `benches/` | ngspice decks and their scripts; `blocks/` holds the block decks of the trim prediction |
 | `python/rawcurrent/` | measurement code, converter runs of the command benches, and the predicted trim (block runs and a bit-exact replay of the logic) |

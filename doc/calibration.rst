@@ -146,7 +146,10 @@ gives the runs on the redrawn core.
 The figures of this section come from the sign-off run in the clean-clone
 ``.ci/run`` of commit 0227c61: the redrawn sh_core extracted in every
 converter bench and block run, the calibration currents of section 4, no
-device bypass. The calibration bench prints, for each bit of the search, the
+device bypass. The sign-off run of commit ab405b4, on the same extraction
+with its parallel fingers merged (design failure 32), printed the same trims,
+sums, dead bands and forced codes at all three corners (compared line by
+line). The calibration bench prints, for each bit of the search, the
 trial trim and the eight back-end codes with d1 = 0 and with d1 = +1, from
 the converter with the logic in the loop and from the replay on block runs.
 The replay also sums the differences at all 32 trims; the dead band is the
@@ -226,11 +229,44 @@ the first bit. The first bit's sum in all three is low for the start-up
 reason of section 2; the runs were not repeated with the later reset
 release.
 
-7. Not run
+7. Staircase with mismatch
+==========================
+
+``make staircase_mismatch`` runs the staircase bench at ss -40 C 1.71 V with
+two fixed mismatch draws (signoff takes no fewer than two), the start-up
+calibration with the logic in the loop before the 64 steps, on the drawn
+core as extracted with its fingers merged and the other cells as schematics.
+Run at commit 0bf613e, two runs side by side, 1741 and 1746 s of analysis:
+
+==========  =====  ===========  ======  =============================================
+Draw        Trim   Worst error  Codes   What the codes show
+==========  =====  ===========  ======  =============================================
+10001       20     4 LSB        54      codes 3 to 63 for ideal 0 to 63, an offset of
+                                        3 codes at the bottom; a code repeats and
+                                        one is skipped every five to ten codes
+                                        (13 13, 18 18, 21 21, 26 26, 29 29, 36 36,
+                                        46 46); the top four steps all read 63
+10002       31     2 LSB        50      one code low from ideal 1 to 35 (code 0
+                                        twice); from ideal 40 on only even codes,
+                                        each twice (38 38, 40 40 ... 60 60, then
+                                        62)
+==========  =====  ===========  ======  =============================================
+
+Both draws miss the staircase rows (1 LSB, 64 codes); the nominal runs at ss
+read 0 LSB and 64 codes (section 5). The second draw's search ran to the top
+of the trim range, 31. The skipped and repeated codes are those of a stage
+or flash comparator whose decision threshold moved by a large part of its
+redundancy, and the offset of the first draw is that of the input path; this
+is what review items R12 and R14 of the review of the corner work set out to
+budget (comparator offset 3 uA σ at a stage, 1 uA at the flash), and their
+analysis and repair are planned, not done. The rows stand in
+``signoff/pending`` under the sweeps configuration.
+
+8. Not run
 ==========
 
-The staircase with one fixed mismatch draw at ss -40 C 1.71 V and the
-calibration in the loop (``make staircase_mismatch``) has not been run on the
-present design. The offset runs of section 6 were not repeated with the
-present currents, the redrawn core or the later reset release, and not at ss
-and ff. The trims of sections 3 and 6 are figures of the first-cut currents.
+The offset runs of section 6 were not repeated with the present currents,
+the redrawn core or the later reset release, and not at ss and ff. The trims
+of sections 3 and 6 are figures of the first-cut currents. The staircase with
+mismatch was run at ss only, with two draws, and not traced to the
+comparators and stages that moved.

@@ -10,9 +10,13 @@ rawcurrent-adc corner crossings
 =======
 
 ``make crossings`` runs the shortest bench of each block once at each point
-below, on the schematic, through ``signoff sim signoff/long/sweeps.toml`` with
-``--corner`` and ``--at``. The figures here come from that target at commit
-209e26f (after the DAC and mirror repairs of design failures 22 and 23):
+below, through ``signoff sim signoff/long/sweeps.toml`` with ``--corner`` and
+``--at``, on the drawn stage-1 S/H core as extracted (its parallel fingers
+merged, design failure 32) and the other cells as schematics. The figures
+here come from that target at commit 0bf613e, with the segmented trim DAC,
+the calibration steps of design failure 29 and the redrawn core of design
+failure 28. The earlier table, from commit 209e26f on the schematic core, is
+kept in section 5 for comparison.
 
 - sh_linearity: stage-1 S/H with its bias, loaded by sh_out, the residue cell
   with its trim DAC at code 16 and both comparators;
@@ -39,12 +43,12 @@ Point                  S/H dev   S/H      Residue  Full    Comp.    Comp.  Comp.
                        (uA)      gain     gain     scale   offset   delay  misses  (uA)   gap
                                                    (%)     (uA)     (ns)                  (ns)
 =====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
-ss -40 C 1.71 V        0.0475    0.99844  1.9992   0.197   1.945    1.049  3       45.3   1.551
-ff 125 C 1.71 V        0.0536    1.0046   1.9804   0.259   0.555    0.489  0       48.3   1.113
-ss 125 C 1.71 V        0.0628    0.99983  1.9985   0.195   0.445    0.684  0       46.3   1.530
-ff -40 C 1.71 V        0.0431    1.0012   2.0138   -0.014  0.945    0.518  0       46.4   1.113
-ss -40 C, RC low       0.0490    0.99918  1.9990   0.247   1.945    1.049  3       45.3   1.551
-ff 125 C 1.89 V,       0.0885    1.0028   1.9906   -0.243  0.555    0.403  0       49.7   1.001
+ss -40 C 1.71 V        0.0599    0.99874  1.9901   0.233   1.945    1.049  3       45.3   1.551
+ff 125 C 1.71 V        0.0602    1.0035   1.9835   0.172   0.555    0.489  0       48.3   1.113
+ss 125 C 1.71 V        0.0674    1.0003   1.9968   0.241   0.445    0.684  0       46.3   1.530
+ff -40 C 1.71 V        0.0597    1.0004   2.0076   -0.064  0.945    0.518  0       46.4   1.113
+ss -40 C, RC low       0.0606    0.99981  1.9899   0.318   1.945    1.049  3       45.3   1.551
+ff 125 C 1.89 V,       0.0975    1.0024   1.9934   -0.267  0.555    0.403  0       49.7   1.001
 RC high
 =====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
 
@@ -56,11 +60,19 @@ target); flash comparator offset 2 uA (design target).
 =======================
 
 - The S/H row holds everywhere with a margin of five or more.
-- Full scale stays within its 0.3 % budget at all six points (-0.243 % with
-  fast transistors and high resistors and capacitors).
+- Full scale misses its 0.3 % budget at ss -40 C with the passives low
+  (0.318 %) and holds at the other five points (-0.267 % with fast
+  transistors and high resistors and capacitors). On the schematic core with
+  the earlier trim DAC the same point read 0.247 %. Full scale is what the
+  stage-1 DAC jump and S/H gain give at trim 16; the start-up calibration
+  trims stage 1's gain against the back end, not the jump referred to the
+  input, so this is a budget miss, not a row of the specification. Not
+  mended yet.
 - The residue gain of stages 2 to 4 misses its 0.5 % target at ff 125 C
-  1.71 V (-0.98 %) and ff -40 C 1.71 V (+0.69 %). This is review item R8 and
-  is open; stage 1 is trimmed and does not carry it.
+  1.71 V (-0.83 %), and ss -40 C 1.71 V reads -0.50 % (-0.51 % with the
+  passives low), at the edge of it; ff -40 C 1.71 V reads +0.38 %, inside it
+  (+0.69 % in the earlier table). This is review item R8 and is open; stage 1
+  is trimmed and does not carry it.
 - The comparator at ss -40 C 1.71 V has an offset of 1.945 uA at its +32 uA
   threshold, under the flash's 2 uA target by 0.055 uA, and so does not
   follow the bench's +/-1 uA steps about that threshold (the three misses).
@@ -75,3 +87,24 @@ target); flash comparator offset 2 uA (design target).
 The diode step and comparator supply benches were run at their own points
 (pipeline operating data, sections 5 and 6), not at the RC points. The
 converter benches were not run at the crossings.
+
+5. Earlier table
+================
+
+From ``make crossings`` at commit 209e26f, on the schematic core, after the
+DAC and mirror repairs of design failures 22 and 23 and before the segmented
+trim DAC:
+
+=====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
+Point                  S/H dev   S/H      Residue  Full    Comp.    Comp.  Comp.   Comp.  Clock
+                       (uA)      gain     gain     scale   offset   delay  misses  (uA)   gap
+                                                   (%)     (uA)     (ns)                  (ns)
+=====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
+ss -40 C 1.71 V        0.0475    0.99844  1.9992   0.197   1.945    1.049  3       45.3   1.551
+ff 125 C 1.71 V        0.0536    1.0046   1.9804   0.259   0.555    0.489  0       48.3   1.113
+ss 125 C 1.71 V        0.0628    0.99983  1.9985   0.195   0.445    0.684  0       46.3   1.530
+ff -40 C 1.71 V        0.0431    1.0012   2.0138   -0.014  0.945    0.518  0       46.4   1.113
+ss -40 C, RC low       0.0490    0.99918  1.9990   0.247   1.945    1.049  3       45.3   1.551
+ff 125 C 1.89 V,       0.0885    1.0028   1.9906   -0.243  0.555    0.403  0       49.7   1.001
+RC high
+=====================  ========  =======  =======  ======  =======  =====  ======  =====  =====

@@ -341,7 +341,7 @@ stay in ``signoff/pending`` with their figures.
        budget (architecture, section 11) over 20 fixed draws as a make
        target, then device area where the measured σ is largest.
      - Open. Row residue_jump at 3 seeds and every corner on the extracted
-       core: tt 0.15 and 1.50 % at seeds 1 and 2, ss 0.04 and 0.82 %, ff 1.26 % at seed 2; tt and ss seed 3 and ff seeds 1 and 3 give no figure (sign-off run of commit 0227c61) (pending). The back end's transitions also move with the
+       core: tt 0.15 and 1.50 % at seeds 1 and 2, ss 0.04 and 0.82 %, ff 1.26 % at seed 2; tt and ss seed 3 and ff seeds 1 and 3 give no figure (sign-off run of commit 0227c61) (pending). On the merged extraction (sign-off run of commit ab405b4), whose mismatch draws differ: tt 2.22 and 1.26 % at seeds 1 and 2, ff 3.98, 2.46 and 0.87 %; tt seed 3 and ss seeds 2 and 3 find a back-end end transition outside its window, and ss seed 1 a transition blurred over 0.111 uA, so they give no figure (pending). The back end's transitions also move with the
        levels simulated around them: at tt seed 1 the first and last
        transitions read -59.157 and 58.937 uA when the refinement points of
        the neighbouring transitions lay between them, and -59.355 and
@@ -373,8 +373,10 @@ stay in ``signoff/pending`` with their figures.
      - high
      - Planned, not done: comparators sized for 3 uA σ at a stage and 1 uA
        at the flash.
-     - Open. The run asked for (comparator offset over 20 draws, staircase
-       at one fixed seed) is not built yet.
+     - Open. The staircase with two fixed draws at ss -40 C 1.71 V (``make
+       staircase_mismatch`` at commit 0bf613e) reads 4 and 2 LSB with 54 and
+       50 codes and trims 20 and 31 (start-up calibration note, section 7;
+       pending). The comparator offset over 20 draws is not built yet.
    * - R15
      - Device bypass moved sign-off figures: at ff the staircase read trim
        21 and 64 codes without it and 19 and 63 with it.
@@ -384,7 +386,7 @@ stay in ``signoff/pending`` with their figures.
        ``.option bypass=0`` (design failure 26, integration settings,
        section 5). The time was found in the benches (README, CI time).
      - Sign-off run in the clean-clone ``.ci/run`` of commit 0227c61: the
-       staircase reads 0, 0 and 1 LSB with 64, 64 and 63 codes at tt, ss and ff (ff: the level of code 62 reads 63, pending row staircase_codes), and the converter's trim lies 1 step from the replay's at every corner (17, 22, 21 against 18, 23, 20), so calibration_trim is met and its pending row is gone.
+       staircase reads 0, 0 and 1 LSB with 64, 64 and 63 codes at tt, ss and ff (ff: the level of code 62 reads 63, pending row staircase_codes), and the converter's trim lies 1 step from the replay's at every corner (17, 22, 21 against 18, 23, 20), so calibration_trim is met and its pending row is gone. The sign-off run of commit ab405b4, on the extraction with its fingers merged, read the same figures.
    * - R16
      - The converter benches simulated the schematic of sh_core.
      - high
@@ -392,7 +394,7 @@ stay in ``signoff/pending`` with their figures.
        bench simulates the extracted core (``make layout`` draws it); its
        estimated wire loads went when it was drawn (commit 89ccf46). The
        pending row sh_core-in-converter is gone.
-     - Same sign-off run: every converter bench and block run of that sign-off run simulates the extracted core. Sine at tt: 37.808 dB, 8.07 mW, full-scale error 0.84 % (codes 1 to 62, trim 17); sh_linearity 0.0634, 0.0599 and 0.0487 uA at tt, ss and ff; sh_core DRC clean and LVS matched (SIGNOFF PASS on sh_core).
+     - Same sign-off run: every converter bench and block run of that sign-off run simulates the extracted core. Sine at tt: 37.808 dB, 8.07 mW, full-scale error 0.84 % (codes 1 to 62, trim 17); sh_linearity 0.0634, 0.0599 and 0.0487 uA at tt, ss and ff; sh_core DRC clean and LVS matched (SIGNOFF PASS on sh_core). Since commit ab405b4 the converter benches simulate that extraction with its parallel fingers merged and its shorted dummies dropped, 10 devices a core instead of 58 (design failure 32); its sign-off run read the same sine, staircase, calibration, ripple and sh_linearity figures.
    * - R17
      - On the extracted core without bypass the calibration went astray
        (staircase at tt: trim 22, codes 5 and 57 lost). The eight

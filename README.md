@@ -43,10 +43,12 @@ then takes 97 clock cycles from reset release to `cal_done`.
 
 Every figure below comes from a run that can be repeated, named beside it.
 "Sign-off run" is `signoff run signoff/adc.toml` (or `signoff/sh_core.toml`)
-inside the clean-clone `.ci/run` of commit 0227c61, with an empty HOME, on an
+inside the clean-clone `.ci/run` of commit ab405b4, with an empty HOME, on an
 8-core machine. Every converter bench simulates the drawn stage-1 S/H core as
-extracted from its layout (`make layout`; the `layout` key of sh_core in
-`signoff/adc.toml`) and the other cells as schematics, with the logic in
+extracted from its layout, with its parallel fingers merged into multiplied
+devices and its shorted dummies dropped (`make layout extraction`; the
+`layout` and `extracted` keys of sh_core in `signoff/adc.toml`; design failure
+32), and the other cells as schematics, with the logic in
 Icarus inside ngspice (d_cosim), gear integration at reltol 1e-3 and no
 device bypass (integration settings, sections 3 and 5). The clock starts 600
 ns after the supply, four periods before reset release. Rows of the
@@ -59,17 +61,18 @@ specification that are not met or not built yet are listed in
 | SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | 37.808 dB (tt) | 32 dB | extracted core, the rest schematic, with the logic | sine bench, sign-off run |
 | Supply power while converting | 8.07 mW (tt) | 15 mW | same | same run |
 | Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.84 % (tt; codes 1 to 62, trim 17), over its budget | 0.3 % budget (design review) | same | same run |
-| Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.197, 0.259, 0.195, -0.014 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.247 and -0.243 % with the passives against the transistors | 0.3 % budget (design review) | schematic, stage 1 tracking into stage 2 | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 209e26f (the rest, corner crossings, section 2) |
-| Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.999 to 2.014 at the crossings, 1.9804 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | schematic | same runs |
+| Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
+| Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | same | same runs |
 | Staircase, worst code error at 64 ideal code centres, calibrated trim | 0, 0, 1 LSB (tt, ss, ff) | 1 LSB | extracted core, the rest schematic, with the logic | staircase bench, sign-off run |
 | Staircase, distinct codes returned | 64, 64, 63 (tt, ss, ff); at ff the level of code 62 reads 63 (pending row) | 64 | same | same run |
 | Calibrated trim code, staircase | 17, 22, 21 (tt, ss, ff) | | same | same run |
+| Staircase with mismatch, ss -40 C 1.71 V, two fixed draws, calibrated trim | 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 (missed, pending; start-up calibration note, section 7) | 1 LSB, 64 codes | same | `make staircase_mismatch` at commit 0bf613e |
 | Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff) | 100 | same | calibration bench, sign-off run |
 | Trim against the trim predicted from block runs at the same corner | converter 17, 22, 21 against predicted 18, 23, 20 (tt, ss, ff): 1, 1, 1 step | 1 step | same; prediction from block runs | same run (calibration note, section 5) |
 | Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at the centre of code 32 | tt 0 LSB and 0.0000 LSB (trim 18, centre 0.75 uA); ss 0 LSB and 0.0000 LSB (trim 23, centre 0.75 uA); ff 0 LSB and 0.0000 LSB (trim 20, centre 1.00 uA) | 1 LSB, 0.35 LSB | same, trim from the replay | ripple bench, sign-off run |
 | Supply ripple 100 mV p-p (stretch) | tt 0 LSB and 0.0000 LSB (trim 18, centre 0.75 uA); ss 0 LSB and 0.0000 LSB (trim 23, centre 0.75 uA); ff 0 LSB and 0.0000 LSB (trim 20, centre 1.00 uA) | 1 LSB, 0.35 LSB | same, trim from the replay | ripple_100mv bench, sign-off run |
-| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 0.1472, 1.4953 % (seeds 1, 2; trims 7, 22); ss: 0.0361, 0.8161 % (trims 11, 26); ff: 1.2568 % at seed 2 (trim 23). Seed 3 at tt and ss and seeds 1 and 3 at ff give no figure: a back-end transition in a window reads out of order over 0.111 uA (tt and ss, transition 28), 0.555 and 1.553 uA (ff, transitions 10 and 27), more than the 0.1 uA that the window accepts (missed, pending) | 1 % | block runs: extracted core, the rest schematic | residue_jump bench, sign-off run |
-| Same, at trim 16 before calibration (stretch, printed only) | tt: 2.3652, 0.1793 %; ss: 1.1897, 2.9399 %; ff: 0.7582 % (same seeds) | | same | same run |
+| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 2.2241, 1.2639 % (seeds 1, 2; trims 8, 17); ff: 3.9801, 2.4559, 0.8668 % (seeds 1 to 3; trims 16, 20, 20). Seed 3 at tt and seeds 2 and 3 at ss give no figure: the back end's first or last transition lies outside its end window (-68.5 to -50.5 uA, 50.5 to 68.5 uA); seed 1 at ss neither, transition 26 reads out of order over 0.111 uA, more than the 0.1 uA that the window accepts (missed, pending). The merged extraction draws one mismatch sample a merged device, in another order, so these seeds are new draws and do not compare seed by seed with earlier runs | 1 % | block runs: extracted core, the rest schematic | residue_jump bench, sign-off run |
+| Same, at trim 16 before calibration (stretch, printed only) | tt: 4.1657, 1.0450 %; ff: 3.9801, 1.4035, 0.2258 % (same seeds) | | same | same run |
 | S/H deviation from best-fit line, stage 1, ±64 uA, loaded by sh_out, the residue cell with its trim DAC at code 16 and both comparators | 0.0634, 0.0599, 0.0487 uA (tt, ss, ff) | 0.5 uA | extracted core, the rest schematic | sh_linearity bench, sign-off run of `signoff/adc.toml`; the same figures in that of `signoff/sh_core.toml` |
 | Drawn core: DRC errors (kit KLayout deck, Magic full rules), LVS | 0 and 0, match | 0, match | layout | sign-off run of `signoff/sh_core.toml` |
 | Drawn core: area | 1124.1 um² | | layout | same run |
@@ -78,52 +81,66 @@ specification that are not met or not built yet are listed in
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 | | schematic | chain bench, `make chain` |
 | Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
-| Converter speed, converter and logic, one thread | 14.3 s of analysis per 50 ns period (staircase, 172 periods after 600 ns without clock: 2459, 2647 and 2438 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | extracted core, the rest schematic | staircase bench, sign-off run (`rusage all`) |
-| Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 41.0, 44.1, 40.6; calibration 28.6, 29.8, 27.8; ripple 34.7, 37.8, 35.1; ripple_100mv 35.5, 38.6, 33.5; residue_jump 15.2 to 18.9 a seed; sine 34.8 (tt); sh_linearity 0.5; 621 CPU-minutes in all | | same | sign-off run; sums of each run's `rusage all` |
-| CI wall time, 8 cores | 5522 s (92.0 min) for the whole .ci/run, exit 0: SIGNOFF OPEN on adc with the failures matching signoff/pending, SIGNOFF PASS on sh_core; the adc spec check took 5479 s. Over both the 60-minute target and the 90-minute bound (see below) | 60 min (target), 90 min at most | | `.ci/run` on a clean clone of commit 0227c61, empty HOME |
+| Converter speed, converter and logic, one thread | 10.6 to 12.0 s of analysis per 50 ns period (staircase, 172 periods after 600 ns without clock: 1826, 2060 and 1873 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | extracted core, the rest schematic | staircase bench, sign-off run (`rusage all`) |
+| Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all | | same | sign-off run; sums of each run's `rusage all` |
+| CI wall time, 8 cores | 4284 s (71.4 min) for the whole .ci/run of commit ab405b4; the adc spec check took 4232 s, SIGNOFF OPEN on adc with the failures matching signoff/pending. That run's sh_core configuration failed: the build of its layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). Within the 90-minute bound, over the 60-minute target (see below) | 60 min (target), 90 min at most | | `.ci/run` on a clean clone of commit ab405b4, empty HOME |
 | Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it | | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
 
 ### Where the time goes
 
-The converter benches without device bypass and with the extracted core
-cost 14 s of analysis a period with the machine full (the extracted core
-holds 58 transistors where its schematic holds 10, and device evaluation is
-80 % of the analysis time). Before the benches were cut, each bench was run
-once at tt with `signoff sim` on commit 7f7e836, seven runs side by side, and
-its analysis time read from `rusage all`:
+Without device bypass, the converter benches cost 14 s of analysis a period
+with the machine full when they simulated signoff's extraction of the drawn
+core as it comes: 58 transistors where its schematic holds 10, in each of the
+five cores, and device evaluation is 80 % of the analysis time. Each bench was
+first run once at tt with `signoff sim` on commit 7f7e836, seven runs side by
+side, and its analysis time read from `rusage all`:
 
-| Bench | Runs, periods of 50 ns | Analysis time at tt, 7f7e836 | In the sign-off run of 0227c61 (tt) |
-|---|---|---|---|
-| staircase | converter: 600 ns, then 172 periods | 2556 s | 2459 s |
-| sine | converter: 600 ns, then 176 periods | 2609 s | 2090 s |
-| calibration | converter: 600 ns, then 104 periods; replay: residue table and three back-end passes | 1555 + 682 s | 1364 + 350 s |
-| ripple, ripple_100mv | replay; quiet converter run, 29 periods (21 now); rippled run, 82 periods | 696 + 455 + 1175 s | 689 + 292 + 1100 s (ripple) |
-| residue_jump, each seed | residue table and three back-end passes with the end windows | 1432, 1357, 1446 s | 1034, 913, 1087 s |
+| Bench | Runs, periods of 50 ns | Analysis time at tt, 7f7e836 | Sign-off run of 0227c61 (tt) | Sign-off run of ab405b4 (tt) |
+|---|---|---|---|---|
+| staircase | converter: 600 ns, then 172 periods | 2556 s | 2459 s | 1826 s |
+| sine | converter: 600 ns, then 176 periods | 2609 s | 2090 s | 1922 s |
+| calibration | converter: 600 ns, then 104 periods; replay: residue table and three back-end passes | 1555 + 682 s | 1364 + 350 s | 1150 + 407 s |
+| ripple, ripple_100mv | replay; quiet converter run, 29 periods (21 since b750399); rippled run, 82 periods | 696 + 455 + 1175 s | 689 + 292 + 1100 s (ripple) | 463 + 209 + 911 s (ripple) |
+| residue_jump, each seed | residue table and three back-end passes with the end windows | 1432, 1357, 1446 s | 1034, 913, 1087 s | 712, 717 s (seed 3 stopped at a window check, 402 s) |
 
-Already in both columns: the clock starts four periods before reset release
-instead of at the supply ramp, 12 periods less in every converter run (commit
-649c216). Cut between them: the quiet staircase of the ripple benches steps a
-quarter code (9 levels instead of 17), which places the centre within 1/8
-LSB; and the back-end block runs refine
-only the transitions that a figure reads (the part of each forced window
-between the points that bracket the forced residues, and the steps of the
-end windows that hold the first and the last transition, which start at
-2 uA). At tt the same residue_jump seeds took 1086, 979 and 1095 s after
-the last cut (commit b750399, same setup as the first column), and the
-replay's later passes 159 and 158 s instead of 194 and 199. At tt the
-replay's trims and sums and the calibration figures did not move; the
-residue_jump figures did, because the back end's transitions move with the levels simulated
-around them (design review, R12).
+Already in the second column: the clock starts four periods before reset
+release instead of at the supply ramp, 12 periods less in every converter run
+(commit 649c216). Cut before the run of 0227c61: the quiet staircase of the
+ripple benches steps a quarter code (9 levels instead of 17), which places the
+centre within 1/8 LSB; and the back-end block runs refine only the
+transitions that a figure reads (the part of each forced window between the
+points that bracket the forced residues, and the steps of the end windows
+that hold the first and the last transition, which start at 2 uA). At tt the
+same residue_jump seeds took 1086, 979 and 1095 s after that cut (commit
+b750399, same setup as the first column). At tt the replay's trims and sums
+and the calibration figures did not move; the residue_jump figures did,
+because the back end's transitions move with the levels simulated around them
+(design review, R12).
 
-The run is still over 90 minutes because of its order: signoff starts the
-benches in the order of the specification's rows, so the sine (34.8 CPU-min)
-and the three calibration runs (28 to 30) start only after the nine
-residue_jump runs, 57 minutes in, and from 72 minutes on these four runs
-alone leave four or more of the eight cores idle. The sine ended at 91.5
-minutes. The
-converter periods left are the start-up calibration (104 periods in each of
-the staircase, sine and calibration runs), the 64 conversions that each row
-asks for, and the replays that the calibration and ripple benches need.
+Cut before the run of ab405b4: the benches simulate the extraction with its
+parallel fingers merged into one device of the finger's size multiplied by
+their count, and its six shorted dummies dropped (`make extraction`, design
+failure 32), 10 devices a core. On the first 40 periods of the staircase deck
+at tt the held stage-1 and stage-2 gates agree with the unmerged extraction
+within 0.02 mV at every sample instant, with the same trims and codes, and
+the run took 294 s of analysis against 383 s (the unmerged run shared the
+machine with two others, the merged one ran alone). In the sign-off run every
+figure of the staircase, sine, calibration, ripple and sh_linearity benches
+is the same as in the run of 0227c61; the residue_jump figures are not,
+because its mismatch draws changed (results table). The analysis time of
+the whole sign-off run fell from 621 to 466 CPU-minutes, and the wall time
+from 92.0 to 71.4 minutes.
+
+The run is still over 60 minutes because of its order and its tail: signoff
+starts the benches in the order of the specification's rows, so the sine
+(32 CPU-min) and the three calibration runs (26 to 28) start only as the
+residue_jump runs end, 35 to 43 minutes in (times of the run folders' files).
+The last residue_jump run ended at 49 minutes and the last ripple run at 53;
+from then on four runs or fewer shared the eight cores, the calibration runs
+ended at 57 to 62 minutes and the sine alone at 70. The converter periods
+left are the start-up calibration (104 periods in each of the staircase, sine
+and calibration runs), the 64 conversions that each row asks for, and the
+replays that the calibration and ripple benches need.
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents, headroom, the step response of the cascoded
@@ -142,7 +159,7 @@ Verilog, Magic, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`,
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
 Run the converter on a sine at the typical corner (start-up calibration with the
-logic in the loop, then 64 conversions; one thread, about 35 to 45 minutes of analysis):
+logic in the loop, then 64 conversions; one thread, about 30 to 40 minutes of analysis):
 
     make sine
 
@@ -151,17 +168,17 @@ Run the tests (logic self-check, reset test, measurement scripts):
     make test
 
 The stage-1 S/H core is drawn by `layout/sh_core.tcl` from the kit's device
-generators; `make layout` writes it to `build/layout/`, together with
-`sh_core_merged.spice`, signoff's extraction of it with its parallel fingers
-merged into multiplied devices and its shorted dummies dropped
-(`layout/merge_fingers.py`), which the converter benches simulate. `make layout-plot`
-renders `doc/sh_core_layout.png` with the KLayout Python module. `make
+generators; `make layout` writes it to `build/layout/`, and `make extraction`
+writes `build/layout/sh_core_merged.spice` beside it, signoff's extraction of
+the core with its parallel fingers merged into multiplied devices and its
+shorted dummies dropped (`layout/merge_fingers.py`), which the converter
+benches simulate. `make layout-plot` renders `doc/sh_core_layout.png` with the KLayout Python module. `make
 hold_kick` steps a stage's input by 64 uA right after its hold edge and prints
 the kick on the held value for the extracted core and the schematic side by
 side (design failure 28).
 
 CI runs `.ci/run`, which installs what it needs, builds the logic for
-co-simulation and the layout, runs `make test` and then `signoff run` on every configuration in
+co-simulation, the layout and its merged extraction, runs `make test` and then `signoff run` on every configuration in
 `signoff/`.
 
 ## 4. Layout of the repository

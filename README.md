@@ -83,7 +83,7 @@ specification that are not met or not built yet are listed in
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
 | Converter speed, converter and logic, one thread | 10.6 to 12.0 s of analysis per 50 ns period (staircase, 172 periods after 600 ns without clock: 1826, 2060 and 1873 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | extracted core, the rest schematic | staircase bench, sign-off run (`rusage all`) |
 | Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all | | same | sign-off run; sums of each run's `rusage all` |
-| CI wall time, 8 cores | 4284 s (71.4 min) for the whole .ci/run of commit ab405b4; the adc spec check took 4232 s, SIGNOFF OPEN on adc with the failures matching signoff/pending. That run's sh_core configuration failed: the build of its layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). Within the 90-minute bound, over the 60-minute target (see below) | 60 min (target), 90 min at most | | `.ci/run` on a clean clone of commit ab405b4, empty HOME |
+| CI wall time, 8 cores | 3607 s (60.1 min) for the whole .ci/run of commit b50d9cf, exit 0: SIGNOFF OPEN on adc (lock and both planted faults passed, every failure under its row of signoff/pending), SIGNOFF PASS on sh_core (DRC, LVS, sh_linearity, layout fault caught); the adc spec check took 3563 s and 408 CPU-minutes of analysis, with the same figures as the run of ab405b4. That run of ab405b4, on the same netlists, took 4284 s (71.4 min, 466 CPU-minutes, spec check 4232 s), and its sh_core configuration failed: the build of the layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). The two runs set the spread of this machine: the 60-minute target is met at its edge in one and missed in the other; both lie within the 90-minute bound | 60 min (target), 90 min at most | | `.ci/run` on clean clones of commits b50d9cf and ab405b4, empty HOME |
 | Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it | | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
 
 ### Where the time goes
@@ -99,7 +99,7 @@ side, and its analysis time read from `rusage all`:
 |---|---|---|---|---|
 | staircase | converter: 600 ns, then 172 periods | 2556 s | 2459 s | 1826 s |
 | sine | converter: 600 ns, then 176 periods | 2609 s | 2090 s | 1922 s |
-| calibration | converter: 600 ns, then 104 periods; replay: residue table and three back-end passes | 1555 + 682 s | 1364 + 350 s | 1150 + 407 s |
+| calibration | converter: 600 ns, then 104 periods; replay: residue table and three back-end passes | 1555 + 682 s | 1364 + 350 s | 1150 + 406 s |
 | ripple, ripple_100mv | replay; quiet converter run, 29 periods (21 since b750399); rippled run, 82 periods | 696 + 455 + 1175 s | 689 + 292 + 1100 s (ripple) | 463 + 209 + 911 s (ripple) |
 | residue_jump, each seed | residue table and three back-end passes with the end windows | 1432, 1357, 1446 s | 1034, 913, 1087 s | 712, 717 s (seed 3 stopped at a window check, 402 s) |
 
@@ -131,13 +131,18 @@ because its mismatch draws changed (results table). The analysis time of
 the whole sign-off run fell from 621 to 466 CPU-minutes, and the wall time
 from 92.0 to 71.4 minutes.
 
-The run is still over 60 minutes because of its order and its tail: signoff
-starts the benches in the order of the specification's rows, so the sine
-(32 CPU-min) and the three calibration runs (26 to 28) start only as the
-residue_jump runs end, 35 to 43 minutes in (times of the run folders' files).
-The last residue_jump run ended at 49 minutes and the last ripple run at 53;
-from then on four runs or fewer shared the eight cores, the calibration runs
-ended at 57 to 62 minutes and the sine alone at 70. The converter periods
+In the run of ab405b4 the whole `.ci/run` took 71.4 minutes; the run of
+b50d9cf, on the same netlists and with the same figures, took 60.1 minutes
+with 408 CPU-minutes of analysis (sine 23.9 against 32.0), so the machine's
+own speed moves the wall time by a sixth. What keeps the run near or over 60
+minutes is its order and its tail: signoff
+starts the benches in the order of the specification's rows, so in the run
+of ab405b4 the sine (32 CPU-min) and the three calibration runs (26 to 28)
+started only as the residue_jump runs ended, 35 to 43 minutes in (times of the
+run folders' files). The last residue_jump run ended at 49 minutes and the
+last ripple run at 53; from then on four runs or fewer shared the eight
+cores, the calibration runs ended at 57 to 62 minutes and the sine alone at
+70 (in the run of b50d9cf: 50 to 54 and 58). The converter periods
 left are the start-up calibration (104 periods in each of the staircase, sine
 and calibration runs), the 64 conversions that each row asks for, and the
 replays that the calibration and ripple benches need.

@@ -67,8 +67,7 @@ def test_shorted_dummy_goes_and_capacitors_stay():
 
 
 def test_other_width_or_bulk_is_not_merged():
-    text = EXTRACTION.replace("X2 a g b vss", "X2 a g b a").replace("X1 b g a vss", "X1 b g a vss")
-    text = text.replace("+ w=3 l=0.75", "+ w=2 l=0.75")
+    text = EXTRACTION.replace("X2 a g b vss", "X2 a g b a").replace("+ w=3 l=0.75", "+ w=2 l=0.75")
     assert sorted(devices(merge(text))) == ["X0", "X1", "X2", "X3"]
 
 

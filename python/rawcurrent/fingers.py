@@ -25,7 +25,8 @@
 # layout/merge_fingers.py is the command that writes it.
 # ============================================================================
 
-from collections import OrderedDict
+# the parameters that a merged device carries, each on every finger
+CARRIED = ("w", "l", "ad", "as", "pd", "ps")
 
 
 class ExtractionError(Exception):
@@ -59,10 +60,10 @@ def parse_device(line):
             values[key.lower()] = float(value)
         except ValueError as error:
             raise ExtractionError(f"parameter {word!r} is not a number in: {line}") from error
-    for key in ("w", "l", "ad", "as", "pd", "ps"):
+    for key in CARRIED:
         if key not in values:
             raise ExtractionError(f"device without {key}: {line}")
-    unknown = set(values) - {"w", "l", "ad", "as", "pd", "ps"}
+    unknown = set(values) - set(CARRIED)
     if unknown:
         raise ExtractionError(f"device with parameters this merge does not carry ({sorted(unknown)}): {line}")
     return {"name": words[0], "d": words[1], "g": words[2], "s": words[3], "b": words[4],
@@ -78,7 +79,7 @@ def merge(text):
         raise ExtractionError("the extraction must hold exactly one .subckt ... .ends")
     head, body, tail = lines[:opened[0] + 1], lines[opened[0] + 1:closed[0]], lines[closed[0]:]
 
-    groups = OrderedDict()
+    groups = {}
     others = []
     dropped = 0
     for line in body:

@@ -423,7 +423,11 @@ own cascode, and the steps onto a segment read 0.99 at ss and 1.00 at ff. Bits
 The first merge of the extracted core's parallel fingers (layout/merge_fingers.py,
 which the converter benches simulate to save device evaluations) wrote each
 group of eight 3 um fingers in the schematic's own form, one device of
-W = 24 um with nf = 8. On the first 40 periods of the staircase deck at tt the
+W = 24 um with nf = 8. The check was made by hand: the staircase deck that
+``signoff sim`` wrote at tt, cut to its first 40 periods, run with the
+unmerged extraction, the merged one and the schematic core, three runs side
+by side, comparing the saved gate voltages at every sample instant (no make
+target repeats it). On those 40 periods the
 held stage-1 and stage-2 memory gates then sat 7.6 to 7.9 mV below those of the
 unmerged extraction at every sample instant, and the first decision of the
 trim search (bit 4) went the other way, while they agreed with the schematic core within 0.05 mV. The cause is
@@ -433,6 +437,25 @@ eight 3 um devices. The merge now keeps the finger's own width and length and
 multiplies the device by the count (m, with the kit's mult so that the
 mismatch term draws the figure of that many fingers); on the same 40 periods
 the gates agree with the unmerged extraction within 0.02 mV, with the same
-trims and codes. The same term puts the schematic core's memory gates about
-7.8 mV below the drawn core's at tt, which is part of what any comparison of
-the two cores reads.
+trims and codes, in 294 s of analysis against 383 s (from each run's
+``rusage all``; the unmerged run shared the machine with two others and the
+merged one, made afterwards, ran alone, so the two times come from different
+loads). The same term puts the schematic core's memory gates about 7.8 mV
+below the drawn core's at tt, which is part of what any comparison of the two
+cores reads. The sign-off runs of ab405b4 and b50d9cf read the same staircase,
+sine, calibration, ripple and sh_linearity figures as that of 0227c61 on the
+unmerged extraction; residue_jump did not, because its mismatch draws
+changed.
+
+33. Extraction in the build of a layout fault
+=============================================
+
+The first clean-clone run with the merged extraction failed on the layout
+fault of signoff/sh_core.toml (a memory unit strapped to the wrong side). The
+fault's build is ``make -B layout``, and the ``layout`` target then also wrote
+the merged netlist through ``signoff extract``, which matches the layout to
+its schematic first and refused the faulty one; the build failed before LVS
+could judge the fault, which counts as no catch. ``make layout`` draws the
+core again and nothing else; ``make extraction`` writes the merged netlist,
+and .ci/run and every bench target call it. In the next clean-clone run the
+fault was caught by LVS.

@@ -120,11 +120,9 @@ because the back end's transitions move with the levels simulated around them
 Cut before the run of ab405b4: the benches simulate the extraction with its
 parallel fingers merged into one device of the finger's size multiplied by
 their count, and its six shorted dummies dropped (`make extraction`, design
-failure 32), 10 devices a core. On the first 40 periods of the staircase deck
-at tt the held stage-1 and stage-2 gates agree with the unmerged extraction
-within 0.02 mV at every sample instant, with the same trims and codes, and
-the run took 294 s of analysis against 383 s (the unmerged run shared the
-machine with two others, the merged one ran alone). In the sign-off run every
+failure 32), 10 devices a core. Design failure 32 records how the merge was
+checked against the unmerged extraction, in runs made by hand and not kept as
+a target. In the sign-off run every
 figure of the staircase, sine, calibration, ripple and sh_linearity benches
 is the same as in the run of 0227c61; the residue_jump figures are not,
 because its mismatch draws changed (results table). The analysis time of

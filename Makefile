@@ -14,7 +14,7 @@ COSIM_BUILD := $(BUILD)/cosim
 LAYOUT_BUILD := $(BUILD)/layout
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test rtl-check logic-figures cosim layout extraction layout-plot sine staircase calibration ripple ripple_100mv \
+.PHONY: test rtl-check logic-figures model-parameters cosim layout extraction layout-plot sine staircase model calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
         calibration_minus2 calibration_plus2 cal_steps cal_steps_corners cal_steps_mismatch staircase_mismatch \
         trim_steps integration integration_bypass crossings hold_kick clean
@@ -30,19 +30,52 @@ test: rtl-check
 # Logic testbenches
 # ----------------------------------------------------------------------------
 
-rtl-check: $(RTL_BUILD)/tb_adc_digital.vvp $(RTL_BUILD)/tb_adc_digital_reset.vvp $(CASES)
+# The model bench is built once a corner, with that corner's parameter
+# folder on the include path.
+MODEL         := model/adc_model.sv
+MODEL_CASES   := tests/cases/model
+MODEL_CORNERS := tt_027C_1v80 ss_n40C_1v71 ff_125C_1v89
+MODEL_LOGIC   := $(MODEL_CORNERS:%=$(RTL_BUILD)/model/%/tb_model_logic.vvp)
+
+rtl-check: $(RTL_BUILD)/tb_adc_digital.vvp $(RTL_BUILD)/tb_adc_digital_reset.vvp $(MODEL_LOGIC) $(CASES)
 	$(VVP) -n $(RTL_BUILD)/tb_adc_digital.vvp +cases=$(CASES) +strict
 	$(VVP) -n $(RTL_BUILD)/tb_adc_digital_reset.vvp +strict
+	for corner in $(MODEL_CORNERS); do \
+	    $(VVP) -n $(RTL_BUILD)/model/$$corner/tb_model_logic.vvp +corner=$$corner +strict || exit 1; \
+	done
 
-# Prints the figures of both benches and leaves judging them to the sign-off
-# rows, so a failing bench still reports its failure count.
-logic-figures: $(RTL_BUILD)/tb_adc_digital.vvp $(RTL_BUILD)/tb_adc_digital_reset.vvp $(CASES)
-	-$(VVP) -n $(RTL_BUILD)/tb_adc_digital.vvp +cases=$(CASES)
+# Prints the figures of the benches and leaves judging them to the sign-off
+# rows, so a failing bench still reports its failure count. bench_failures
+# adds the stand-in bench's case_failures to the model bench's
+# corner_failures at every corner. It is withheld, and the target fails, when
+# a run ends abnormally or does not print its count exactly once.
+logic-figures: $(RTL_BUILD)/tb_adc_digital.vvp $(RTL_BUILD)/tb_adc_digital_reset.vvp $(MODEL_LOGIC) $(CASES)
 	-$(VVP) -n $(RTL_BUILD)/tb_adc_digital_reset.vvp
+	@total=0; missing=0; \
+	tally() { \
+	    log=$$1; name=$$2; shift 2; \
+	    $(VVP) -n "$$@" >$$log 2>&1 || missing=1; \
+	    cat $$log; \
+	    count=$$(awk -v name=$$name '$$1 == name && $$2 == "=" && NF == 3 && $$3 ~ /^[0-9]+$$/ { n++; value = $$3 } \
+	                                 END { if (n != 1) exit 1; print value }' $$log) \
+	        && total=$$((total + count)) || missing=1; \
+	}; \
+	tally $(RTL_BUILD)/tb_adc_digital.log case_failures $(RTL_BUILD)/tb_adc_digital.vvp +cases=$(CASES); \
+	for corner in $(MODEL_CORNERS); do \
+	    tally $(RTL_BUILD)/model/$$corner/tb_model_logic.log corner_failures \
+	          $(RTL_BUILD)/model/$$corner/tb_model_logic.vvp +corner=$$corner; \
+	done; \
+	if [ $$missing -ne 0 ]; then echo "logic-figures: a run ended abnormally or printed no failure count" >&2; exit 1; fi; \
+	echo "bench_failures = $$total"
 
 $(RTL_BUILD)/%.vvp: tests/rtl/%.sv $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s $* -o $@ $(RTL) $<
+
+$(MODEL_LOGIC): $(RTL_BUILD)/model/%/tb_model_logic.vvp: tests/rtl/tb_model_logic.sv $(RTL) $(MODEL) \
+                $(MODEL_CASES)/%/model_parameters.svh
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -I $(MODEL_CASES)/$* -s tb_model_logic -o $@ $(RTL) $(MODEL) $<
 
 $(CASES): tests/rtl/calibration_cases.py python/rawcurrent/calibration.py
 	PYTHONPATH=python $(PYTHON) tests/rtl/calibration_cases.py $@
@@ -56,6 +89,30 @@ cosim: $(COSIM_BUILD)/adc_digital.vvp
 $(COSIM_BUILD)/adc_digital.vvp: benches/cosim/adc_digital_cosim.sv $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s adc_digital_cosim -o $@ $(RTL) $<
+
+# ----------------------------------------------------------------------------
+# Model parameters of the logic bench
+# ----------------------------------------------------------------------------
+
+# The model bench at each corner, and its fitted parameters copied to the
+# logic bench's cases
+MODEL_OUT := $(BUILD)/signoff/model
+model-parameters: cosim extraction
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim signoff/adc.toml model --corner $$corner --out $(MODEL_OUT)/$$corner || exit 1; \
+	    mkdir -p $(MODEL_CASES)/$$corner; \
+	    cp $(MODEL_OUT)/$$corner/spec/model/$$corner/model/model_parameters.svh $(MODEL_CASES)/$$corner/; \
+	done
+
+# ----------------------------------------------------------------------------
+# OpenROAD flow of the logic
+# ----------------------------------------------------------------------------
+
+FLOW_BUILD ?= $(BUILD)/flow
+
+.PHONY: flow
+flow:
+	bash flow/run.sh $(FLOW_BUILD)
 
 # ----------------------------------------------------------------------------
 # Layout of the stage-1 sample-and-hold core
@@ -97,7 +154,7 @@ CORNER ?= tt_027C_1v80
 SEED   ?= 1
 SWEEPS := signoff/long/sweeps.toml
 
-sine staircase calibration ripple ripple_100mv residue_jump sh_linearity: cosim extraction
+sine staircase calibration ripple ripple_100mv residue_jump sh_linearity model: cosim extraction
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
 comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2 cal_steps: cosim extraction

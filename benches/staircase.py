@@ -1,38 +1,75 @@
 #!/usr/bin/env python3
 # ============================================================================
-# staircase.py: code errors of the 64-step staircase record
+# staircase.py: converter and model codes on a 64-step staircase
 # ============================================================================
 
 import os
 import sys
 from pathlib import Path
+from string import Template
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+import numpy as np
 
-from rawcurrent.conversion import CODES, distinct_codes, staircase_record, worst_code_error  # noqa: E402
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from rawcurrent.conversion import CODES, code_centre, distinct_codes, staircase_record, worst_code_error  # noqa: E402
+from rawcurrent.converter_run import cpu_seconds, environment, link_logic, run_ngspice  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
+from rawcurrent.model_fit import fit_corner  # noqa: E402
+from rawcurrent.model_run import build, convert  # noqa: E402
 
+DECK   = ROOT / "benches" / "staircase.sp"
 RECORD = "staircase.data"
 
 
-def measure(folder, vdd):
-    return staircase_record(folder / RECORD, vdd, CODES)
+def simulate_converter(folder):
+    """The converter deck in folder: calibration, then the staircase."""
+    link_logic(folder)
+    values = {
+        "header":         os.environ["SIGNOFF_HEADER"],
+        "netlist":        os.environ["SIGNOFF_NETLIST"],
+        "standard_cells": f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        "root":           ROOT,
+    }
+    deck = folder / "staircase.sp"
+    deck.write_text(Template(DECK.read_text()).substitute(values))
+    return cpu_seconds(run_ngspice(deck))
+
+
+def model_codes(folder, corner):
+    """Codes of the model fitted at this corner on the same 64 levels, after its own calibration."""
+    fit = fit_corner(folder / "model_blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    binary = build(folder / "model", fit, f"model block runs at {corner}")
+    return convert(binary, "staircase", code_centre(np.arange(CODES))), fit
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     try:
-        ideal, returned, trim = measure(folder, vdd)
+        folder, vdd = environment()
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if not corner:
+            raise MeasurementError("SIGNOFF_CORNER is not set")
+        model, fit = model_codes(folder, corner)
+        seconds = simulate_converter(folder)
+        ideal, returned, trim = staircase_record(folder / RECORD, vdd, CODES)
         error = worst_code_error(ideal, returned)
         count = distinct_codes(returned)
+        if not np.array_equal(model.levels, code_centre(ideal)):
+            raise MeasurementError("the model's levels are not the converter's staircase")
+        difference = worst_code_error(returned, model.codes)
     except MeasurementError as failure:
         sys.exit(f"staircase: {failure}")
 
     print("codes: " + ",".join(str(code) for code in returned), file=sys.stderr)
+    print("model codes: " + ",".join(str(code) for code in model.codes), file=sys.stderr)
     print(f"max_error_lsb = {error}")
     print(f"distinct_codes = {count}")
     print(f"trim_code = {trim}")
+    print(f"model_diff_lsb = {difference}")
+    print(f"model_max_error_lsb = {worst_code_error(ideal, model.codes)}")
+    print(f"model_trim_code = {model.trim}")
+    print(f"simulation_cpu_s = {seconds + fit.cpu_seconds:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,12 @@ Converter on a 64-step staircase at the code centres after start-up calibration
 * ------------------------------------------------------------------------------
 * staircase.sp   calibration, then one conversion at each code centre
 * ------------------------------------------------------------------------------
-.param vdd=1.8
+* Filled in by benches/staircase.py with the corner's models and cells.
+.include ${header}
+.include ${netlist}
+* kit cells for the buffers after the bridges
+.include ${standard_cells}
+
 .param tstart=600n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
 * Reset is released 700 ns after the supply ramp, once the bias has settled
 * (design failure 27), and 4 periods after the clock starts; cal_done is due
@@ -13,7 +18,7 @@ Converter on a 64-step staircase at the code centres after start-up calibration
 .param tstair={tstart+104*50n-12.5n}
 * the code of the last level is read 25 ns into period 170
 .csparam tstop={tstart+172*50n}
-.include include_logic.sp
+.include ${root}/benches/include_logic.sp
 
 * ---- input: differential staircase in uA, code c at 2c - 63 ------------------------------
 Vstair  stair 0     pwl(
@@ -54,7 +59,7 @@ Cinn    inn   0     0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.5n $&tstop
+tran 0.5n $$&tstop
 wrdata staircase.data v(clkl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(done) v(t4) v(t3) v(t2) v(t1) v(t0) v(stair)
 rusage all
 * quit here, or batch mode runs the analysis a second time without the logic

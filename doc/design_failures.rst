@@ -459,3 +459,21 @@ could judge the fault, which counts as no catch. ``make layout`` draws the
 core again and nothing else; ``make extraction`` writes the merged netlist,
 and .ci/run and every bench target call it. In the next clean-clone run the
 fault was caught by LVS.
+
+34. Comparator decisions with a slow latch clock at ff
+======================================================
+
+The first block deck of the model drove the stage's latch clock from a pulse
+source with 1 ns edges through 50 ohm. At ff 125 C 1.89 V the stage-1
+comparators returned wrong digits at levels far from their thresholds (the
+lower comparator read low at -4 uA and the upper one high at -20 uA), and two
+runs of the same deck did not agree. At the -4 uA level the load nodes stood
+20 mV apart when the latch clock rose, so the input was not marginal: the
+decision went wrong during the slow edge. With 0.1 ns edges, which the kit
+buffers of the clock generator give in the converter, the same deck decided
+cleanly and gave thresholds of +/-15.34 uA. The model's block decks now use
+0.1 ns latch edges. A version of the deck driven from the clock generator
+itself was stopped at ff after 8 CPU minutes, over five times the whole
+pulse-driven deck, before it ended, so its decisions were not read. The comparator's
+sensitivity to the latch edge rate was not analysed further, so a weaker
+driver on the latch line is a risk that no bench covers yet.

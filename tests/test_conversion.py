@@ -13,7 +13,7 @@ from rawcurrent.conversion import (check_search_controls, code_centre, codes_aft
                                    distinct_codes, edges_between, first_rise, first_search_period,
                                    forced_backend_codes, held_levels, ideal_code, last_valid, read_record,
                                    rising_edges, search_periods, search_trials, sine_amplitude, sndr_db, stage1_digits,
-                                   staircase_pairs, steady_word, word, worst_code_error)
+                                   staircase_pairs, staircase_record, steady_word, word, worst_code_error)
 from rawcurrent.linearity import MeasurementError
 
 ROOT  = Path(__file__).resolve().parents[1]
@@ -357,7 +357,7 @@ def run_script(name, folder):
                           capture_output=True, text=True, env={"SIGNOFF_VDD": str(VDD)})
 
 
-def test_staircase_script_reads_a_clean_staircase(tmp_path):
+def test_staircase_record_reads_a_clean_staircase(tmp_path):
     edges, first = 80, 8
     codes = np.full(edges, 32)
     codes[first + 3:first + 3 + 64] = np.arange(64)
@@ -372,11 +372,10 @@ def test_staircase_script_reads_a_clean_staircase(tmp_path):
                             np.zeros(edges), np.zeros(edges))
     write_converter_record(tmp_path / "staircase.data", edges, outputs, np.zeros(edges), 0.0, stair)
 
-    result = run_script("staircase.py", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert "max_error_lsb = 2" in result.stdout
-    assert "distinct_codes = 63" in result.stdout
-    assert "trim_code = 19" in result.stdout
+    ideal, returned, trim = staircase_record(tmp_path / "staircase.data", VDD, 64)
+    assert worst_code_error(ideal, returned) == 2
+    assert distinct_codes(returned) == 63
+    assert trim == 19
 
 
 def test_calibration_script_reads_cycles_and_sums(tmp_path):
@@ -409,12 +408,18 @@ def test_calibration_script_reads_cycles_and_sums(tmp_path):
         "sum2_distance = 0", "sum1 = 136", "sum1_distance = 8", "sum0 = 120", "sum0_distance = 8"]
 
 
-@pytest.mark.parametrize("name", ["staircase.py", "calibration.py"])
-def test_scripts_fail_on_a_missing_record(tmp_path, name):
-    assert run_script(name, tmp_path).returncode != 0
+def test_calibration_script_fails_on_a_missing_record(tmp_path):
+    assert run_script("calibration.py", tmp_path).returncode != 0
 
 
-@pytest.mark.parametrize("name", ["staircase.py", "calibration.py"])
-def test_scripts_fail_on_a_garbled_record(tmp_path, name):
-    (tmp_path / name.replace(".py", ".data")).write_text("time v(clkl)\n0 1.8\nbroken line here\n")
-    assert run_script(name, tmp_path).returncode != 0
+def test_calibration_script_fails_on_a_garbled_record(tmp_path):
+    (tmp_path / "calibration.data").write_text("time v(clkl)\n0 1.8\nbroken line here\n")
+    assert run_script("calibration.py", tmp_path).returncode != 0
+
+
+def test_staircase_record_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        staircase_record(tmp_path / "staircase.data", VDD, 64)
+    (tmp_path / "staircase.data").write_text("time v(clkl)\n0 1.8\nbroken line here\n")
+    with pytest.raises(MeasurementError):
+        staircase_record(tmp_path / "staircase.data", VDD, 64)

@@ -439,7 +439,7 @@ module tb_adc_digital;
         $display("calibration_cycles_worst = %0d", worst_cycles);
         $display("trims_exact = %0d", trims_exact);
         $display("sums_mismatched = %0d", sums_mismatched);
-        $display("bench_failures = %0d", failed);
+        $display("case_failures = %0d", failed);
         $display("%0d passed, %0d failed", passed, failed);
 
         // +strict turns a failure into a non-zero exit for make; the sign-off

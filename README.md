@@ -157,7 +157,7 @@ the input offset runs and the calibration currents, in `doc/calibration.rst`.
 ## 3. Getting started
 
 The project needs ngspice 45 with XSPICE and Icarus co-simulation, Icarus
-Verilog, Magic, Python 3 with numpy and pytest, the SKY130 PDK under `PDK_ROOT`, and
+Verilog, Magic, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and pytest (matplotlib for the plots), the SKY130 PDK under `PDK_ROOT`, and
 `signoff`, the project's sign-off command, which judges every row. Only a run of
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
@@ -166,7 +166,7 @@ logic in the loop, then 64 conversions; one thread, about 30 to 40 minutes of an
 
     make sine
 
-Run the tests (logic self-check, reset test, measurement scripts):
+Run the tests (logic self-checks around a stand-in converter and around the model, reset test, measurement scripts):
 
     make test
 
@@ -180,6 +180,22 @@ hold_kick` steps a stage's input by 64 uA right after its hold edge and prints
 the kick on the held value for the extracted core and the schematic side by
 side (design failure 28).
 
+The real-number model `model/adc_model.sv` takes the input current, the
+clock and the supply and gives the eleven comparator bits that the logic
+takes. Its parameters at a corner (S/H gain, pedestal, comparator thresholds,
+residue gain and jumps, stage-1 gain at trims 0, 16 and 31, flash thresholds,
+supply sensitivities and time constant, and noise estimated from `.noise`)
+are fitted from block runs by `python/rawcurrent/model_fit.py`. Run the model
+bench (block runs, fit, then the model with the logic in Icarus on a ramp and
+a sine) at one corner:
+
+    make model CORNER=tt_027C_1v80
+
+`make model-parameters` reruns it at the three corners and copies the fitted
+parameters into `tests/cases/model/`, where the logic testbench around the
+model reads them. `make flow` takes the logic through the OpenROAD flow on
+sky130_fd_sc_hd (`flow/`), at its slow and fast corners, into `build/flow/`.
+
 CI runs `.ci/run`, which installs what it needs, builds the logic for
 co-simulation, the layout and its merged extraction, runs `make test` and then `signoff run` on every configuration in
 `signoff/`.
@@ -191,8 +207,10 @@ co-simulation, the layout and its merged extraction, runs `make test` and then `
 | `spice/` | one hand-written subcircuit a cell; `stage1`, `stage`, `flash` and `adc` only instantiate |
 | `layout/` | Magic script of the drawn S/H core, the merge of its extracted fingers, and the script of its picture |
 | `rtl/` | `adc_digital.sv`: digit alignment, correction and start-up calibration |
-| `benches/` | ngspice decks and their scripts; `blocks/` holds the block decks of the trim prediction |
-| `python/rawcurrent/` | measurement code, converter runs of the command benches, and the predicted trim (block runs and a bit-exact replay of the logic) |
+| `model/` | real-number model of the converter and its testbench with the logic |
+| `flow/` | OpenROAD flow settings and constraints of the logic |
+| `benches/` | ngspice decks and their scripts; `blocks/` holds the block decks of the trim prediction and of the model's fit |
+| `python/rawcurrent/` | measurement code, converter runs of the command benches, the predicted trim (block runs and a bit-exact replay of the logic), the model's fit and runs, and the flow's reports |
 | `tests/` | pytest tests, Icarus benches, cases and planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review table and notes on design failures |

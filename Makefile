@@ -146,6 +146,16 @@ doc/sh_core_layout.png: layout/plot_sh_core.py $(LAYOUT_BUILD)/sh_core.gds
 	$${PYTHON_EXE:-$(PYTHON)} layout/plot_sh_core.py $(LAYOUT_BUILD)/sh_core.gds $@
 
 # ----------------------------------------------------------------------------
+# Datasheet plots from a sign-off run
+# ----------------------------------------------------------------------------
+
+RUN ?= build/signoff/adc
+
+.PHONY: plots
+plots:
+	$(PYTHON) doc/plot_results.py $(RUN) doc
+
+# ----------------------------------------------------------------------------
 # Single runs of the sign-off benches at one corner, and block benches kept
 # out of CI (results in the README and doc/)
 # ----------------------------------------------------------------------------

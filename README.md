@@ -41,50 +41,62 @@ then takes 97 clock cycles from reset release to `cal_done`.
 
 ## 2. Results
 
-Every figure below comes from a run that can be repeated, named beside it.
-"Sign-off run" is `signoff run signoff/adc.toml` (or `signoff/sh_core.toml`)
-inside the clean-clone `.ci/run` of commit ab405b4, with an empty HOME, on an
-8-core machine. Every converter bench simulates the drawn stage-1 S/H core as
+The rawcurrent-adc datasheet (section 5) holds the full table, which gives
+every row of the specification with its limit, its figure at each corner, its
+source and the run that made it. `doc/results_table.py` generates that table from a
+sign-off run folder, and `make plots` draws the datasheet's plots from it.
+The headline figures below are the same numbers. They come from `signoff run
+signoff/adc.toml` and `signoff run signoff/sh_core.toml` inside the
+clean-clone `.ci/run` of commit 5c1eb08 (empty HOME, 8 cores, exit 0 in
+4984 s). Every converter bench simulates the drawn stage-1 S/H core as
 extracted from its layout, with its parallel fingers merged into multiplied
-devices and its shorted dummies dropped (`make layout extraction`; the
-`layout` and `extracted` keys of sh_core in `signoff/adc.toml`; design failure
-32), and the other cells as schematics, with the logic in
-Icarus inside ngspice (d_cosim), gear integration at reltol 1e-3 and no
-device bypass (integration settings, sections 3 and 5). The clock starts 600
-ns after the supply, four periods before reset release. Rows of the
-specification that are not met or not built yet are listed in
-`signoff/pending`, which CI prints. `signoff sim signoff/adc.toml BENCH
---corner CORNER` (or `make BENCH CORNER=...`) repeats one bench at one corner.
+devices and its shorted dummies dropped (design failure 32), and the other
+cells as schematics, with the logic in Icarus inside ngspice (d_cosim), gear
+integration at reltol 1e-3 and no device bypass (integration settings,
+sections 3 and 5). Rows that are not met or not built yet are listed in
+`signoff/pending`, which CI prints, and in the datasheet's section 7.
+
+| Row | Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|---|
+| staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 1 | ≤ 1 LSB | transistors (extracted sh_core) |
+| staircase_codes | distinct codes of the staircase | 64 | 64 | 63 (missed, pending) | ≥ 64 | same |
+| ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
+| ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
+| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.2241, 1.2639, none | none, none, none | 3.9801, 2.4559, 0.8668 | ≤ 1 % (missed, pending) | transistors, mismatch |
+| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 4.1657, 1.045, none | none, none, none | 3.9801, 1.4035, 0.2258 | none (pending) | transistors, mismatch |
+| conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 37.808 dB | | | ≥ 32 dB | transistors |
+| power | supply power at 20 MS/s | 8.07265 mW | | | ≤ 15 mW | transistors |
+| calibration_cycles | reset release to calibration done | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
+| calibration_trim | trim against the trim predicted from block runs (steps) | 1 | 1 | 1 | ≤ 1 step | same |
+| sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.0634 | 0.0599 | 0.0487 | ≤ 0.5 uA | extracted sh_core (both configurations) |
+| linearity_missing, linearity_dnl, linearity_inl | missing codes, worst DNL and INL (LSB) on a full-scale ramp | 0, 0.1293, 0.1419 | 0, 0.1501, 0.1593 | 0, 0.1761, 0.1354 | 0, ≤ 0.5, ≤ 1 | model |
+| sndr, sndr_stretch | SNDR near 1 MHz, 4096 points | 36.499 dB | 36.569 dB | 36.444 dB | ≥ 34 dB, ≥ 36 dB | model |
+| model_agreement | worst code difference, model against transistors, staircase | 0 | 0 | 1 | ≤ 1 LSB | model and transistors |
+| logic_bench, logic_reset | bench failures, unknown outputs in the reset test | 0, 0 | | | 0, 0 | logic (Icarus) |
+| flow_violations, flow_setup, flow_hold | violations, worst setup and hold slack (ns) | 0, 9.9718, 0.2237 | | | 0, ≥ 0, ≥ 0 | logic, OpenROAD flow |
+| drawn core | DRC, LVS, area | no violation, 10 devices and 10 ports match, 1124.14 um² | | | | layout |
+
+The figures below lie outside the rows of the specification. Each names its
+run, and "sign-off run" here is `signoff run` inside the clean-clone
+`.ci/run` of commit ab405b4, with an empty HOME, on an 8-core machine.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| SNDR, 0.9375 MHz sine at 20 MS/s, 64 points, calibrated trim | 37.808 dB (tt) | 32 dB | extracted core, the rest schematic, with the logic | sine bench, sign-off run |
-| Supply power while converting | 8.07 mW (tt) | 15 mW | same | same run |
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.84 % (tt; codes 1 to 62, trim 17), over its budget | 0.3 % budget (design review) | same | same run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.84 % (tt; codes 1 to 62, trim 17), over its budget | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, sign-off run |
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
-| Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | same | same runs |
-| Staircase, worst code error at 64 ideal code centres, calibrated trim | 0, 0, 1 LSB (tt, ss, ff) | 1 LSB | extracted core, the rest schematic, with the logic | staircase bench, sign-off run |
-| Staircase, distinct codes returned | 64, 64, 63 (tt, ss, ff); at ff the level of code 62 reads 63 (pending row) | 64 | same | same run |
-| Calibrated trim code, staircase | 17, 22, 21 (tt, ss, ff) | | same | same run |
-| Staircase with mismatch, ss -40 C 1.71 V, two fixed draws, calibrated trim | 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 (missed, pending; start-up calibration note, section 7) | 1 LSB, 64 codes | same | `make staircase_mismatch` at commit 0bf613e |
-| Calibration cycles, reset release to done | 97, 97, 97 (tt, ss, ff) | 100 | same | calibration bench, sign-off run |
-| Trim against the trim predicted from block runs at the same corner | converter 17, 22, 21 against predicted 18, 23, 20 (tt, ss, ff): 1, 1, 1 step | 1 step | same; prediction from block runs | same run (calibration note, section 5) |
-| Supply ripple 50 mV p-p, 3.7 MHz: worst deviation and standard deviation of 64 codes at the centre of code 32 | tt 0 LSB and 0.0000 LSB (trim 18, centre 0.75 uA); ss 0 LSB and 0.0000 LSB (trim 23, centre 0.75 uA); ff 0 LSB and 0.0000 LSB (trim 20, centre 1.00 uA) | 1 LSB, 0.35 LSB | same, trim from the replay | ripple bench, sign-off run |
-| Supply ripple 100 mV p-p (stretch) | tt 0 LSB and 0.0000 LSB (trim 18, centre 0.75 uA); ss 0 LSB and 0.0000 LSB (trim 23, centre 0.75 uA); ff 0 LSB and 0.0000 LSB (trim 20, centre 1.00 uA) | 1 LSB, 0.35 LSB | same, trim from the replay | ripple_100mv bench, sign-off run |
-| Stage-1 residue jump against half the back end's span, calibrated trim, 3 mismatch seeds | tt: 2.2241, 1.2639 % (seeds 1, 2; trims 8, 17); ff: 3.9801, 2.4559, 0.8668 % (seeds 1 to 3; trims 16, 20, 20). Seed 3 at tt and seeds 2 and 3 at ss give no figure: the back end's first or last transition lies outside its end window (-68.5 to -50.5 uA, 50.5 to 68.5 uA); seed 1 at ss neither, transition 26 reads out of order over 0.111 uA, more than the 0.1 uA that the window accepts (missed, pending). The merged extraction draws one mismatch sample a merged device, in another order, so these seeds are new draws and do not compare seed by seed with earlier runs | 1 % | block runs: extracted core, the rest schematic | residue_jump bench, sign-off run |
-| Same, at trim 16 before calibration (stretch, printed only) | tt: 4.1657, 1.0450 %; ff: 3.9801, 1.4035, 0.2258 % (same seeds) | | same | same run |
-| S/H deviation from best-fit line, stage 1, ±64 uA, loaded by sh_out, the residue cell with its trim DAC at code 16 and both comparators | 0.0634, 0.0599, 0.0487 uA (tt, ss, ff) | 0.5 uA | extracted core, the rest schematic | sh_linearity bench, sign-off run of `signoff/adc.toml`; the same figures in that of `signoff/sh_core.toml` |
-| Drawn core: DRC errors (kit KLayout deck, Magic full rules), LVS | 0 and 0, match | 0, match | layout | sign-off run of `signoff/sh_core.toml` |
-| Drawn core: area | 1124.1 um² | | layout | same run |
-| Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic | | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
-| Logic bench failures | 0 of 3289; 97 cycles worst of 13 calibration cases; reset test 0 unknowns in 46074 samples | 0 | logic (Icarus) | `make rtl-check` in the same `.ci/run` |
-| Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 | | schematic | chain bench, `make chain` |
+| Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
+| Calibrated trim code, staircase | 17, 22, 21 (tt, ss, ff) |  | extracted core, the rest schematic, with the logic | staircase bench, sign-off run |
+| Staircase with mismatch, ss -40 C 1.71 V, two fixed draws, calibrated trim | 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 (missed, pending; start-up calibration note, section 7) | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit 0bf613e |
+| Trim against the trim predicted from block runs at the same corner | converter 17, 22, 21 against predicted 18, 23, 20 (tt, ss, ff): 1, 1, 1 step | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | same run (calibration note, section 5) |
+| Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic |  | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
+| Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 |  | schematic | chain bench, `make chain` |
 | Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
 | Converter speed, converter and logic, one thread | 10.6 to 12.0 s of analysis per 50 ns period (staircase, 172 periods after 600 ns without clock: 1826, 2060 and 1873 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | extracted core, the rest schematic | staircase bench, sign-off run (`rusage all`) |
-| Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all | | same | sign-off run; sums of each run's `rusage all` |
-| CI wall time, 8 cores | 3607 s (60.1 min) for the whole .ci/run of commit b50d9cf, exit 0: SIGNOFF OPEN on adc (lock and both planted faults passed, every failure under its row of signoff/pending), SIGNOFF PASS on sh_core (DRC, LVS, sh_linearity, layout fault caught); the adc spec check took 3563 s and 408 CPU-minutes of analysis, with the same figures as the run of ab405b4. That run of ab405b4, on the same netlists, took 4284 s (71.4 min, 466 CPU-minutes, spec check 4232 s), and its sh_core configuration failed: the build of the layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). The two runs set the spread of this machine: the 60-minute target is met at its edge in one and missed in the other; both lie within the 90-minute bound | 60 min (target), 90 min at most | | `.ci/run` on clean clones of commits b50d9cf and ab405b4, empty HOME |
-| Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it | | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
+| Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all |  | extracted core, the rest schematic | sign-off run; sums of each run's `rusage all` |
+| CI wall time with the model, staircase agreement and flow, 8 cores | 4984 s (83.1 min) for the whole .ci/run of commit 5c1eb08, exit 0: SIGNOFF OPEN on adc (lock and all three planted faults passed, 18 of 20 spec items, the two failures under their rows of signoff/pending), SIGNOFF PASS on sh_core; the adc spec check took 4658 s. The staircase now also runs the model's block runs (2262 to 2402 s of analysis a corner), and the model bench and the flow are new | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 5c1eb08, empty HOME |
+| CI wall time, 8 cores | 3607 s (60.1 min) for the whole .ci/run of commit b50d9cf, exit 0: SIGNOFF OPEN on adc (lock and both planted faults passed, every failure under its row of signoff/pending), SIGNOFF PASS on sh_core (DRC, LVS, sh_linearity, layout fault caught); the adc spec check took 3563 s and 408 CPU-minutes of analysis, with the same figures as the run of ab405b4. That run of ab405b4, on the same netlists, took 4284 s (71.4 min, 466 CPU-minutes, spec check 4232 s), and its sh_core configuration failed: the build of the layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). The two runs set the spread of this machine: the 60-minute target is met at its edge in one and missed in the other; both lie within the 90-minute bound | 60 min (target), 90 min at most |  | `.ci/run` on clean clones of commits b50d9cf and ab405b4, empty HOME |
+| Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it |  | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
 
 ### Where the time goes
 

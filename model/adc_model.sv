@@ -166,6 +166,8 @@ module adc_model (
     // Stage equations
     // ------------------------------------------------------------------------
 
+    // Transient devices are silent, so the noise is an estimate: a fixed-seed
+    // Gaussian whose sigma comes from .noise of a tracking stage at the corner.
     function automatic real gaussian(input real sigma);
         return noise_scale * sigma * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
     endfunction

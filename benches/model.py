@@ -3,7 +3,6 @@
 # model.py: model linearity and SNDR from block fits at one corner
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,24 +11,18 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
 from rawcurrent.conversion import sndr_db  # noqa: E402
+from rawcurrent.converter_run import setting  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 from rawcurrent.model_fit import fit_corner, parameter_lines  # noqa: E402
 from rawcurrent.model_run import (SINE_CYCLES, build, convert, ramp_levels, ramp_linearity,  # noqa: E402
                                   sine_levels)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
-
-
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR"))
-        corner = environment("SIGNOFF_CORNER")
-        fit = fit_corner(folder / "blocks", environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        folder = Path(setting("SIGNOFF_DIR"))
+        corner = setting("SIGNOFF_CORNER")
+        fit = fit_corner(folder / "blocks", setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
         binary = build(folder / "model", fit, f"model block runs at {corner}")
         ramp = convert(binary, "ramp", ramp_levels())
         linearity = ramp_linearity(ramp.levels, ramp.codes)

@@ -3,29 +3,22 @@
 # residue_jump.py: stage-1 residue jumps against half the back-end span
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
+from rawcurrent.converter_run import setting  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 from rawcurrent.prediction import jump_error_pct, predict  # noqa: E402
 
 MID_TRIM = 16
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set")
-    return value
-
-
 def main():
     try:
-        folder = environment("SIGNOFF_DIR")
-        prediction = predict(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"))
+        folder = setting("SIGNOFF_DIR")
+        prediction = predict(folder, setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
         table, backend = prediction.table, prediction.backend
         half_span = backend.span / 2
         jumps = (table.jump_high(prediction.trim), table.jump_low(prediction.trim))

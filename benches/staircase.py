@@ -3,7 +3,6 @@
 # staircase.py: converter and model codes on a 64-step staircase
 # ============================================================================
 
-import os
 import sys
 from pathlib import Path
 from string import Template
@@ -14,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from rawcurrent.conversion import CODES, code_centre, distinct_codes, staircase_record, worst_code_error  # noqa: E402
-from rawcurrent.converter_run import cpu_seconds, environment, link_logic, run_ngspice  # noqa: E402
+from rawcurrent.converter_run import corner_files, cpu_seconds, environment, link_logic, run_ngspice, setting  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 from rawcurrent.model_fit import fit_corner  # noqa: E402
 from rawcurrent.model_run import build, convert  # noqa: E402
@@ -26,20 +25,14 @@ RECORD = "staircase.data"
 def simulate_converter(folder):
     """The converter deck in folder: calibration, then the staircase."""
     link_logic(folder)
-    values = {
-        "header":         os.environ["SIGNOFF_HEADER"],
-        "netlist":        os.environ["SIGNOFF_NETLIST"],
-        "standard_cells": f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        "root":           ROOT,
-    }
     deck = folder / "staircase.sp"
-    deck.write_text(Template(DECK.read_text()).substitute(values))
+    deck.write_text(Template(DECK.read_text()).substitute(corner_files()))
     return cpu_seconds(run_ngspice(deck))
 
 
 def model_codes(folder, corner):
     """Codes of the model fitted at this corner on the same 64 levels, after its own calibration."""
-    fit = fit_corner(folder / "model_blocks", os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    fit = fit_corner(folder / "model_blocks", setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"))
     binary = build(folder / "model", fit, f"model block runs at {corner}")
     return convert(binary, "staircase", code_centre(np.arange(CODES))), fit
 
@@ -47,9 +40,7 @@ def model_codes(folder, corner):
 def main():
     try:
         folder, vdd = environment()
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        if not corner:
-            raise MeasurementError("SIGNOFF_CORNER is not set")
+        corner = setting("SIGNOFF_CORNER")
         model, fit = model_codes(folder, corner)
         seconds = simulate_converter(folder)
         ideal, returned, trim = staircase_record(folder / RECORD, vdd, CODES)

@@ -477,3 +477,11 @@ itself was stopped at ff after 8 CPU minutes, over five times the whole
 pulse-driven deck, before it ended, so its decisions were not read. The comparator's
 sensitivity to the latch edge rate was not analysed further, so a weaker
 driver on the latch line is a risk that no bench covers yet.
+
+With the 0.1 ns edges, the first model run at ss -40 C 1.71 V still stopped:
+with the supply 50 mV up, the upper stage-1 comparator read high at 15.02
+and 15.52 uA, low at 15.98 and 16.48 uA and high again above, a range of
+mixed decisions 1.46 uA wide (the lower comparator mirrored it). The fit now
+takes a mixed range of up to 2 uA (a stage, 1/8 of its redundancy) or 4 uA
+(the flash, 1/8 LSB at the input) as one threshold at its middle, and fails
+on a wider one. The cause of the mixed decisions was not analysed.

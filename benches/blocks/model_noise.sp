@@ -6,6 +6,9 @@ Noise of a tracking stage at its memory gates and comparator loads, for the mode
 * KLU is left off, because it breaks .noise.
 .include ${header}
 .include ${netlist}
+* No device bypass, as in every sign-off deck; the noise figures read the same
+* with and without it at the three corners.
+.option bypass=0
 
 * ---- steady supply and reference ---------------------------------------------------------
 Vvdd    vdd   0     {vdd}

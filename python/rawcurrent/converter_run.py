@@ -49,6 +49,24 @@ def environment():
     return Path(os.environ["SIGNOFF_DIR"]), float(os.environ["SIGNOFF_VDD"])
 
 
+def setting(name):
+    """One variable that signoff sets for a command bench, which must not be empty."""
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set")
+    return value
+
+
+def corner_files():
+    """Corner's models and cells, the kit's standard cells and the project root, for a converter deck."""
+    return {
+        "header":         os.environ["SIGNOFF_HEADER"],
+        "netlist":        os.environ["SIGNOFF_NETLIST"],
+        "standard_cells": f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
+        "root":           ROOT,
+    }
+
+
 def pwl_text(points):
     return " ".join(f"{time:.9e} {value:.9e}" for time, value in points)
 
@@ -86,10 +104,7 @@ def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.
     link_logic(folder)
     positive, negative = input_sources(input_points)
     values = {
-        "header":         os.environ["SIGNOFF_HEADER"],
-        "netlist":        os.environ["SIGNOFF_NETLIST"],
-        "standard_cells": f"{os.environ['PDK_ROOT']}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        "root":           ROOT,
+        **corner_files(),
         "tstart":         f"{TSTART:.6e}",
         "trelease":       f"{TRELEASE:.6e}",
         "skip":           int(skip),

@@ -17,6 +17,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: test rtl-check logic-figures model-parameters cosim layout extraction layout-plot sine staircase model calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
         calibration_minus2 calibration_plus2 cal_steps cal_steps_corners cal_steps_mismatch staircase_mismatch \
+        decomposition \
         trim_steps integration integration_bypass crossings hold_kick clean
 
 # ----------------------------------------------------------------------------
@@ -162,6 +163,7 @@ plots:
 
 CORNER ?= tt_027C_1v80
 SEED   ?= 1
+JOBS   ?= 4
 SWEEPS := signoff/long/sweeps.toml
 
 sine staircase calibration ripple ripple_100mv residue_jump sh_linearity model: cosim extraction
@@ -187,6 +189,13 @@ cal_steps_mismatch: extraction
 # two fixed mismatch draws at ss -40 C 1.71 V, one run each at a time
 staircase_mismatch: cosim extraction
 	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 2 --seed $(SEED) -j 2
+
+# the mismatch terms of four stages and the flash at 20 fixed draws at tt, JOBS
+# runs at a time (4 unless given), then each term's spread against its budget
+DECOMPOSITION_OUT := $(BUILD)/signoff/decomposition
+decomposition: extraction
+	signoff sim $(SWEEPS) $@ --corner tt_027C_1v80 --samples 20 -j $(JOBS) --out $(DECOMPOSITION_OUT)
+	$(PYTHON) benches/decomposition_table.py $(DECOMPOSITION_OUT) --draws 20
 
 # stage-1 jump over the 32 trim codes at 20 fixed draws at tt, two runs at a
 # time, then the smallest and largest step over the draws

@@ -186,9 +186,15 @@ cal_steps_corners: extraction
 cal_steps_mismatch: extraction
 	signoff sim $(SWEEPS) cal_steps --corner tt_027C_1v80 --samples 20 -j 2 --out $(BUILD)/signoff/cal_steps_mismatch
 
-# two fixed mismatch draws at ss -40 C 1.71 V, one run each at a time
+# two fixed mismatch draws at tt and at ss -40 C 1.71 V, all four runs at a
+# time, one folder a corner
+STAIRCASE_MISMATCH_OUT := $(BUILD)/signoff/staircase_mismatch
 staircase_mismatch: cosim extraction
-	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 2 --seed $(SEED) -j 2
+	signoff sim $(SWEEPS) $@ --corner tt_027C_1v80 --samples 2 --seed $(SEED) -j 2 \
+	    --out $(STAIRCASE_MISMATCH_OUT)/tt_027C_1v80 & typical=$$!; \
+	signoff sim $(SWEEPS) $@ --corner ss_n40C_1v71 --samples 2 --seed $(SEED) -j 2 \
+	    --out $(STAIRCASE_MISMATCH_OUT)/ss_n40C_1v71; slow=$$?; \
+	wait $$typical; typical=$$?; [ $$typical -eq 0 ] && [ $$slow -eq 0 ]
 
 # the mismatch terms of four stages and the flash at 20 fixed draws at tt, JOBS
 # runs at a time (4 unless given), then each term's spread against its budget

@@ -45,7 +45,9 @@ Iinp       0      gp      PWL(
 + )
 Rinp       gp     0       1Meg
 Cinp       gp     0       0.5p
-XMdiodep   gp     gp      0    0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.75 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* the S/H's I-V diode under its cascode on vcn, as in sh_core
+XMdiodep   xp     gp      0    0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.75 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+XMcascodep gp     vcn     xp   0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 
 Iinn       0      gn      PWL(
 + 0n 0u  100n 80u  205n 80u  206n 79.5u  255n 79.5u  256n 80.5u
@@ -58,7 +60,9 @@ Iinn       0      gn      PWL(
 + )
 Rinn       gn     0       1Meg
 Cinn       gn     0       0.5p
-XMdioden   gn     gn      0    0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.75 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+* the S/H's I-V diode under its cascode on vcn, as in sh_core
+XMdioden   xn     gn      0    0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.75 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+XMcascoden gn     vcn     xn   0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 
 * ---------------------------------------------------------------- latch clock
 * high from 25.5 to 49.5 ns of each period, as lat1

@@ -3,6 +3,7 @@
 # staircase.py: converter and model codes on a 64-step staircase
 # ============================================================================
 
+import argparse
 import sys
 from pathlib import Path
 from string import Template
@@ -37,26 +38,35 @@ def model_codes(folder, corner):
     return convert(binary, "staircase", code_centre(np.arange(CODES))), fit
 
 
-def main():
+def main(argv):
+    parser = argparse.ArgumentParser(description="converter and model codes on a 64-step staircase")
+    parser.add_argument("--converter-only", action="store_true",
+                        help="run the converter alone, without the model fitted at the corner")
+    arguments = parser.parse_args(argv)
     try:
         folder, vdd = environment()
         corner = setting("SIGNOFF_CORNER")
-        model, fit = model_codes(folder, corner)
+        if not arguments.converter_only:
+            model, fit = model_codes(folder, corner)
         seconds = simulate_converter(folder)
         ideal, returned, trim = staircase_record(folder / RECORD, vdd, CODES)
         error = worst_code_error(ideal, returned)
         count = distinct_codes(returned)
-        if not np.array_equal(model.levels, code_centre(ideal)):
-            raise MeasurementError("the model's levels are not the converter's staircase")
-        difference = worst_code_error(returned, model.codes)
+        if not arguments.converter_only:
+            if not np.array_equal(model.levels, code_centre(ideal)):
+                raise MeasurementError("the model's levels are not the converter's staircase")
+            difference = worst_code_error(returned, model.codes)
     except MeasurementError as failure:
         sys.exit(f"staircase: {failure}")
 
     print("codes: " + ",".join(str(code) for code in returned), file=sys.stderr)
-    print("model codes: " + ",".join(str(code) for code in model.codes), file=sys.stderr)
     print(f"max_error_lsb = {error}")
     print(f"distinct_codes = {count}")
     print(f"trim_code = {trim}")
+    if arguments.converter_only:
+        print(f"simulation_cpu_s = {seconds:.1f}")
+        return
+    print("model codes: " + ",".join(str(code) for code in model.codes), file=sys.stderr)
     print(f"model_diff_lsb = {difference}")
     print(f"model_max_error_lsb = {worst_code_error(ideal, model.codes)}")
     print(f"model_trim_code = {model.trim}")
@@ -64,4 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv[1:])

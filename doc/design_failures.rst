@@ -485,3 +485,18 @@ mixed decisions 1.46 uA wide (the lower comparator mirrored it). The fit now
 takes a mixed range of up to 2 uA (a stage, 1/8 of its redundancy) or 4 uA
 (the flash, 1/8 LSB at the input) as one threshold at its middle, and fails
 on a wider one. The cause of the mixed decisions was not analysed.
+
+35. Comparator copies at a longer channel
+=========================================
+
+The first try at a lower comparator offset made the input copies W = 12,
+L = 1.5, the W/L of the first cut's W = 6, L = 0.75 copies at four times the
+area. On nominal devices the decomposition's comparator deck then put the
+stage thresholds at about ±12.7 uA instead of ±16 uA, because the copies
+carried about 26 % more than a quarter of the L = 0.75 memory device's
+current. Two devices of different length do not divide a current by their
+W/L. The copies are now W = 9.6 (W/L = 6.4), which puts the thresholds at
++0.09 and -0.09 uA from ±16 uA at tt. The ratio still moves with the corner
+more than that of copies at the memory's own length: the model bench fits the
+stage thresholds at ±15.25 to ±16.35 uA over the three corners against
+±15.28 to ±15.75 uA for the first cut (mismatch note, section 5).

@@ -6,9 +6,11 @@
 .subckt comparator vdd vss gp gn vcn vth1 vth2 latch q qb
 
 * ---------------------------------------------------------------- input copies
-* 1/4 of the memory device, so each copy carries (Ie +/- i/2)/4
-XMcopyp    dp    gp     vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.75 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
-XMcopyn    dn    gn     vss   vss   sky130_fd_pr__nfet_01v8_lvt W=6 L=0.75 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
+* 14.4 um2 each for offset: a copy's offset referred to the held current is
+* (gm/Id) Ie dVth, set by its area alone. At L=1.5 the current ratio to the
+* L=0.75 memory device is higher than W/L gives, so W/L=6.4 carries about 1/4.
+XMcopyp    dp    gp     vss   vss   sky130_fd_pr__nfet_01v8_lvt W=9.6 L=1.5 nf=4 ad=2.78 as=2.78 pd=21.52 ps=21.52
+XMcopyn    dn    gn     vss   vss   sky130_fd_pr__nfet_01v8_lvt W=9.6 L=1.5 nf=4 ad=2.78 as=2.78 pd=21.52 ps=21.52
 
 * cascodes
 * 3 um fingers: Vov about 0.1 V at 24 uA, drain free to drop to 0.8 V at ss
@@ -33,9 +35,9 @@ XMsink2e   s2d   vth2   vss   vss   sky130_fd_pr__nfet_01v8 W=2.4 L=1 nf=1 ad=0.
 
 * ---------------------------------------------------------------- I-V loads
 * lvt, W/L=12: Vsg about 0.9 V at ss -40 C keeps the cascodes saturated.
-* The load Vth mismatch adds gm*dVth to one side, so the area is made large.
-XMloadp    lp    lp     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
-XMloadn    ln    ln     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=1 nf=4 ad=3.48 as=3.48 pd=26.32 ps=26.32
+* A load's dVth adds gm dVth to one side, so 48 um2 each.
+XMloadp    lp    lp     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
+XMloadn    ln    ln     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=2 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 
 * kickback capacitors
 * About 0.2 pF each. Without them the latch kickback (0.15 V dip, several
@@ -47,10 +49,10 @@ XMkickn    vdd   ln     vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=2 nf=4 ad
 * tail off while latch is low
 XMtail     tail  latch  vss   vss   sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* lvt input pair: the load nodes sit near 0.8 V at ss -40 C. 8 um2 each
-* for offset, since 1 mV at the gates is about 0.5 uA at the S/H level.
-XMinputp   xa    lp     tail  vss   sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
-XMinputn   xb    ln     tail  vss   sky130_fd_pr__nfet_01v8_lvt W=8 L=1 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+* lvt input pair: the load nodes sit near 0.8 V at ss -40 C. 32 um2 each,
+* since 1 mV at the gates is about 0.5 uA at the S/H level.
+XMinputp   xa    lp     tail  vss   sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
+XMinputn   xb    ln     tail  vss   sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64
 
 * cross-coupled pair
 XMlatchna  outa  outb   xa    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -164,7 +164,10 @@ DAC's matching are in `doc/operating_point.rst`;
 the block benches at the corner crossings in `doc/crossings.rst`; the design
 review and what covers each finding in `doc/design_review.rst`; failures met
 during design in `doc/design_failures.rst`; the calibration against its replay, with
-the input offset runs and the calibration currents, in `doc/calibration.rst`.
+the input offset runs and the calibration currents, in `doc/calibration.rst`;
+each mismatch term over 20 fixed draws against its budget, what sets the
+residue-jump error and the comparator's redesign in `doc/mismatch.rst`
+(`make decomposition` runs the draws, about 90 CPU minutes).
 
 ## 3. Getting started
 

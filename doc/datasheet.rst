@@ -283,11 +283,22 @@ that run. No release can be cut while any row stands here.
        128 from trim 15 to 20 at ff, so the search can end anywhere in 1.5 % of
        gain (rawcurrent-adc start-up calibration, section 5). Not mended.
    * - Staircase with mismatch (long sweeps)
-     - ``make staircase_mismatch`` at commit 0bf613e, at ss -40 C 1.71 V with
-       two fixed draws and the calibration in the loop, reads 4 and 2 LSB, 54
-       and 50 codes and trims 20 and 31 (rawcurrent-adc start-up calibration,
-       section 7). The comparator and stage offsets under mismatch are not
-       budgeted yet (R12, R14). It is run outside CI.
+     - ``make staircase_mismatch`` at commit ec95431, with two fixed draws
+       and the calibration in the loop, reads 3 and 1 LSB, 61 and 63 codes
+       and trims 13 and 21 at tt, and 4 and 2 LSB, 55 and 54 codes and trims
+       18 and 31 at ss -40 C 1.71 V. The first-cut comparator read 4 and 2
+       LSB and 54 and 50 codes at ss (commit 0bf613e). Stage and comparator
+       offsets use the redundancy (rawcurrent-adc mismatch, sections 2 and
+       4). It is run outside CI.
+   * - Mismatch budget
+     - Every term of the budget is over it over 20 fixed draws at tt
+       (``make decomposition``). The S/H copy gains read 0.91 to 1.79 % σ
+       against 0.15 % and need 64 times the memory pair's area, and the
+       comparators read 3.2 to 5.5 uA at a stage and 4.0 to 4.5 uA at the
+       flash after their redesign (rawcurrent-adc mismatch, sections 1 to 4).
+   * - CI wall time
+     - The 60-minute target is missed (83.1 and 81.7 min in the clean-clone
+       runs of commits 5c1eb08 and d226c77).
    * - Full-scale budget
      - The 0.3 % budget of the design review is missed. The sine fit at tt
        reads 0.84 % (sign-off run of commit b50d9cf, codes 1 to 62), and the

@@ -337,9 +337,13 @@ stay in ``signoff/pending`` with their figures.
        read 34.59, 39.53 and 24.41 uA over seeds 1 to 3 (32 ideal), and seed
        3's back-end end transitions lay at -63.3 and +53.1 uA.
      - high
-     - Planned, not done: a decomposition run of every term of the mismatch
-       budget (architecture, section 11) over 20 fixed draws as a make
-       target, then device area where the measured σ is largest.
+     - ``make decomposition`` runs every term of the mismatch budget
+       (architecture, section 11) over 20 fixed draws at tt. Every budgeted
+       term is over its budget. The S/H copy gains (0.91 to 1.79 % σ) and
+       the flash's outer offsets set the residue-jump error, and the copy
+       gains need 64 times the memory pair's area, which the S/H loop cannot
+       settle, so they are not mended; nor are the residue mirror and the
+       DAC units (mismatch note, sections 1 to 3).
      - Open. Row residue_jump at 3 seeds and every corner on the extracted
        core: tt 0.15 and 1.50 % at seeds 1 and 2, ss 0.04 and 0.82 %, ff 1.26 % at seed 2; tt and ss seed 3 and ff seeds 1 and 3 give no figure (sign-off run of commit 0227c61) (pending). On the merged extraction (sign-off run of commit ab405b4), whose mismatch draws differ: tt 2.22 and 1.26 % at seeds 1 and 2, ff 3.98, 2.46 and 0.87 %; tt seed 3 and ss seeds 2 and 3 find a back-end end transition outside its window, and ss seed 1 a transition blurred over 0.111 uA, so they give no figure (pending). The back end's transitions also move with the
        levels simulated around them: at tt seed 1 the first and last
@@ -371,12 +375,16 @@ stay in ``signoff/pending`` with their figures.
      - Comparator offsets of 6 to 8 uA σ at a stage input, with stage-2
        residue offsets up to 7.6 uA, use up the ±16 uA redundancy.
      - high
-     - Planned, not done: comparators sized for 3 uA σ at a stage and 1 uA
-       at the flash.
-     - Open. The staircase with two fixed draws at ss -40 C 1.71 V (``make
-       staircase_mismatch`` at commit 0bf613e) reads 4 and 2 LSB with 54 and
-       50 codes and trims 20 and 31 (start-up calibration note, section 7;
-       pending). The comparator offset over 20 draws is not built yet.
+     - Comparator copies, loads and latch pair made 3 to 4 times larger
+       (mismatch note, section 4; design failure 35).
+     - Open. ``make decomposition`` over 20 fixed draws at tt reads the stage
+       comparators at 3.23 to 5.52 uA σ (5.05 to 8.11 before) and the flash
+       at 4.03 to 4.50 uA (6.19 to 7.04), so one of eight stage comparators
+       meets 3 uA and no flash comparator meets 1 uA. ``make
+       staircase_mismatch`` at commit ec95431 reads 3 and 1 LSB with 61 and
+       63 codes at tt and 4 and 2 LSB with 55 and 54 codes at ss -40 C 1.71 V
+       (54 and 50 codes before), so the row stays pending (mismatch note,
+       sections 4 and 6).
    * - R15
      - Device bypass moved sign-off figures: at ff the staircase read trim
        21 and 64 codes without it and 19 and 63 with it.

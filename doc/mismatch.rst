@@ -219,7 +219,31 @@ The redesign adds up to 0.05 % to the residue loop's error at ss and to the
 S/H loop's at 112 uA at ff, and stays inside 0.1 % wherever the first cut
 does.
 
-6. Tables
+6. Staircase with mismatch
+==========================
+
+``make staircase_mismatch`` runs the converter with the logic from the supply
+ramp through the start-up calibration and a 64-step staircase at two fixed
+draws at tt and at ss -40 C 1.71 V (extracted core, the rest schematic). The
+next table gives the run at commit ec95431, with the redesigned comparator.
+
+===================  =====  ===========  ======  ======================================
+Corner, draw         Trim   Worst code   Codes   Codes lost
+                            error (LSB)
+===================  =====  ===========  ======  ======================================
+tt, draw 1           13     3            61      0 to 2 (offset of +3 codes)
+tt, draw 2           21     1            63      63 (offset of -1 code)
+ss, draw 1           18     4            55      0 to 2, 7, 15, 23, 27, 33 and 43
+ss, draw 2           31     2            54      41, every odd code from 45 to 59, 63
+===================  =====  ===========  ======  ======================================
+
+The same ss draws read 4 and 2 LSB with 54 and 50 codes and trims 20 and 31
+with the first-cut comparator (commit 0bf613e). At ss draw 2 the search runs
+to the end of the trim range. The offsets of both tt draws are the input
+offset of stage 1, which no calibration removes. The runs were not analysed
+further.
+
+7. Tables
 =========
 
 The first table is the first cut's decomposition, the second the redesign's.
@@ -229,7 +253,7 @@ Each is written by ``benches/decomposition_table.py`` from its run.
 
 .. include:: mismatch_comparator.rst
 
-7. Not done
+8. Not done
 ===========
 
 The residue mirror, the DAC units and the S/H pair keep their first-cut

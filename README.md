@@ -86,7 +86,7 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Calibrated trim code, staircase | 17, 22, 21 (tt, ss, ff) |  | extracted core, the rest schematic, with the logic | staircase bench, sign-off run |
-| Staircase with mismatch, ss -40 C 1.71 V, two fixed draws, calibrated trim | 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 (missed, pending; start-up calibration note, section 7) | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit 0bf613e |
+| Staircase with mismatch, two fixed draws, calibrated trim | tt 3 and 1 LSB, 61 and 63 codes, trims 13 and 21; ss -40 C 1.71 V 4 and 2 LSB, 55 and 54 codes, trims 18 and 31 (missed, pending; mismatch note, section 6). With the first-cut comparator (commit 0bf613e) ss read 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit ec95431 |
 | Trim against the trim predicted from block runs at the same corner | converter 17, 22, 21 against predicted 18, 23, 20 (tt, ss, ff): 1, 1, 1 step | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | same run (calibration note, section 5) |
 | Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic |  | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 |  | schematic | chain bench, `make chain` |

@@ -17,7 +17,7 @@ MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: test rtl-check logic-figures model-parameters cosim layout extraction layout-plot sine staircase model calibration ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
         calibration_minus2 calibration_plus2 cal_steps cal_steps_corners cal_steps_mismatch staircase_mismatch \
-        decomposition \
+        decomposition latch_edges \
         trim_steps integration integration_bypass crossings hold_kick clean
 
 # ----------------------------------------------------------------------------
@@ -234,6 +234,13 @@ crossings: cosim extraction
 	    --out $(CROSSINGS_OUT)/ff_n40C_1v71
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ss_n40C_1v71_rclow -j 4 --out $(CROSSINGS_OUT)/ss_n40C_1v71_rclow
 	-signoff sim $(SWEEPS) $(CROSSING_BENCHES) --corner ff_125C_1v89_rchigh -j 4 --out $(CROSSINGS_OUT)/ff_125C_1v89_rchigh
+
+# the comparator bench with its latch clock's edges at 0.1, 1 and 3 ns, at ff
+# 125 C 1.89 V and ss -40 C 1.71 V, three runs at a time (design failure 34)
+LATCH_EDGES_OUT := $(BUILD)/signoff/latch_edges
+latch_edges: extraction
+	signoff sim $(SWEEPS) comparator --corner ff_125C_1v89 --at tedge=0.1n,1n,3n -j 3 --out $(LATCH_EDGES_OUT)/ff_125C_1v89
+	signoff sim $(SWEEPS) comparator --corner ss_n40C_1v71 --at tedge=0.1n,1n,3n -j 3 --out $(LATCH_EDGES_OUT)/ss_n40C_1v71
 
 # the held value of a stage against an input step right after its hold edge,
 # on the extracted core and on the schematic, printed side by side

@@ -65,8 +65,11 @@ XMdioden   xn     gn      0    0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.75 nf=8
 XMcascoden gn     vcn     xn   0    sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=8 ad=6.96 as=6.96 pd=52.64 ps=52.64
 
 * ---------------------------------------------------------------- latch clock
-* high from 25.5 to 49.5 ns of each period, as lat1
-Vlatch     latsrc 0       PULSE(0 {vdd} 225n 1n 1n 23n 50n)
+* high from 25.5 to 49.5 ns of each period (edge midpoints), as lat1; the
+* clock generator's kit buffers give about 0.1 ns edges in the converter, and
+* tedge (1 ns unless a run sets it) lets make latch_edges slow them down
+.param tedge=1n
+Vlatch     latsrc 0       PULSE(0 {vdd} {225.5n-tedge/2} {tedge} {tedge} {24n-tedge} 50n)
 Rlatch     latsrc latch   50
 
 * ---------------------------------------------------------------- comparators
@@ -171,6 +174,42 @@ foreach name 0 16 32 m16
   let index = index + 1
 end
 echo "comparator_delay_ns = $&delay_max"
+
+* wrong decisions on the ramp: at every latch edge from 1075.5 ns the input is
+* -30 uA + 0.5 uA a cycle; q must read high above the comparator's own trip
+* and low below it. Decisions within 1 uA of the trip are left to the offset
+* and noise; a wrong one further out is a decision that the latch edge spoilt.
+let wrong_far = 0
+let index = 0
+foreach name 0 16 32 m16
+  meas tran q_start find v(q$name) at=1036n
+  meas tran q_high max v(q$name) from=1006n to=8590n
+  if q_start > half | q_high < half
+    let wrong_far = wrong_far + 1
+  else
+    meas tran t_trip when v(q$name)=$&half rise=1 from=1006n
+    let trip_cycle = floor((t_trip - 200n)/50n)
+    let trip = -30 + (200n + trip_cycle*50n + 25.5n - 1006n)*1e7 - 0.25
+    let cycle = 17
+    while cycle < 168
+      let t_edge = 200n + cycle*50n + 25.5n
+      let level = -30 + (t_edge - 1006n)*1e7
+      let t_read = t_edge + 20n
+      meas tran q_read find v(q$name) at=$&t_read
+      if abs(level - trip) > 1
+        if (level > trip) & (q_read < half)
+          let wrong_far = wrong_far + 1
+        end
+        if (level < trip) & (q_read > half)
+          let wrong_far = wrong_far + 1
+        end
+      end
+      let cycle = cycle + 1
+    end
+  end
+  let index = index + 1
+end
+echo "comparator_wrong_decisions = $&wrong_far"
 echo "comparator_offset_zero_ua = $&offset_zero"
 echo "comparator_offset_ua = $&offset_worst"
 

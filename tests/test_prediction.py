@@ -343,7 +343,7 @@ def test_prediction_matches_the_replay_on_ideal_blocks(tmp_path, monkeypatch, ga
 def test_prediction_fails_when_the_back_end_misses_its_end_codes(tmp_path, monkeypatch):
     def offset_backend(run, name, levels):
         currents = np.asarray(levels, dtype=float)
-        return currents, np.array([ideal_code(x + 12.0) for x in currents]), 1.0
+        return currents, np.array([ideal_code(x + 20.0) for x in currents]), 1.0
 
     monkeypatch.setattr(prediction, "simulate_residue_table", lambda run: (standin_table(0.0), 2.0))
     monkeypatch.setattr(prediction, "simulate_backend", offset_backend)

@@ -45,8 +45,11 @@ REFINE_POINTS   = 2
 RESOLUTION      = 0.12
 WINDOW_MARGIN   = 1.0
 # ideally the first and last transitions lie at -60 and +60 uA; with mismatch
-# (tt, seed 2) the back end moved both by more than 3.5 uA
-END_WINDOWS     = ((-68.5, -50.5), (50.5, 68.5))
+# the back end's offset moved both by up to 8.6 uA where they were found
+# (tt seed 2: -51.36 and +67.91 uA), and out of -68.5 to -50.5 uA at three
+# draws of nine, so each window now reaches 16.5 uA outward and 17.5 uA
+# inward of the ideal transition, 18 levels 2 uA apart
+END_WINDOWS     = ((-76.5, -42.5), (42.5, 76.5))
 # Only the first and last transitions of an end window give the span, so the
 # end windows start at 2 uA steps and split the one step that holds each of
 # them in five twice: brackets of 0.08 uA

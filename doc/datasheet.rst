@@ -254,10 +254,13 @@ The converter benches were not run at the crossings.
 
 The rows and parts below stand in the pending list of the sign-off
 configuration, with the reasons that the list gives, shortened. In the
-sign-off run of commit 5c1eb08 two rows of the specification miss.
-staircase_codes misses at ff 125 C 1.89 V, and residue_jump exceeds 1 % at tt
-and ff and gives no figure at ss or at tt sample 3. Every other row is met in
-that run. No release can be cut while any row stands here.
+sign-off run of commit 277cdfc, the first with the redesigned comparator, two
+rows of the specification miss. calibration_trim reads 2 steps against 1 at ss
+-40 C 1.71 V, and residue_jump exceeds 1 % at every corner and gives no figure at
+tt sample 3 or ss samples 2 and 3. Every other row is met in that run,
+staircase_codes at ff now among them (it read 63 codes in the runs of commits
+0227c61, ab405b4 and 5c1eb08). No release can be cut while any row stands
+here.
 
 .. list-table::
    :header-rows: 1
@@ -266,22 +269,30 @@ that run. No release can be cut while any row stands here.
    * - Item
      - Reason
    * - residue_jump, residue_jump_uncalibrated
-     - Missed. In the sign-off run of commit ab405b4, on the merged extraction
-       with new mismatch draws, tt seeds 1 and 2 give 2.22 and 1.26 % (trims 8
-       and 17) and ff seeds 1 to 3 give 3.98, 2.46 and 0.87 % (trims 16, 20 and
-       20). tt seed 3 and ss seeds 2 and 3 give no figure because a back-end
-       end transition lies outside its window, and ss seed 1 none because
-       transition 26 reads out of order over 0.111 uA. Earlier attempts at
-       commits 0227c61 and ab38591 read 0.04 to 1.50 % and 0.37 to 2.18 %. The
-       back end's transitions move by up to 0.34 uA with the levels simulated
-       around them. The mismatch budget is not analysed yet (rawcurrent-adc
-       design review, section 4, R12 and R14).
-   * - staircase_codes
-     - Missed at ff 125 C 1.89 V. The staircase returns 63 codes, the level of
-       code 62 reading 63, with calibrated trim 21, in the sign-off runs of
-       commits 0227c61 and ab405b4. tt and ss read 64. The replay's sums hold
-       128 from trim 15 to 20 at ff, so the search can end anywhere in 1.5 % of
-       gain (rawcurrent-adc start-up calibration, section 5). Not mended.
+     - Missed. In the sign-off run of commit 277cdfc, the first with the
+       redesigned comparator, tt seeds 1 and 2 read 2.12 and 0.98 % (trims 9
+       and 18), ss seed 1 1.02 % (trim 12) and ff seeds 1 to 3 2.02, 1.22 and
+       1.01 % (trims 12, 20 and 21). tt seed 3 and ss seeds 2 and 3 gave no
+       figure, the back end's first transition lying outside its end window
+       of -68.5 to -50.5 uA. With the end windows widened (commit b1d926d;
+       ``signoff sim`` of the bench at three samples a corner) ss seeds 2 and
+       3 read 0.34 and 0.30 %, their first transitions at -50.33 and -71.35
+       uA, and every other figure is unchanged; tt seed 3 still gives none, its
+       transition 24 reading out of order over 0.111 uA. Earlier attempts at
+       commits 0227c61, ab38591 and ab405b4 read 0.04 to 3.98 %. The S/H copy
+       gains and the flash's outer offsets set the error, about 1.4 % σ, and
+       the copy gains cannot be mended by area within the S/H loop's settling
+       (rawcurrent-adc mismatch, sections 1 to 3; design review, R12).
+   * - calibration_trim
+     - Missed at ss -40 C 1.71 V in the sign-off run of commit 277cdfc: the
+       converter ends at trim 21 and the replay on block runs at 23 (2
+       steps); tt reads 0 and ff 1 step. One of the 40 forced conversions
+       differs (bit 1, trim 22, d1 = 0, fourth point: converter 24, replay
+       23), so the sums read 129 and 128 and the searches part. The sums
+       stay within 127 to 129 from trim 20 to 23, so one conversion on a
+       back-end transition moves the end of the search by two steps
+       (rawcurrent-adc start-up calibration, section 5). The runs of
+       commits 5c1eb08 and d226c77 met 1 step at every corner. Not mended.
    * - Staircase with mismatch (long sweeps)
      - ``make staircase_mismatch`` at commit ec95431, with two fixed draws
        and the calibration in the loop, reads 3 and 1 LSB, 61 and 63 codes
@@ -297,11 +308,14 @@ that run. No release can be cut while any row stands here.
        comparators read 3.2 to 5.5 uA at a stage and 4.0 to 4.5 uA at the
        flash after their redesign (rawcurrent-adc mismatch, sections 1 to 4).
    * - CI wall time
-     - The 60-minute target is missed (83.1 and 81.7 min in the clean-clone
-       runs of commits 5c1eb08 and d226c77).
+     - The 60-minute target is missed (83.1, 81.7 and 82.7 min in the
+       clean-clone runs of commits 5c1eb08, d226c77 and 277cdfc). The
+       sine, the longest run of the converter at 32 minutes, starts after
+       the residue_jump runs in the order of the specification's rows.
    * - Full-scale budget
      - The 0.3 % budget of the design review is missed. The sine fit at tt
-       reads 0.84 % (sign-off run of commit b50d9cf, codes 1 to 62), and the
+       reads 0.80 % (sign-off run of commit 277cdfc, codes 1 to 62; 0.84 % at
+       commit b50d9cf), and the
        stage-1 jump at ss -40 C 1.71 V with the passives low reads 0.318 %
        (``make crossings`` at commit 0bf613e). Not mended.
    * - Residue gain target
@@ -314,7 +328,7 @@ that run. No release can be cut while any row stands here.
 ========
 
 The plots are made by doc/plot_results.py from the sign-off run of commit
-5c1eb08, whose name each carries above its axes.
+277cdfc, whose name each carries above its axes.
 
 .. figure:: staircase.png
 

@@ -183,7 +183,7 @@ from 50.5 to 68.5 uA on each side; at seed 3 the transitions lay at -63.3 and
 +53.1 uA.
 
 22. Residue DAC units 1.9 % low
-========================
+===============================
 
 The stage-1 DAC jump, referred to the input, read 31.35 uA at tt, 31.24 uA at
 ss -40 C 1.71 V and 31.32 uA at ff 125 C 1.89 V against 32 uA, so full scale
@@ -474,9 +474,21 @@ buffers of the clock generator give in the converter, the same deck decided
 cleanly and gave thresholds of +/-15.34 uA. The model's block decks now use
 0.1 ns latch edges. A version of the deck driven from the clock generator
 itself was stopped at ff after 8 CPU minutes, over five times the whole
-pulse-driven deck, before it ended, so its decisions were not read. The comparator's
-sensitivity to the latch edge rate was not analysed further, so a weaker
-driver on the latch line is a risk that no bench covers yet.
+pulse-driven deck, before it ended, so its decisions were not read.
+
+After the comparator's redesign (failure 35) the comparator bench takes its
+latch edges as a parameter and counts, at each of the 151 latch edges of its
+ramp, the decisions that disagree with the comparator's own trip by more than
+1 uA. ``make latch_edges`` at commit 5a39549 ran it with 0.1, 1 and
+3 ns edges at ff 125 C 1.89 V and at ss -40 C 1.71 V (schematic, nominal
+devices): no wrong decision in any of the six runs. Slower edges moved the
+trip of one comparator in four by one 0.5 uA step of the ramp (the +16 uA one
+at ff from -0.055 to +0.445 uA, the -16 uA one at ff and ss from -0.055 to
+-0.555 uA) and the decision delay from 0.50 to 0.66 ns at ff and from 1.17 to
+1.50 ns at ss. The stage block deck in which the failure was met, with the
+first-cut comparator, was not run again with slow edges, so the cause of its
+wrong decisions stays unexplained; the comparator bench, with the redesigned
+comparator on held gates, does not show them.
 
 With the 0.1 ns edges, the first model run at ss -40 C 1.71 V still stopped:
 with the supply 50 mV up, the upper stage-1 comparator read high at 15.02

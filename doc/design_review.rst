@@ -356,7 +356,15 @@ stay in ``signoff/pending`` with their figures.
        46.558 uA and 27 at 46.669 uA in both runs, blurred over more than the
        0.1 uA that the window accepts, so that seed gives no figure. A
        spread of about 0.3 uA in the back end's transitions is part of what
-       R12 must analyse.
+       R12 must analyse. With the redesigned comparator (sign-off run of
+       commit 277cdfc): tt 2.12 and 0.98 % at seeds 1 and 2, ss 1.02 % at
+       seed 1, ff 2.02, 1.22 and 1.01 %; tt seed 3 and ss seeds 2 and 3 find
+       the back end's first transition outside -68.5 to -50.5 uA. With the
+       end windows widened to -76.5 to -42.5 and 42.5 to 76.5 uA (commit
+       b1d926d, ``signoff sim`` at three samples a corner) ss seeds 2 and 3
+       read 0.34 and 0.30 % and tt seed 3 stops on transition 24, read out
+       of order over 0.111 uA; the other figures do not move. Three draws of
+       nine meet 1 % (pending; mismatch note, sections 1 to 3).
    * - R13
      - The binary trim DAC was not monotonic under mismatch: in the residue
        tables the jump fell by 0.054 uA from trim 15 to 16 at ff seed 1 and
@@ -384,7 +392,12 @@ stay in ``signoff/pending`` with their figures.
        staircase_mismatch`` at commit ec95431 reads 3 and 1 LSB with 61 and
        63 codes at tt and 4 and 2 LSB with 55 and 54 codes at ss -40 C 1.71 V
        (54 and 50 codes before), so the row stays pending (mismatch note,
-       sections 4 and 6).
+       sections 4 and 6). In the sign-off run of commit 277cdfc the
+       staircase without mismatch reads 64 codes at ff as well (63 before),
+       and calibration_trim misses at ss by one conversion on a back-end
+       transition (pending). ``make latch_edges`` at commit 5a39549 finds no
+       wrong decision with 0.1 to 3 ns latch edges at ff and ss (design
+       failure 34).
    * - R15
      - Device bypass moved sign-off figures: at ff the staircase read trim
        21 and 64 codes without it and 19 and 63 with it.

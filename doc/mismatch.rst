@@ -90,6 +90,17 @@ wide (design review, R14). A draw that runs a stage out of range loses codes,
 and a back-end transition that falls outside its end window leaves the row
 without a figure.
 
+The residue_jump row after the comparator's redesign (section 4) reads 2.12,
+0.98 and 1.02 % at tt seeds 1 and 2 and ss seed 1, 0.34 and 0.30 % at ss
+seeds 2 and 3, and 2.02, 1.22 and 1.01 % at ff seeds 1 to 3; tt seed 3 gives
+no figure (sign-off run of commit 277cdfc, with ss seeds 2 and 3 from
+``signoff sim`` of the bench at commit b1d926d, whose wider end windows
+reach their first transitions at -50.33 and -71.35 uA). The eight figures
+have an RMS of 1.29 %, of the order of the 1.4 % σ estimated above; eight
+draws do not test the estimate more closely than that. The back end's end
+transitions moved by up to 11.4 uA from their ideal -60 and +60 uA, the
+stage-2 offset and comparator terms of section 1 at work.
+
 3. What was mended and what was not
 ===================================
 
@@ -261,4 +272,6 @@ sizes, for the reasons of section 3. The S/H core is not redrawn. The
 decomposition runs at tt only, and the comparator redesign's offset at ss
 and ff was read on nominal devices alone. The residue-jump row and the
 staircase with mismatch stay open with their figures in the sign-off's
-pending list.
+pending list, as does the trim's agreement with its replay at ss, which the
+redesign moved from 1 to 2 steps through one conversion on a back-end
+transition.

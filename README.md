@@ -47,8 +47,11 @@ source and the run that made it. `doc/results_table.py` generates that table fro
 sign-off run folder, and `make plots` draws the datasheet's plots from it.
 The headline figures below are the same numbers. They come from `signoff run
 signoff/adc.toml` and `signoff run signoff/sh_core.toml` inside the
-clean-clone `.ci/run` of commit 5c1eb08 (empty HOME, 8 cores, exit 0 in
-4984 s). Every converter bench simulates the drawn stage-1 S/H core as
+clean-clone `.ci/run` of commit 277cdfc (empty HOME, 8 cores, 4959 s), the
+first with the redesigned comparator (mismatch note, section 4). That run
+exited 1: calibration_trim missed at ss and was not yet on the pending list;
+it is now. The residue_jump figures below are that run's; the end windows of
+the back end were widened after it (section 2's table of further figures). Every converter bench simulates the drawn stage-1 S/H core as
 extracted from its layout, with its parallel fingers merged into multiplied
 devices and its shorted dummies dropped (design failure 32), and the other
 cells as schematics, with the logic in Icarus inside ngspice (d_cosim), gear
@@ -58,20 +61,20 @@ sections 3 and 5). Rows that are not met or not built yet are listed in
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
-| staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 1 | ≤ 1 LSB | transistors (extracted sh_core) |
-| staircase_codes | distinct codes of the staircase | 64 | 64 | 63 (missed, pending) | ≥ 64 | same |
+| staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 0 | ≤ 1 LSB | transistors (extracted sh_core) |
+| staircase_codes | distinct codes of the staircase | 64 | 64 | 64 | ≥ 64 | same |
 | ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
-| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.2241, 1.2639, none | none, none, none | 3.9801, 2.4559, 0.8668 | ≤ 1 % (missed, pending) | transistors, mismatch |
-| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 4.1657, 1.045, none | none, none, none | 3.9801, 1.4035, 0.2258 | none (pending) | transistors, mismatch |
-| conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 37.808 dB | | | ≥ 32 dB | transistors |
-| power | supply power at 20 MS/s | 8.07265 mW | | | ≤ 15 mW | transistors |
+| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.119, 0.9845, none | 1.019, none, none | 2.0195, 1.2196, 1.0064 | ≤ 1 % (missed, pending) | transistors, mismatch |
+| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 3.8062, 0.5034, none | 1.8372, none, none | 3.049, 0.1799, 0.3587 | none (pending) | transistors, mismatch |
+| conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 38.003 dB | | | ≥ 32 dB | transistors |
+| power | supply power at 20 MS/s | 8.2425 mW | | | ≤ 15 mW | transistors |
 | calibration_cycles | reset release to calibration done | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
-| calibration_trim | trim against the trim predicted from block runs (steps) | 1 | 1 | 1 | ≤ 1 step | same |
-| sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.0634 | 0.0599 | 0.0487 | ≤ 0.5 uA | extracted sh_core (both configurations) |
-| linearity_missing, linearity_dnl, linearity_inl | missing codes, worst DNL and INL (LSB) on a full-scale ramp | 0, 0.1293, 0.1419 | 0, 0.1501, 0.1593 | 0, 0.1761, 0.1354 | 0, ≤ 0.5, ≤ 1 | model |
-| sndr, sndr_stretch | SNDR near 1 MHz, 4096 points | 36.499 dB | 36.569 dB | 36.444 dB | ≥ 34 dB, ≥ 36 dB | model |
-| model_agreement | worst code difference, model against transistors, staircase | 0 | 0 | 1 | ≤ 1 LSB | model and transistors |
+| calibration_trim | trim against the trim predicted from block runs (steps) | 0 | 2 (missed, pending) | 1 | ≤ 1 step | same |
+| sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.0532 | 0.0558 | 0.0768 (0.0757 in the core's own configuration) | ≤ 0.5 uA | extracted sh_core (both configurations) |
+| linearity_missing, linearity_dnl, linearity_inl | missing codes, worst DNL and INL (LSB) on a full-scale ramp | 0, 0.097, 0.0813 | 0, 0.1457, 0.1318 | 0, 0.1105, 0.0749 | 0, ≤ 0.5, ≤ 1 | model |
+| sndr, sndr_stretch | SNDR near 1 MHz, 4096 points | 36.717 dB | 36.901 dB | 36.721 dB | ≥ 34 dB, ≥ 36 dB | model |
+| model_agreement | worst code difference, model against transistors, staircase | 0 | 0 | 0 | ≤ 1 LSB | model and transistors |
 | logic_bench, logic_reset | bench failures, unknown outputs in the reset test | 0, 0 | | | 0, 0 | logic (Icarus) |
 | flow_violations, flow_setup, flow_hold | violations, worst setup and hold slack (ns) | 0, 9.9718, 0.2237 | | | 0, ≥ 0, ≥ 0 | logic, OpenROAD flow |
 | drawn core | DRC, LVS, area | no violation, 10 devices and 10 ports match, 1124.14 um² | | | | layout |
@@ -82,18 +85,21 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.84 % (tt; codes 1 to 62, trim 17), over its budget | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, sign-off run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.80 % (tt; codes 1 to 62, trim 16) in the run of commit 277cdfc; 0.84 % (trim 17) in the sign-off run; over its budget in both | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, `.ci/run` of commit 277cdfc and sign-off run |
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
-| Calibrated trim code, staircase | 17, 22, 21 (tt, ss, ff) |  | extracted core, the rest schematic, with the logic | staircase bench, sign-off run |
+| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) in the run of commit 277cdfc; 17, 22, 21 in the sign-off run |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commit 277cdfc and sign-off run |
 | Staircase with mismatch, two fixed draws, calibrated trim | tt 3 and 1 LSB, 61 and 63 codes, trims 13 and 21; ss -40 C 1.71 V 4 and 2 LSB, 55 and 54 codes, trims 18 and 31 (missed, pending; mismatch note, section 6). With the first-cut comparator (commit 0bf613e) ss read 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit ec95431 |
-| Trim against the trim predicted from block runs at the same corner | converter 17, 22, 21 against predicted 18, 23, 20 (tt, ss, ff): 1, 1, 1 step | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | same run (calibration note, section 5) |
+| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the run of commit 277cdfc (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | calibration bench, `.ci/run` of commit 277cdfc and sign-off run (calibration note, section 5) |
+| residue_jump with the back end's end windows widened to -76.5 to -42.5 and 42.5 to 76.5 uA | ss seeds 2 and 3 read 0.34 and 0.30 % (first transitions at -50.33 and -71.35 uA, outside the old window); tt seed 3 gives no figure, its transition 24 reading out of order over 0.111 uA; the other six figures equal those of the run of commit 277cdfc | 1 % | extracted core, the rest schematic, mismatch; block runs | `signoff sim signoff/adc.toml residue_jump --samples 3` at each corner, commit b1d926d |
 | Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic |  | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
+| Comparator decisions with slow latch edges (0.1, 1 and 3 ns) | no decision more than 1 uA from the comparator's own trip is wrong in any of the six runs; the trip of one comparator in four moved by one 0.5 uA step of the ramp; decision delay 0.50 to 0.66 ns (ff 125 C 1.89 V), 1.17 to 1.50 ns (ss -40 C 1.71 V) |  | schematic, nominal devices, comparator on held gates | `make latch_edges` at commit 5a39549 (design failure 34) |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 |  | schematic | chain bench, `make chain` |
 | Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
 | Converter speed, converter and logic, one thread | 10.6 to 12.0 s of analysis per 50 ns period (staircase, 172 periods after 600 ns without clock: 1826, 2060 and 1873 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | extracted core, the rest schematic | staircase bench, sign-off run (`rusage all`) |
 | Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all |  | extracted core, the rest schematic | sign-off run; sums of each run's `rusage all` |
+| CI wall time with the redesigned comparator, 8 cores | 4959 s (82.7 min) for the whole .ci/run of commit 277cdfc, exit 1: SIGNOFF FAIL on adc (lock passed, all three planted faults caught in 266 s, 18 of 20 spec items in 4682 s; calibration_trim missed at ss and was not on signoff/pending, residue_jump under its row), SIGNOFF PASS on sh_core. The sine started 46 minutes in, after the residue_jump runs, and ended last, 32 minutes later | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 277cdfc, empty HOME |
 | CI wall time with the model, staircase agreement and flow, 8 cores | 4984 s (83.1 min) for the whole .ci/run of commit 5c1eb08, exit 0: SIGNOFF OPEN on adc (lock and all three planted faults passed, 18 of 20 spec items, the two failures under their rows of signoff/pending), SIGNOFF PASS on sh_core; the adc spec check took 4658 s. The staircase now also runs the model's block runs (2262 to 2402 s of analysis a corner, the sum of its runs' `rusage all`), and the model bench and the flow are new | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 5c1eb08, empty HOME |
 | CI wall time, 8 cores | 3607 s (60.1 min) for the whole .ci/run of commit b50d9cf, exit 0: SIGNOFF OPEN on adc (lock and both planted faults passed, every failure under its row of signoff/pending), SIGNOFF PASS on sh_core (DRC, LVS, sh_linearity, layout fault caught); the adc spec check took 3563 s and 408 CPU-minutes of analysis, with the same figures as the run of ab405b4. That run of ab405b4, on the same netlists, took 4284 s (71.4 min, 466 CPU-minutes, spec check 4232 s), and its sh_core configuration failed: the build of the layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). The two runs set the spread of this machine: the 60-minute target is met at its edge in one and missed in the other; both lie within the 90-minute bound | 60 min (target), 90 min at most |  | `.ci/run` on clean clones of commits b50d9cf and ab405b4, empty HOME |
 | Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it |  | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |

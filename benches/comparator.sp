@@ -122,10 +122,15 @@ echo "comparator_missed_decisions = $&missed"
 * offset: the ramp input at the first latch edge that sets q, less half a
 * step. Delay: latch to the first falling latch output 2 cycles (1 uA)
 * either side of the trip, plus the SR latch delay seen on the trip cycle.
+* Wrong decisions: at every latch edge from 1075.5 ns q must read high above
+* the comparator's own trip and low below it. Decisions within 1 uA of the
+* trip are left to the offset and noise; a wrong one further out is a
+* decision that the latch edge spoilt. A comparator without a trip counts one.
 let ramp_start = 1006n
 let index = 0
 let offset_worst = 0
 let delay_max = 0
+let wrong_far = 0
 foreach name 0 16 32 m16
   let threshold = 16*index
   if index = 3
@@ -137,6 +142,7 @@ foreach name 0 16 32 m16
   if q_start > half | q_high < half
     let offset = 99
     let delay_max = 20
+    let wrong_far = wrong_far + 1
   else
     meas tran t_trip when v(q$name)=$&half rise=1 from=$&ramp_start
     let trip_cycle = floor((t_trip - 200n)/50n)
@@ -164,37 +170,12 @@ foreach name 0 16 32 m16
     end
     let delay_max = max(delay_max, resolve + latch_ns)
     echo "comparator_resolve_{$name}_ns = $&resolve"
-  end
-  echo "comparator_offset_{$name}_ua = $&offset"
-  if index = 0
-    let offset_zero = abs(offset)
-  else
-    let offset_worst = max(offset_worst, abs(offset))
-  end
-  let index = index + 1
-end
-echo "comparator_delay_ns = $&delay_max"
 
-* wrong decisions on the ramp: at every latch edge from 1075.5 ns the input is
-* -30 uA + 0.5 uA a cycle; q must read high above the comparator's own trip
-* and low below it. Decisions within 1 uA of the trip are left to the offset
-* and noise; a wrong one further out is a decision that the latch edge spoilt.
-let wrong_far = 0
-let index = 0
-foreach name 0 16 32 m16
-  meas tran q_start find v(q$name) at=1036n
-  meas tran q_high max v(q$name) from=1006n to=8590n
-  if q_start > half | q_high < half
-    let wrong_far = wrong_far + 1
-  else
-    meas tran t_trip when v(q$name)=$&half rise=1 from=1006n
-    let trip_cycle = floor((t_trip - 200n)/50n)
-    let trip = -30 + (200n + trip_cycle*50n + 25.5n - 1006n)*1e7 - 0.25
     let cycle = 17
     while cycle < 168
-      let t_edge = 200n + cycle*50n + 25.5n
-      let level = -30 + (t_edge - 1006n)*1e7
-      let t_read = t_edge + 20n
+      let t_ramp_edge = 200n + cycle*50n + 25.5n
+      let level = -30 + (t_ramp_edge - ramp_start)*1e7
+      let t_read = t_ramp_edge + 20n
       meas tran q_read find v(q$name) at=$&t_read
       if abs(level - trip) > 1
         if (level > trip) & (q_read < half)
@@ -207,8 +188,15 @@ foreach name 0 16 32 m16
       let cycle = cycle + 1
     end
   end
+  echo "comparator_offset_{$name}_ua = $&offset"
+  if index = 0
+    let offset_zero = abs(offset)
+  else
+    let offset_worst = max(offset_worst, abs(offset))
+  end
   let index = index + 1
 end
+echo "comparator_delay_ns = $&delay_max"
 echo "comparator_wrong_decisions = $&wrong_far"
 echo "comparator_offset_zero_ua = $&offset_zero"
 echo "comparator_offset_ua = $&offset_worst"

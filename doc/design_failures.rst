@@ -512,3 +512,33 @@ W/L. The copies are now W = 9.6 (W/L = 6.4), which puts the thresholds at
 more than that of copies at the memory's own length: the model bench fits the
 stage thresholds at ±15.25 to ±16.35 uA over the three corners against
 ±15.28 to ±15.75 uA for the first cut (mismatch note, section 5).
+
+36. Back-end end windows narrower than the back end's offset
+============================================================
+
+In the sign-off run of commit 277cdfc, with the redesigned comparator, the
+residue_jump bench gave no figure at tt seed 3 and ss seeds 2 and 3: the
+back end's first transition lay outside the end window of -68.5 to -50.5 uA
+that the prediction searches. The back end's offset, the stage-2 and
+comparator terms of the mismatch note, moved its end transitions by up to
+11.4 uA from their ideal -60 and +60 uA (ss seed 2 at -50.33 uA, seed 3 at
+-71.35 uA), more than the 8.5 uA that the window allowed. The end windows
+now reach from -76.5 to -42.5 and from 42.5 to 76.5 uA (commit b1d926d).
+Their levels come after the forced windows' in each pass, so the other
+figures did not move; ss seeds 2 and 3 now read 0.34 and 0.30 %. tt seed 3
+then stops on transition 24, read out of order over 0.111 uA against the
+bench's 0.1 uA, whose cause was not analysed.
+
+37. Trim parting from its replay at ss after the comparator redesign
+====================================================================
+
+In the same run the converter's calibration at ss -40 C 1.71 V ended at
+trim 21 and the replay on block runs at 23, two steps against the row's
+one; the first cut met one step at every corner. One of the 40 forced
+conversions differs (bit 1, trim 22, d1 = 0, fourth point: the converter
+reads 24 and the replay 23), so the sums read 129 and 128 and the two
+searches take different branches. The cause is the flat sums of the
+start-up search: from trim 20 to 23 they stay within 127 to 129, so one
+conversion that lands on a back-end transition moves the search's end by
+two steps (start-up calibration note, section 5). Not mended: the row
+stands in the pending list.

@@ -3,12 +3,13 @@
 # calibration.py: cycle count, sums and trim of the start-up trim search
 # ============================================================================
 # A command bench: the converter runs with the logic and the input at rest
-# until calibration is done, and the trim that the logic settles to is judged
-# against the trim predicted from block simulations of stage 1 and the back end
-# at the same corner and seed (rawcurrent.prediction), run here again in a
-# folder of this run. The sums of both searches are printed, each with its
-# distance from the target, and the forced back-end codes of each bit go to the
-# log. Given a folder, the script reads the record already in it.
+# until calibration is done (rawcurrent.startup, the run that the staircase and
+# sine benches load their trim from), and the trim that the logic settles to is
+# judged against the trim predicted from block simulations of stage 1 and the
+# back end at the same corner and seed (rawcurrent.prediction). The sums of
+# both searches are printed, each with its distance from the target, and the
+# forced back-end codes of each bit go to the log. Given a folder, the script
+# reads the record already in it.
 
 import argparse
 import os
@@ -22,25 +23,17 @@ from rawcurrent.conversion import (CODE_BITS, READ_DELAY, TRIM_BITS, check_searc
                                    difference_sums, edges_between, first_rise, first_search_period,
                                    forced_backend_codes, logic_edges, read_record, search_trials,
                                    stage1_digits, steady_word, word_at)
-from rawcurrent.converter_run import PERIOD, TSTART, environment, simulate  # noqa: E402
+from rawcurrent.converter_run import environment  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 from rawcurrent.prediction import predict_in_run  # noqa: E402
+from rawcurrent.startup import CAL_K_BITS, RECORD, STAGE_BITS, calibration_run  # noqa: E402
 
-RECORD       = "calibration.data"
-CAL_K_BITS   = ["v(k2)", "v(k1)", "v(k0)"]
-STAGE1_BITS  = ["v(s1a)", "v(s1b)"]
-# cal_done is due 101 periods after the clock starts, so stop 3 periods later
-STOP         = TSTART + 104 * PERIOD
-# the search starts from trim_in, held at mid-scale
-MID_TRIM     = 16
-SIGNALS      = ["v(clkl)", "v(rst_n)", "v(done)", "v(valid)", *CODE_BITS, *STAGE1_BITS, *TRIM_BITS,
-                "v(force_en)", "v(force_hi)", *CAL_K_BITS]
 # the logic takes the comparators on the clock edge, so they must hold still around it
 CAPTURE_GUARD = 2e-9
 
 
 def measure(folder, vdd):
-    columns = ["v(rst_n)", "v(done)", "v(force_en)", "v(force_hi)", *CAL_K_BITS, *STAGE1_BITS, *TRIM_BITS]
+    columns = ["v(rst_n)", "v(done)", "v(force_en)", "v(force_hi)", *CAL_K_BITS, *STAGE_BITS, *TRIM_BITS]
     table = read_record(folder / RECORD, columns)
     time = table["time"]
     edges = logic_edges(table, vdd)
@@ -54,7 +47,7 @@ def measure(folder, vdd):
     # Sums read back from the codes of the forced conversions
     reads = edges + READ_DELAY
     codes = word_at(table, CODE_BITS, reads, vdd)
-    digits = stage1_digits(steady_word(table, STAGE1_BITS, edges, CAPTURE_GUARD, vdd))
+    digits = stage1_digits(steady_word(table, STAGE_BITS, edges, CAPTURE_GUARD, vdd))
     first = first_search_period(edges, release)
     backend = forced_backend_codes(codes, digits, first)
     sums = difference_sums(backend)
@@ -101,8 +94,7 @@ def main():
             folder, vdd = arguments.folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))
         else:
             folder, vdd = environment()
-            _, seconds = simulate(folder, RECORD.removesuffix(".data"), SIGNALS, STOP, skip=0, trim=MID_TRIM,
-                                  input_points=((0.0, arguments.input_ua),))
+            _, seconds = calibration_run(folder, arguments.input_ua)
             print(f"converter run: {seconds:.1f} s of analysis (rusage)", file=sys.stderr)
         cycles, trim, sums, trials, backend = measure(folder, vdd)
     except MeasurementError as failure:

@@ -2,8 +2,8 @@ Converter with the logic, one run of a command bench
 * ------------------------------------------------------------------------------
 * converter_run.sp   converter run filled in by rawcurrent.converter_run
 * ------------------------------------------------------------------------------
-* Used by the benches that simulate the converter more than once a corner, or
-* that add block runs of their own (ripple, calibration).
+* Used by the start-up calibration run, which the calibration, staircase and
+* sine benches share, and by the ripple benches' runs.
 .include ${header}
 .include ${netlist}
 * kit cells for the buffers after the bridges; ngspice keeps the first copy of

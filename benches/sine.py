@@ -1,40 +1,60 @@
 #!/usr/bin/env python3
 # ============================================================================
-# sine.py: SNDR and trim from the sine bench record
+# sine.py: SNDR, power and trim of the converter on a sine
 # ============================================================================
+# A command bench: the start-up calibration run gives the trim, and the sine
+# deck runs with it loaded. Given a folder, the script reads the record and log
+# already in it.
 
+import argparse
 import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
 
-from rawcurrent.conversion import (TRIM_BITS, codes_after_edges, last_valid, read_record, sine_amplitude, sndr_db,
-                                   word)
-from rawcurrent.linearity import MeasurementError
+from rawcurrent.conversion import (TRIM_BITS, codes_after_edges, last_valid, read_record,  # noqa: E402
+                                   sine_amplitude, sndr_db, word)
+from rawcurrent.converter_run import environment, measured  # noqa: E402
+from rawcurrent.linearity import MeasurementError  # noqa: E402
+from rawcurrent.startup import run_trimmed  # noqa: E402
 
+DECK        = ROOT / "benches" / "sine.sp"
 SINE_CYCLES = 3
-RECORD = 64
+RECORD      = 64
 # 30 uA peak on each pin is 60 uA differential, 30 codes of 2 uA
 AMPLITUDE_CODES = 30.0
 # codes change a few ns after the rising edge, so read them mid-period
-READ_DELAY = 25e-9
+READ_DELAY  = 25e-9
 
 
 def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    parser = argparse.ArgumentParser(description="SNDR, power and trim of the converter on a sine")
+    parser.add_argument("folder", nargs="?", type=Path, help="read the record and log already in this folder")
+    arguments = parser.parse_args()
+
     try:
+        if arguments.folder:
+            folder, vdd = arguments.folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))
+            loaded = None
+        else:
+            folder, vdd = environment()
+            loaded, _ = run_trimmed(folder, vdd, DECK)
         table = read_record(folder / "sine.data", TRIM_BITS + ["v(done)"])
         codes, valid = codes_after_edges(table, vdd, READ_DELAY)
         record = last_valid(codes, valid, RECORD)
         trim = word([[table[name][-1]] for name in TRIM_BITS], vdd / 2)[0]
-    except MeasurementError as error:
+        if loaded is not None and trim != loaded:
+            raise MeasurementError(f"the logic holds trim {trim}, not the calibrated {loaded} it was given")
+        power = measured((folder / "sine.log").read_text(errors="replace"), "power_mw")
+    except (MeasurementError, OSError) as error:
         sys.exit(f"sine: {error}")
 
     print("codes: " + " ".join(str(code) for code in record), file=sys.stderr)
     amplitude = sine_amplitude(record, SINE_CYCLES)
     print(f"sndr_db = {sndr_db(record, SINE_CYCLES):.3f}")
+    print(f"power_mw = {power:.4f}")
     print(f"amplitude_codes = {amplitude:.3f}")
     print(f"full_scale_error_pct = {100 * (amplitude / AMPLITUDE_CODES - 1):.2f}")
     print(f"trim_code = {trim}")

@@ -1,15 +1,21 @@
-Converter on a 0.9375 MHz sine at 20 MS/s after start-up calibration
+Converter on a 0.9375 MHz sine at 20 MS/s with the calibrated trim loaded
 * ------------------------------------------------------------------------------
-* sine.sp   calibration, then 64 conversions of a sine, and power
+* sine.sp   64 conversions of a sine, and power
 * ------------------------------------------------------------------------------
-.param vdd=1.8
-.param tstart=600n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
+* Filled in by benches/sine.py with the corner's models and cells and the trim
+* that the start-up calibration run settled to at this corner.
+.include ${header}
+.include ${netlist}
+* kit cells for the buffers after the bridges
+.include ${standard_cells}
+
+.param tstart=600n trelease=810n skip=1 ti4=${ti4} ti3=${ti3} ti2=${ti2} ti1=${ti1} ti0=${ti0}
 * Reset is released 700 ns after the supply ramp, once the bias has settled
-* (design failure 27); the sine starts 100 periods after reset release, once
-* calibration has finished
-.param tsine={tstart+104*50n}
+* (design failure 27), and trim_in is loaded with it; the sine starts in
+* period 8, about four periods after release, as the staircase does
+.param tsine={tstart+8*50n}
 .param amplitude=30u
-.include include_logic.sp
+.include ${root}/benches/include_logic.sp
 
 * ---- input: Norton sources, 1 Mohm || 0.5 pF on each pin ------------------------------
 Iinp    0     inp   sin(0 {amplitude} 0.9375meg {tsine})
@@ -26,6 +32,7 @@ Cinn    inn   0     0.5p
 .meas tran power_mw param='-1000*supply_a*vdd'
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run

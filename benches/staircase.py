@@ -6,7 +6,6 @@
 import argparse
 import sys
 from pathlib import Path
-from string import Template
 
 import numpy as np
 
@@ -14,21 +13,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from rawcurrent.conversion import CODES, code_centre, distinct_codes, staircase_record, worst_code_error  # noqa: E402
-from rawcurrent.converter_run import corner_files, cpu_seconds, environment, link_logic, run_ngspice, setting  # noqa: E402
+from rawcurrent.converter_run import environment, setting  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
 from rawcurrent.model_fit import fit_corner  # noqa: E402
 from rawcurrent.model_run import build, convert  # noqa: E402
+from rawcurrent.startup import run_trimmed  # noqa: E402
 
 DECK   = ROOT / "benches" / "staircase.sp"
 RECORD = "staircase.data"
-
-
-def simulate_converter(folder):
-    """The converter deck in folder: calibration, then the staircase."""
-    link_logic(folder)
-    deck = folder / "staircase.sp"
-    deck.write_text(Template(DECK.read_text()).substitute(corner_files()))
-    return cpu_seconds(run_ngspice(deck))
 
 
 def model_codes(folder, corner):
@@ -46,10 +38,12 @@ def main(argv):
     try:
         folder, vdd = environment()
         corner = setting("SIGNOFF_CORNER")
+        calibrated, seconds = run_trimmed(folder, vdd, DECK)
         if not arguments.converter_only:
             model, fit = model_codes(folder, corner)
-        seconds = simulate_converter(folder)
         ideal, returned, trim = staircase_record(folder / RECORD, vdd, CODES)
+        if trim != calibrated:
+            raise MeasurementError(f"the logic holds trim {trim}, not the calibrated {calibrated} it was given")
         error = worst_code_error(ideal, returned)
         count = distinct_codes(returned)
         if not arguments.converter_only:

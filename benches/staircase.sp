@@ -1,23 +1,23 @@
-Converter on a 64-step staircase at the code centres after start-up calibration
+Converter on a 64-step staircase at the code centres with the calibrated trim loaded
 * ------------------------------------------------------------------------------
-* staircase.sp   calibration, then one conversion at each code centre
+* staircase.sp   one conversion at each code centre, calibrated trim
 * ------------------------------------------------------------------------------
-* Filled in by benches/staircase.py with the corner's models and cells.
+* Filled in by benches/staircase.py with the corner's models and cells and the
+* trim that the start-up calibration run settled to at this corner.
 .include ${header}
 .include ${netlist}
 * kit cells for the buffers after the bridges
 .include ${standard_cells}
 
-.param tstart=600n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
+.param tstart=600n trelease=810n skip=1 ti4=${ti4} ti3=${ti3} ti2=${ti2} ti1=${ti1} ti0=${ti0}
 * Reset is released 700 ns after the supply ramp, once the bias has settled
-* (design failure 27), and 4 periods after the clock starts; cal_done is due
-* 101 periods after the clock starts, and the first level is sampled in period
-* 104. Levels change 12.5 ns before each bench clock edge,
-* midway through the stage-1 hold, so every level has settled when stage 1
-* samples it 37.5 ns later.
-.param tstair={tstart+104*50n-12.5n}
-* the code of the last level is read 25 ns into period 170
-.csparam tstop={tstart+172*50n}
+* (design failure 27), and trim_in is loaded with it. The first level is
+* sampled in period 8, about four periods after release, as in the ripple
+* bench. Levels change 12.5 ns before each bench clock edge, midway through the
+* stage-1 hold, so every level has settled when stage 1 samples it 37.5 ns later.
+.param tstair={tstart+8*50n-12.5n}
+* the code of the last level is read 25 ns into period 74
+.csparam tstop={tstart+76*50n}
 .include ${root}/benches/include_logic.sp
 
 * ---- input: differential staircase in uA, code c at 2c - 63 ------------------------------
@@ -57,6 +57,7 @@ Cinn    inn   0     0.5p
 + v(t4) v(t3) v(t2) v(t1) v(t0) v(stair)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 0.5n $$&tstop

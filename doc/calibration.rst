@@ -10,7 +10,8 @@ rawcurrent-adc start-up calibration
 ===================
 
 The calibration bench runs the converter with the logic in the loop from the
-supply ramp until ``cal_done``, reads the 80 forced conversions back from the
+supply ramp until ``cal_done`` (the same run whose trim the staircase and sine
+benches load), reads the 80 forced conversions back from the
 code register, and prints the five sums of back-end differences and each
 sum's distance from 128. It then replays the same search on block runs at
 the same corner (the stage-1 residue table and the back end near the forced
@@ -233,9 +234,12 @@ release.
 ==========================
 
 ``make staircase_mismatch`` runs the staircase bench at ss -40 C 1.71 V with
-two fixed mismatch draws (signoff takes no fewer than two), the start-up
-calibration with the logic in the loop before the 64 steps, on the drawn
+two fixed mismatch draws (signoff takes no fewer than two), on the drawn
 core as extracted with its fingers merged and the other cells as schematics.
+The runs below made the start-up calibration with the logic in the loop and
+the 64 steps in one converter run. The bench now makes the calibration run
+first and the 64 steps in a second run with the trim it settled to loaded
+through ``trim_in``, which the runs below were not repeated with.
 Run at commit 0bf613e, two runs side by side, 1741 and 1746 s of analysis:
 
 ==========  =====  ===========  ======  =============================================

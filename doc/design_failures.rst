@@ -542,3 +542,17 @@ start-up search: from trim 20 to 23 they stay within 127 to 129, so one
 conversion that lands on a back-end transition moves the search's end by
 two steps (start-up calibration note, section 5). Not mended: the row
 stands in the pending list.
+
+38. Two OpenMP threads in the staircase and sine runs
+=====================================================
+
+The staircase and sine decks set no thread count, so ngspice, built with
+OpenMP, evaluated their devices on its default of two threads; every other
+deck sets one. In the sign-off runs three staircase runs and the sine thus
+put up to eleven threads on the eight cores, and the runs that shared the
+cores with them were slowed: the same trim prediction took 640 s of analysis
+in a ripple run at the start of the run of commit b0624b3 and 390 s in a
+calibration run later in it. The README had given the converter's speed as
+that of one thread. Both decks now set one thread. A back-end block deck run
+here with one and with two threads wrote the same record, bit for bit, so
+the thread count moves no figure.

@@ -236,7 +236,10 @@ does.
 ``make staircase_mismatch`` runs the converter with the logic from the supply
 ramp through the start-up calibration and a 64-step staircase at two fixed
 draws at tt and at ss -40 C 1.71 V (extracted core, the rest schematic). The
-next table gives the run at commit ec95431, with the redesigned comparator.
+next table gives the run at commit ec95431, with the redesigned comparator,
+in which calibration and staircase were one converter run; the bench now
+loads the calibrated trim into a second run for the staircase, and was not
+run again in that form.
 
 ===================  =====  ===========  ======  ======================================
 Corner, draw         Trim   Worst code   Codes   Codes lost

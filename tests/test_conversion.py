@@ -14,7 +14,9 @@ from rawcurrent.conversion import (check_search_controls, code_centre, codes_aft
                                    forced_backend_codes, held_levels, ideal_code, last_valid, read_record,
                                    rising_edges, search_periods, search_trials, sine_amplitude, sndr_db, stage1_digits,
                                    staircase_pairs, staircase_record, steady_word, word, worst_code_error)
+from rawcurrent.converter_run import measured
 from rawcurrent.linearity import MeasurementError
+from rawcurrent.startup import calibrated_trim
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "calibration_trim.txt"
@@ -423,3 +425,45 @@ def test_staircase_record_missing_or_garbled_fails(tmp_path):
     (tmp_path / "staircase.data").write_text("time v(clkl)\n0 1.8\nbroken line here\n")
     with pytest.raises(MeasurementError):
         staircase_record(tmp_path / "staircase.data", VDD, 64)
+
+
+def calibration_record(path, done_after=None, trim_at_done=21, edges=110, first=4):
+    """A calibration run record whose trim moves through the search and then holds."""
+    period = np.arange(edges)
+    done = np.zeros(edges, dtype=bool) if done_after is None else period >= done_after
+    trims = np.where(done, trim_at_done, 16 - (period % 7))
+    outputs = logic_outputs(np.zeros(edges), np.zeros(edges), trims, done, ~done, np.zeros(edges),
+                            np.zeros(edges))
+    write_converter_record(path, edges, outputs, np.zeros(edges, dtype=int), PERIOD * first + 10e-9)
+
+
+@pytest.mark.parametrize("trim", [21, 6])
+def test_calibrated_trim_is_the_trim_held_after_cal_done(tmp_path, trim):
+    calibration_record(tmp_path / "calibration.data", done_after=99, trim_at_done=trim)
+    assert calibrated_trim(tmp_path, VDD) == trim
+
+
+def test_calibrated_trim_needs_cal_done(tmp_path):
+    calibration_record(tmp_path / "calibration.data", done_after=None)
+    with pytest.raises(MeasurementError):
+        calibrated_trim(tmp_path, VDD)
+
+
+def test_calibrated_trim_fails_on_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(MeasurementError):
+        calibrated_trim(tmp_path, VDD)
+    (tmp_path / "calibration.data").write_text("time v(clkl)\n0 1.8\nbroken line here\n")
+    with pytest.raises(MeasurementError):
+        calibrated_trim(tmp_path, VDD)
+
+
+def test_a_measure_is_read_from_its_log_line():
+    log = "supply_a            =  -4.57917e-03 from=  1.00000e-06 to=  4.20000e-06\npower_mw            =  8.24250e+00\n"
+    assert measured(log, "power_mw") == pytest.approx(8.2425)
+    assert measured(log, "supply_a") == pytest.approx(-4.57917e-3)
+
+
+@pytest.mark.parametrize("log", ["supply_a = -4.6e-03\n", "power_mw = 8.2\npower_mw = 8.3\n", "power_mw = failed\n"])
+def test_a_measure_fails_without_exactly_one_readable_value(log):
+    with pytest.raises(MeasurementError):
+        measured(log, "power_mw")

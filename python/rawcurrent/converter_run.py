@@ -8,10 +8,12 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 from string import Template
 
 from rawcurrent.linearity import MeasurementError, read_table
+from rawcurrent.run_store import shared_run
 
 ROOT        = Path(__file__).resolve().parents[2]
 TEMPLATE    = ROOT / "benches" / "converter_run.sp"
@@ -123,6 +125,15 @@ def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.
 
 
 def run_ngspice(deck):
+    """Text of the checked log of one deck in its own folder, simulated or read from the run store."""
+    text, origin = shared_run(deck, simulate_deck)
+    if origin:
+        print(f"{Path(deck).name}: the same run was simulated in {origin}, and its record is read here",
+              file=sys.stderr)
+    return text
+
+
+def simulate_deck(deck):
     """Simulate one deck in its own folder and return the text of its checked log."""
     log = deck.with_suffix(".log")
     with log.open("w") as output:
@@ -160,3 +171,14 @@ def cpu_seconds(text):
         return float(found[-1])
     except ValueError:
         raise MeasurementError(f"unreadable analysis time {found[-1]!r}") from None
+
+
+def measured(text, name):
+    """Value that one .meas statement of the deck printed in its log."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)", text)
+    if len(found) != 1:
+        raise MeasurementError(f"the log holds {len(found)} values of {name}, expected one")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasurementError(f"unreadable {name} {found[0]!r}") from None

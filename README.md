@@ -182,8 +182,11 @@ Verilog, Magic, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and
 `signoff`, the project's sign-off command, which judges every row. Only a run of
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
-Run the converter on a sine at the typical corner (start-up calibration with the
-logic in the loop, then 64 conversions; one thread, about 30 to 40 minutes of analysis):
+Run the converter on a sine at the typical corner (the start-up calibration run
+with the logic in the loop, then a second run with the trim it settled to
+loaded and 64 conversions of the sine; one thread, 1007 and 617 s of
+analysis at commit time with three runs side by side, the second alone when
+the calibration run of that corner is already in `build/runs`):
 
     make sine
 

@@ -27,7 +27,8 @@ Cinn    inn   0     0.5p
 
 .save v(clkl) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(valid) v(done)
 + v(t4) v(t3) v(t2) v(t1) v(t0) v(vdd) i(Vvdd)
-.tran 0.5n {tsine+72*50n}
+* 64 samples from period 9 on, each code read three periods after its sample
+.tran 0.5n {tsine+68*50n}
 .meas tran supply_a avg i(Vvdd) from={tsine} to={tsine+64*50n}
 .meas tran power_mw param='-1000*supply_a*vdd'
 

@@ -452,4 +452,4 @@ def test_measure_backend_finds_the_span_and_the_forced_codes(monkeypatch):
     # only the transitions that a figure reads are refined: two in each end
     # window (1 and 31) and those between the forced residues
     assert set(backend.transitions) == {1, 8, 9, 24, 25, 31}
-    assert passes[1] == passes[2] == 2 * 4 + 4 * 2
+    assert passes[1] == passes[2] == 2 * 6 + 4 * 2

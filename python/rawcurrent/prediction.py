@@ -45,16 +45,16 @@ REFINE_POINTS   = 2
 RESOLUTION      = 0.12
 WINDOW_MARGIN   = 1.0
 # ideally the first and last transitions lie at -60 and +60 uA; with mismatch
-# the back end's offset moved both by up to 8.6 uA where they were found
-# (tt seed 2: -51.36 and +67.91 uA), and out of -68.5 to -50.5 uA at three
-# draws of nine, so each window now reaches 16.5 uA outward and 17.5 uA
-# inward of the ideal transition, 18 levels 2 uA apart
-END_WINDOWS     = ((-76.5, -42.5), (42.5, 76.5))
+# the back end's offset moved them by up to 11.4 uA (ss seed 3: -71.35 uA,
+# seed 2: -50.33 uA), so each window reaches 16.5 uA outward and 15.5 uA
+# inward of the ideal transition
+END_WINDOWS     = ((-76.5, -44.5), (44.5, 76.5))
 # Only the first and last transitions of an end window give the span, so the
-# end windows start at 2 uA steps and split the one step that holds each of
-# them in five twice: brackets of 0.08 uA
-END_STEP        = 2.0
-END_REFINE      = 4
+# end windows start at 4 uA steps and split the one step that holds each of
+# them in seven twice: brackets of 0.082 uA. Steps of 2 uA split in five cost
+# 10 more back-end periods a prediction for the same brackets.
+END_STEP        = 4.0
+END_REFINE      = 6
 FIRST           = 1
 LAST            = BACKEND_CODES - 1
 # the 1 Mohm of each Norton source takes under 1 % of the level

@@ -254,13 +254,11 @@ The converter benches were not run at the crossings.
 
 The rows and parts below stand in the pending list of the sign-off
 configuration, with the reasons that the list gives, shortened. In the
-sign-off run of commit 277cdfc, the first with the redesigned comparator, two
-rows of the specification miss. calibration_trim reads 2 steps against 1 at ss
--40 C 1.71 V, and residue_jump exceeds 1 % at every corner and gives no figure at
-tt sample 3 or ss samples 2 and 3. Every other row is met in that run,
-staircase_codes at ff now among them (it read 63 codes in the runs of commits
-0227c61, ab405b4 and 5c1eb08). No release can be cut while any row stands
-here.
+sign-off run of commit 90cd3ee two rows of the specification miss.
+calibration_trim reads 2 steps against 1 at ss -40 C 1.71 V, and residue_jump
+exceeds 1 % at tt and ff and gives no figure at tt sample 3. Every other row
+is met in that run, as in the run of commit 277cdfc, the first with the
+redesigned comparator. No release can be cut while any row stands here.
 
 .. list-table::
    :header-rows: 1
@@ -269,23 +267,23 @@ here.
    * - Item
      - Reason
    * - residue_jump, residue_jump_uncalibrated
-     - Missed. In the sign-off run of commit 277cdfc, the first with the
-       redesigned comparator, tt seeds 1 and 2 read 2.12 and 0.98 % (trims 9
-       and 18), ss seed 1 1.02 % (trim 12) and ff seeds 1 to 3 2.02, 1.22 and
-       1.01 % (trims 12, 20 and 21). tt seed 3 and ss seeds 2 and 3 gave no
-       figure, the back end's first transition lying outside its end window
-       of -68.5 to -50.5 uA. With the end windows widened (commit b1d926d;
-       ``signoff sim`` of the bench at three samples a corner) ss seeds 2 and
-       3 read 0.34 and 0.30 %, their first transitions at -50.33 and -71.35
-       uA, and every other figure is unchanged; tt seed 3 still gives none, its
-       transition 24 reading out of order over 0.111 uA. Earlier attempts at
-       commits 0227c61, ab38591 and ab405b4 read 0.04 to 3.98 %. The S/H copy
+     - Missed. In the sign-off run of commit 90cd3ee tt seeds 1 and 2 read
+       2.14 and 1.08 % (trims 9 and 18), ss seeds 1 to 3 0.999, 0.60 and
+       0.65 % (trims 12, 25 and 26) and ff seeds 1 to 3 2.04, 1.25 and 0.68 %
+       (trims 12, 20 and 21). tt seed 3 gives no figure, its transition 24
+       reading out of order over 0.111 uA. With the end windows at 2 uA
+       steps instead of 4 (the run of commit b0624b3) the trims and jumps
+       were the same, and the end transitions lay up to 0.36 uA away, so ss
+       seeds 2 and 3 read 0.34 and 0.30 % and ff seed 3 1.01 % (design
+       failure 39). The first run with the redesigned comparator (commit
+       277cdfc) read 0.98 to 2.12 % where it gave a figure; earlier attempts
+       at commits 0227c61, ab38591 and ab405b4 read 0.04 to 3.98 %. The S/H copy
        gains and the flash's outer offsets set the error, about 1.4 % σ, and
        the copy gains cannot be mended by area within the S/H loop's settling
        (rawcurrent-adc mismatch, sections 1 to 3; design review, R12).
    * - calibration_trim
-     - Missed at ss -40 C 1.71 V in the sign-off run of commit 277cdfc: the
-       converter ends at trim 21 and the replay on block runs at 23 (2
+     - Missed at ss -40 C 1.71 V in the sign-off runs of commits 277cdfc and
+       90cd3ee: the converter ends at trim 21 and the replay on block runs at 23 (2
        steps); tt reads 0 and ff 1 step. One of the 40 forced conversions
        differs (bit 1, trim 22, d1 = 0, fourth point: converter 24, replay
        23), so the sums read 129 and 128 and the searches part. The sums
@@ -307,14 +305,10 @@ here.
        against 0.15 % and need 64 times the memory pair's area, and the
        comparators read 3.2 to 5.5 uA at a stage and 4.0 to 4.5 uA at the
        flash after their redesign (rawcurrent-adc mismatch, sections 1 to 4).
-   * - CI wall time
-     - The 60-minute target is missed (83.1, 81.7 and 82.7 min in the
-       clean-clone runs of commits 5c1eb08, d226c77 and 277cdfc). The
-       sine, the longest run of the converter at 32 minutes, starts after
-       the residue_jump runs in the order of the specification's rows.
    * - Full-scale budget
      - The 0.3 % budget of the design review is missed. The sine fit at tt
-       reads 0.80 % (sign-off run of commit 277cdfc, codes 1 to 62; 0.84 % at
+       reads 0.80 % (sign-off runs of commits 277cdfc and 90cd3ee, codes 1
+       to 62; 0.84 % at
        commit b50d9cf), and the
        stage-1 jump at ss -40 C 1.71 V with the passives low reads 0.318 %
        (``make crossings`` at commit 0bf613e). Not mended.
@@ -328,7 +322,7 @@ here.
 ========
 
 The plots are made by doc/plot_results.py from the sign-off run of commit
-277cdfc, whose name each carries above its axes.
+90cd3ee, whose name each carries above its axes.
 
 .. figure:: staircase.png
 

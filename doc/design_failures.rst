@@ -556,3 +556,25 @@ calibration run later in it. The README had given the converter's speed as
 that of one thread. Both decks now set one thread. A back-end block deck run
 here with one and with two threads wrote the same record, bit for bit, so
 the thread count moves no figure.
+
+39. End transitions that move with the levels around them
+=========================================================
+
+To shorten the residue_jump runs, the back end's end windows were scanned at
+4 uA steps, each step holding a transition split in seven twice, instead of
+2 uA steps split in five (commit 90cd3ee). Both give brackets of about
+0.08 uA, and the forced windows come first in each pass, so the trims and
+the stage-1 jumps of every draw stayed the same. The end transitions did
+not: in the sign-off run of commit 90cd3ee the last transition read up to
+0.36 uA higher than with the 2 uA steps (ss seed 2 at 70.27 against
+69.92 uA, ss seed 3 at 50.29 against 49.93 uA, ff seed 3 at 52.31 against
+51.99 uA), and the residue_jump figures of those draws moved from 0.34,
+0.30 and 1.01 % to 0.60, 0.65 and 0.68 %. The cause is the back end's memory
+of the level before each one, which the design review already put at up to
+0.34 uA (R12 of the review of the corner work): the end windows alternate
+between the low and high ends, and the levels next to a transition are not
+the same in the two schemes. A transition measured on a staircase therefore
+carries an uncertainty of about 0.3 uA that the brackets do not show, about
+0.3 % of the residue_jump figure. Not mended: the 4 uA steps stay, because
+they take 10 back-end levels less a run (18 coarse levels fewer, 8 refined
+levels more) and neither sequence is the converter's own, and the residue_jump row stands in the pending list.

@@ -112,7 +112,7 @@ in ``signoff/pending``.
      - medium
      - Converter speed measured first.
      - ``rusage all`` in every converter run (schematic, one thread, gear):
-       10 to 18 s of analysis per 50 ns period at tt (staircase, ripple and sine benches, 8 to 12 runs sharing 8 cores; ngspice's analysis time follows elapsed time). Over the 4 CPU-s target; open.
+       10 to 18 s of analysis per 50 ns period at tt (staircase, ripple and sine benches, 8 to 12 runs sharing 8 cores; ngspice's analysis time follows elapsed time). The staircase and sine decks ran on two threads until commit 7a6a728 (design failure 38); on one thread, in the sign-off run of commit 90cd3ee, the calibration runs take 11.1 to 11.7 s a period and the staircase runs 10.7 to 10.9 s. Over the 4 CPU-s target; open. CI time was cut by simulating shared runs once (README, CI time): 57.5 min for the whole ``.ci/run`` of that commit.
    * - DR11
      - Return-sink headroom checked at the wrong corner.
      - medium
@@ -363,8 +363,12 @@ stay in ``signoff/pending`` with their figures.
        end windows widened to -76.5 to -42.5 and 42.5 to 76.5 uA (commit
        b1d926d, ``signoff sim`` at three samples a corner) ss seeds 2 and 3
        read 0.34 and 0.30 % and tt seed 3 stops on transition 24, read out
-       of order over 0.111 uA; the other figures do not move. Three draws of
-       nine meet 1 % (pending; mismatch note, sections 1 to 3).
+       of order over 0.111 uA; the other figures do not move. With the end
+       windows at 4 uA steps (sign-off run of commit 90cd3ee) the trims and
+       jumps stay and the end transitions move by up to 0.36 uA: tt 2.14
+       and 1.08 %, ss 0.999, 0.60 and 0.65 %, ff 2.04, 1.25 and 0.68 %, tt
+       seed 3 as before (design failure 39). Four draws of nine meet 1 %
+       (pending; mismatch note, sections 1 to 3).
    * - R13
      - The binary trim DAC was not monotonic under mismatch: in the residue
        tables the jump fell by 0.054 uA from trim 15 to 16 at ff seed 1 and

@@ -95,9 +95,13 @@ The residue_jump row after the comparator's redesign (section 4) reads 2.12,
 seeds 2 and 3, and 2.02, 1.22 and 1.01 % at ff seeds 1 to 3; tt seed 3 gives
 no figure (sign-off run of commit 277cdfc, with ss seeds 2 and 3 from
 ``signoff sim`` of the bench at commit b1d926d, whose wider end windows
-reach their first transitions at -50.33 and -71.35 uA). The eight figures
-have an RMS of 1.29 %, of the order of the 1.4 % σ estimated above; eight
-draws do not test the estimate more closely than that. The back end's end
+reach their first transitions at -50.33 and -71.35 uA). With the end windows
+scanned at 4 uA steps (sign-off run of commit 90cd3ee) the same draws read
+2.14, 1.08, 0.999, 0.60, 0.65, 2.04, 1.25 and 0.68 %, because the end
+transitions moved by up to 0.36 uA with the levels around them (design
+failure 39). The first eight figures have an RMS of 1.29 % and the second
+1.31 %, of the order of the 1.4 % σ estimated above; eight draws do not test
+the estimate more closely than that. The back end's end
 transitions moved by up to 11.4 uA from their ideal -60 and +60 uA, the
 stage-2 offset and comparator terms of section 1 at work.
 

@@ -47,11 +47,9 @@ source and the run that made it. `doc/results_table.py` generates that table fro
 sign-off run folder, and `make plots` draws the datasheet's plots from it.
 The headline figures below are the same numbers. They come from `signoff run
 signoff/adc.toml` and `signoff run signoff/sh_core.toml` inside the
-clean-clone `.ci/run` of commit 277cdfc (empty HOME, 8 cores, 4959 s), the
-first with the redesigned comparator (mismatch note, section 4). That run
-exited 1: calibration_trim missed at ss and was not yet on the pending list;
-it is now. The residue_jump figures below are that run's; the end windows of
-the back end were widened after it (section 2's table of further figures). Every converter bench simulates the drawn stage-1 S/H core as
+clean-clone `.ci/run` of commit 90cd3ee (empty HOME, 8 cores, 3447 s, exit
+0: SIGNOFF OPEN on adc with calibration_trim and residue_jump under their
+pending rows, SIGNOFF PASS on sh_core). Every converter bench simulates the drawn stage-1 S/H core as
 extracted from its layout, with its parallel fingers merged into multiplied
 devices and its shorted dummies dropped (design failure 32), and the other
 cells as schematics, with the logic in Icarus inside ngspice (d_cosim), gear
@@ -65,10 +63,10 @@ sections 3 and 5). Rows that are not met or not built yet are listed in
 | staircase_codes | distinct codes of the staircase | 64 | 64 | 64 | ≥ 64 | same |
 | ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
-| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.119, 0.9845, none | 1.019, none, none | 2.0195, 1.2196, 1.0064 | ≤ 1 % (missed, pending) | transistors, mismatch |
-| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 3.8062, 0.5034, none | 1.8372, none, none | 3.049, 0.1799, 0.3587 | none (pending) | transistors, mismatch |
+| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.1391, 1.0813, none | 0.9992, 0.5955, 0.6453 | 2.0353, 1.2487, 0.6805 | ≤ 1 % (missed, pending) | transistors, mismatch |
+| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 3.8267, 0.5997, none | 1.8172, 2.3867, 2.7295 | 3.0649, 0.2087, 0.6802 | none (pending) | transistors, mismatch |
 | conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 38.003 dB | | | ≥ 32 dB | transistors |
-| power | supply power at 20 MS/s | 8.2425 mW | | | ≤ 15 mW | transistors |
+| power | supply power at 20 MS/s | 8.2424 mW | | | ≤ 15 mW | transistors |
 | calibration_cycles | reset release to calibration done | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
 | calibration_trim | trim against the trim predicted from block runs (steps) | 0 | 2 (missed, pending) | 1 | ≤ 1 step | same |
 | sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.0532 | 0.0558 | 0.0768 (0.0757 in the core's own configuration) | ≤ 0.5 uA | extracted sh_core (both configurations) |
@@ -85,20 +83,22 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.80 % (tt; codes 1 to 62, trim 16) in the run of commit 277cdfc; 0.84 % (trim 17) in the sign-off run; over its budget in both | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, `.ci/run` of commit 277cdfc and sign-off run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.80 % (tt; codes 1 to 62, trim 16) in the runs of commits 277cdfc and 90cd3ee; 0.84 % (trim 17) in the sign-off run; over its budget in all | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
-| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) in the run of commit 277cdfc; 17, 22, 21 in the sign-off run |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commit 277cdfc and sign-off run |
+| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) in the runs of commits 277cdfc and 90cd3ee; 17, 22, 21 in the sign-off run. Since commit 7a6a728 the staircase loads the trim that the start-up calibration run settled to, which the calibration bench judges |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
 | Staircase with mismatch, two fixed draws, calibrated trim | tt 3 and 1 LSB, 61 and 63 codes, trims 13 and 21; ss -40 C 1.71 V 4 and 2 LSB, 55 and 54 codes, trims 18 and 31 (missed, pending; mismatch note, section 6). With the first-cut comparator (commit 0bf613e) ss read 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit ec95431 |
-| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the run of commit 277cdfc (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | calibration bench, `.ci/run` of commit 277cdfc and sign-off run (calibration note, section 5) |
-| residue_jump with the back end's end windows widened to -76.5 to -42.5 and 42.5 to 76.5 uA | ss seeds 2 and 3 read 0.34 and 0.30 % (first transitions at -50.33 and -71.35 uA, outside the old window); tt seed 3 gives no figure, its transition 24 reading out of order over 0.111 uA; the other six figures equal those of the run of commit 277cdfc | 1 % | extracted core, the rest schematic, mismatch; block runs | `signoff sim signoff/adc.toml residue_jump --samples 3` at each corner, commit b1d926d |
+| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the runs of commits 277cdfc, 7a6a728 and 90cd3ee (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | calibration bench, `.ci/run` of commit 277cdfc and sign-off run (calibration note, section 5) |
+| residue_jump with the end windows of the back end at 4 uA steps | the trims and jumps of every draw are those of the 2 uA steps, and the first and last transitions moved by up to 0.36 uA (ss seed 2 last transition 69.92 to 70.27 uA), more than the 0.08 uA brackets: ss seeds 1 to 3 read 0.9992, 0.5955 and 0.6453 % against 1.019, 0.3366 and 0.3046 %, ff seed 3 0.6805 against 1.0064 %, tt seed 2 1.0813 against 0.9845 % (design failure 39) | 1 % | extracted core, the rest schematic, mismatch; block runs | `.ci/run` of commit 90cd3ee against that of b0624b3 (2 uA steps from -76.5 to -42.5 uA, spec check only) |
 | Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic |  | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
 | Comparator decisions with slow latch edges (0.1, 1 and 3 ns) | no decision more than 1 uA from the comparator's own trip is wrong in any of the six runs; the trip of one comparator in four moved by one 0.5 uA step of the ramp; decision delay 0.50 to 0.66 ns (ff 125 C 1.89 V), 1.17 to 1.50 ns (ss -40 C 1.71 V) |  | schematic, nominal devices, comparator on held gates | `make latch_edges` at commit 5a39549 (design failure 34) |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 |  | schematic | chain bench, `make chain` |
 | Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
-| Converter speed, converter and logic, one thread | 10.6 to 12.0 s of analysis per 50 ns period (staircase, 172 periods after 600 ns without clock: 1826, 2060 and 1873 s at tt, ss and ff) as `rusage all` reports it, with 8 runs sharing the 8 cores | 4 (target) | extracted core, the rest schematic | staircase bench, sign-off run (`rusage all`) |
+| Converter speed, converter and logic, one thread | 11.1 to 11.7 s of analysis per 50 ns period in the calibration runs (1194 to 1254 s for 600 ns and 104 periods) and 10.7 to 10.9 s in the staircase runs (848 to 864 s for 600 ns and 76 periods) as `rusage all` reports it, with 8 runs sharing the 8 cores. Before commit 7a6a728 the staircase and sine decks ran on two threads (design failure 38), and their figures of 10.6 to 12.0 s a period were those of two threads | 4 (target) | extracted core, the rest schematic | calibration and staircase runs, `.ci/run` of commit 90cd3ee (`rusage all`) |
+| Analysis time of each bench a corner, 8 runs sharing the 8 cores, commit 90cd3ee | CPU-minutes of the runs that each bench simulated itself, tt, ss, ff: staircase 36.3, 37.2, 36.1 (calibration run, staircase run, model block runs); ripple 15.8, 24.0, 26.4 and ripple_100mv 27.0, 20.8, 14.1 (the trim prediction and quiet run are made by whichever of the two asks first); residue_jump 11.2 to 14.7 a seed; sine 12.0 (tt); calibration and model 0 (every run read from the store); sh_linearity 0.4; 364 CPU-minutes in all, against 543 in the run of commit 277cdfc |  | extracted core, the rest schematic | `.ci/run` of commit 90cd3ee; sums of each run's `rusage all` |
 | Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all |  | extracted core, the rest schematic | sign-off run; sums of each run's `rusage all` |
+| CI wall time with shared runs, 8 cores | 3447 s (57.5 min) for the whole .ci/run of commit 90cd3ee, exit 0: SIGNOFF OPEN on adc (lock passed, all three planted faults caught in 253 s, 18 of 20 spec items in 3182 s, calibration_trim and residue_jump under their pending rows), SIGNOFF PASS on sh_core. The run of commit 7a6a728, before the end windows' 4 uA steps and the sine's shorter record, took 3588 s (59.8 min; spec check 3337 s, faults 240 s) with the same verdicts | 60 min (target, met), 90 min at most |  | `.ci/run` on clean clones of commits 90cd3ee and 7a6a728, empty HOME |
 | CI wall time with the redesigned comparator, 8 cores | 4959 s (82.7 min) for the whole .ci/run of commit 277cdfc, exit 1: SIGNOFF FAIL on adc (lock passed, all three planted faults caught in 266 s, 18 of 20 spec items in 4682 s; calibration_trim missed at ss and was not on signoff/pending, residue_jump under its row), SIGNOFF PASS on sh_core. The sine started 46 minutes in, after the residue_jump runs, and ended last, 32 minutes later | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 277cdfc, empty HOME |
 | CI wall time with the model, staircase agreement and flow, 8 cores | 4984 s (83.1 min) for the whole .ci/run of commit 5c1eb08, exit 0: SIGNOFF OPEN on adc (lock and all three planted faults passed, 18 of 20 spec items, the two failures under their rows of signoff/pending), SIGNOFF PASS on sh_core; the adc spec check took 4658 s. The staircase now also runs the model's block runs (2262 to 2402 s of analysis a corner, the sum of its runs' `rusage all`), and the model bench and the flow are new | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 5c1eb08, empty HOME |
 | CI wall time, 8 cores | 3607 s (60.1 min) for the whole .ci/run of commit b50d9cf, exit 0: SIGNOFF OPEN on adc (lock and both planted faults passed, every failure under its row of signoff/pending), SIGNOFF PASS on sh_core (DRC, LVS, sh_linearity, layout fault caught); the adc spec check took 3563 s and 408 CPU-minutes of analysis, with the same figures as the run of ab405b4. That run of ab405b4, on the same netlists, took 4284 s (71.4 min, 466 CPU-minutes, spec check 4232 s), and its sh_core configuration failed: the build of the layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). The two runs set the spread of this machine: the 60-minute target is met at its edge in one and missed in the other; both lie within the 90-minute bound | 60 min (target), 90 min at most |  | `.ci/run` on clean clones of commits b50d9cf and ab405b4, empty HOME |
@@ -162,6 +162,40 @@ cores, the calibration runs ended at 57 to 62 minutes and the sine alone at
 left are the start-up calibration (104 periods in each of the staircase, sine
 and calibration runs), the 64 conversions that each row asks for, and the
 replays that the calibration and ripple benches need.
+
+Cut before the run of 7a6a728: identical runs are simulated once. A finished
+run is kept in `build/runs` under the hash of all that it reads (its deck,
+every file that it includes outside the kit, the logic image of the
+co-simulation, the run folder's `.spiceinit` and the ngspice binary), and a
+bench that fills the same deck copies the record and log from there instead
+of simulating it, and says so in its own log (`python/rawcurrent/run_store.py`).
+The calibration bench judges the start-up calibration run that the staircase
+bench of its corner makes, and the staircase and sine benches load the trim
+that this run settled to through `trim_in`, with `cal_skip` high, in a
+second run of their own. So the 104 periods of calibration are simulated
+once a corner instead of three times at tt and twice at ss and ff. The
+calibration and ripple_100mv benches read the ripple bench's trim prediction
+and the ripple_100mv bench its quiet run, and the model bench reads the
+staircase bench's block runs. The staircase and sine decks now set one
+ngspice thread, as every other deck does (design failure 38). Cut before the
+run of 90cd3ee: the end windows of the back-end block runs start at 4 uA
+steps split in seven twice, for brackets of 0.082 uA, instead of 2 uA steps
+split in five, 18 coarse levels fewer and 8 refined levels more in each
+residue_jump run; the forced
+windows' levels come first in each pass, so the trims do not move. The sine
+run stops 68 periods after the sine starts instead of 72, and the drawn
+core's configuration runs on two cores beside the converter's.
+
+In the run of 90cd3ee the staircase runs ended 36 to 38 minutes in, the
+ripple runs 27 to 29 and the residue_jump runs 40 to 53 minutes in; the sine,
+the 19th run in the order of the specification's rows, started at 41 minutes
+once the eleventh run had ended, and ended last at 53 minutes, after which
+the planted faults took 4 minutes (times of the run folders' files). The
+calibration and model benches read every run from the store and took under
+a minute each. The two ripple_100mv runs at tt and ss wait for the trim
+prediction and quiet run that the ripple runs of their corners are making, so
+two of the eight cores have no converter run for the first 12 minutes; the
+drawn core's configuration runs on them.
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents, headroom, the step response of the cascoded

@@ -88,7 +88,7 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) in the runs of commits 277cdfc and 90cd3ee; 17, 22, 21 in the sign-off run. Since commit 7a6a728 the staircase loads the trim that the start-up calibration run settled to, which the calibration bench judges |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
 | Staircase with mismatch, two fixed draws, calibrated trim | tt 3 and 1 LSB, 61 and 63 codes, trims 13 and 21; ss -40 C 1.71 V 4 and 2 LSB, 55 and 54 codes, trims 18 and 31 (missed, pending; mismatch note, section 6). With the first-cut comparator (commit 0bf613e) ss read 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit ec95431 |
-| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the runs of commits 277cdfc, 7a6a728 and 90cd3ee (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | calibration bench, `.ci/run` of commit 277cdfc and sign-off run (calibration note, section 5) |
+| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the runs of commits 277cdfc, 7a6a728 and 90cd3ee (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | calibration bench, `.ci/run` of commits 277cdfc, 7a6a728 and 90cd3ee and sign-off run (calibration note, section 5) |
 | residue_jump with the end windows of the back end at 4 uA steps | the trims and jumps of every draw are those of the 2 uA steps, and the first and last transitions moved by up to 0.36 uA (ss seed 2 last transition 69.92 to 70.27 uA), more than the 0.08 uA brackets: ss seeds 1 to 3 read 0.9992, 0.5955 and 0.6453 % against 1.019, 0.3366 and 0.3046 %, ff seed 3 0.6805 against 1.0064 %, tt seed 2 1.0813 against 0.9845 % (design failure 39) | 1 % | extracted core, the rest schematic, mismatch; block runs | `.ci/run` of commit 90cd3ee against that of b0624b3 (2 uA steps from -76.5 to -42.5 uA, spec check only) |
 | Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic |  | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
 | Comparator decisions with slow latch edges (0.1, 1 and 3 ns) | no decision more than 1 uA from the comparator's own trip is wrong in any of the six runs; the trip of one comparator in four moved by one 0.5 uA step of the ramp; decision delay 0.50 to 0.66 ns (ff 125 C 1.89 V), 1.17 to 1.50 ns (ss -40 C 1.71 V) |  | schematic, nominal devices, comparator on held gates | `make latch_edges` at commit 5a39549 (design failure 34) |
@@ -173,16 +173,18 @@ The calibration bench judges the start-up calibration run that the staircase
 bench of its corner makes, and the staircase and sine benches load the trim
 that this run settled to through `trim_in`, with `cal_skip` high, in a
 second run of their own. So the 104 periods of calibration are simulated
-once a corner instead of three times at tt and twice at ss and ff. The
-calibration and ripple_100mv benches read the ripple bench's trim prediction
-and the ripple_100mv bench its quiet run, and the model bench reads the
-staircase bench's block runs. The staircase and sine decks now set one
+once a corner instead of three times at tt and twice at ss and ff. The ripple
+and ripple_100mv benches of a corner share the trim prediction and the quiet
+run, each made by whichever of the two asks for it first, the calibration
+bench reads that prediction, and the model bench reads the staircase bench's
+block runs. The staircase and sine decks now set one
 ngspice thread, as every other deck does (design failure 38). Cut before the
 run of 90cd3ee: the end windows of the back-end block runs start at 4 uA
 steps split in seven twice, for brackets of 0.082 uA, instead of 2 uA steps
 split in five, 18 coarse levels fewer and 8 refined levels more in each
-residue_jump run; the forced
-windows' levels come first in each pass, so the trims do not move. The sine
+residue_jump run. The forced windows' levels come first in each pass, so the
+trims do not move, but the end transitions moved by up to 0.36 uA with the
+levels around them (design failure 39). The sine
 run stops 68 periods after the sine starts instead of 72, and the drawn
 core's configuration runs on two cores beside the converter's.
 
@@ -219,8 +221,9 @@ Verilog, Magic, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and
 Run the converter on a sine at the typical corner (the start-up calibration run
 with the logic in the loop, then a second run with the trim it settled to
 loaded and 64 conversions of the sine; one thread, 1007 and 617 s of
-analysis at commit time with three runs side by side, the second alone when
-the calibration run of that corner is already in `build/runs`):
+analysis with three runs side by side before commit 90cd3ee shortened the
+sine run by 4 periods, the second alone when the calibration run of that
+corner is already in `build/runs`):
 
     make sine
 

@@ -305,6 +305,12 @@ redesigned comparator. No release can be cut while any row stands here.
        against 0.15 % and need 64 times the memory pair's area, and the
        comparators read 3.2 to 5.5 uA at a stage and 4.0 to 4.5 uA at the
        flash after their redesign (rawcurrent-adc mismatch, sections 1 to 4).
+   * - CI wall time
+     - The 60-minute target is met in two clean-clone runs (59.8 min at
+       commit 7a6a728, 57.5 min at 90cd3ee) and missed in a third on the
+       same benches (66.3 min at 6f600ef), in which the machine ran about
+       15 % slower. The sine starts once eleven runs have ended, in the
+       order of the specification's rows, and ends last.
    * - Full-scale budget
      - The 0.3 % budget of the design review is missed. The sine fit at tt
        reads 0.80 % (sign-off runs of commits 277cdfc and 90cd3ee, codes 1

@@ -112,7 +112,7 @@ in ``signoff/pending``.
      - medium
      - Converter speed measured first.
      - ``rusage all`` in every converter run (schematic, one thread, gear):
-       10 to 18 s of analysis per 50 ns period at tt (staircase, ripple and sine benches, 8 to 12 runs sharing 8 cores; ngspice's analysis time follows elapsed time). The staircase and sine decks ran on two threads until commit 7a6a728 (design failure 38); on one thread, in the sign-off run of commit 90cd3ee, the calibration runs take 11.1 to 11.7 s a period and the staircase runs 10.7 to 10.9 s. Over the 4 CPU-s target; open. CI time was cut by simulating shared runs once (README, CI time): 57.5 min for the whole ``.ci/run`` of that commit.
+       10 to 18 s of analysis per 50 ns period at tt (staircase, ripple and sine benches, 8 to 12 runs sharing 8 cores; ngspice's analysis time follows elapsed time). The staircase and sine decks ran on two threads until commit 7a6a728 (design failure 38); on one thread, in the sign-off run of commit 90cd3ee, the calibration runs take 11.1 to 11.7 s a period and the staircase runs 10.7 to 10.9 s. Over the 4 CPU-s target; open. CI time was cut by simulating shared runs once (README, CI time): 57.5 min for the whole ``.ci/run`` of that commit, 66.3 min for the same benches at commit 6f600ef on a slower machine.
    * - DR11
      - Return-sink headroom checked at the wrong corner.
      - medium

@@ -98,7 +98,7 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 | Converter speed, converter and logic, one thread | 11.1 to 11.7 s of analysis per 50 ns period in the calibration runs (1194 to 1254 s for 600 ns and 104 periods) and 10.7 to 10.9 s in the staircase runs (848 to 864 s for 600 ns and 76 periods) as `rusage all` reports it, with 8 runs sharing the 8 cores. Before commit 7a6a728 the staircase and sine decks ran on two threads (design failure 38), and their figures of 10.6 to 12.0 s a period were those of two threads | 4 (target) | extracted core, the rest schematic | calibration and staircase runs, `.ci/run` of commit 90cd3ee (`rusage all`) |
 | Analysis time of each bench a corner, 8 runs sharing the 8 cores, commit 90cd3ee | CPU-minutes of the runs that each bench simulated itself, tt, ss, ff: staircase 36.3, 37.2, 36.1 (calibration run, staircase run, model block runs); ripple 15.8, 24.0, 26.4 and ripple_100mv 27.0, 20.8, 14.1 (the trim prediction and quiet run are made by whichever of the two asks first); residue_jump 11.2 to 14.7 a seed; sine 12.0 (tt); calibration and model 0 (every run read from the store); sh_linearity 0.4; 364 CPU-minutes in all, against 543 in the run of commit 277cdfc |  | extracted core, the rest schematic | `.ci/run` of commit 90cd3ee; sums of each run's `rusage all` |
 | Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all |  | extracted core, the rest schematic | sign-off run; sums of each run's `rusage all` |
-| CI wall time with shared runs, 8 cores | 3447 s (57.5 min) for the whole .ci/run of commit 90cd3ee, exit 0: SIGNOFF OPEN on adc (lock passed, all three planted faults caught in 253 s, 18 of 20 spec items in 3182 s, calibration_trim and residue_jump under their pending rows), SIGNOFF PASS on sh_core. The run of commit 7a6a728, before the end windows' 4 uA steps and the sine's shorter record, took 3588 s (59.8 min; spec check 3337 s, faults 240 s) with the same verdicts | 60 min (target, met), 90 min at most |  | `.ci/run` on clean clones of commits 90cd3ee and 7a6a728, empty HOME |
+| CI wall time with shared runs, 8 cores | 3447 s (57.5 min) for the whole .ci/run of commit 90cd3ee, exit 0: SIGNOFF OPEN on adc (lock passed, all three planted faults caught in 253 s, 18 of 20 spec items in 3182 s, calibration_trim and residue_jump under their pending rows), SIGNOFF PASS on sh_core. The run of commit 7a6a728, before the end windows' 4 uA steps and the sine's shorter record, took 3588 s (59.8 min; spec check 3337 s, faults 240 s) with the same verdicts. The run of commit 6f600ef, whose benches are those of 90cd3ee, took 3978 s (66.3 min; spec check 3717 s, faults 249 s) with the same verdicts and figures, its analysis 419 CPU-minutes against 364: the machine ran about 15 % slower, and the sine started at 46 minutes instead of 41 | 60 min (target; met in two runs of three, pending), 90 min at most |  | `.ci/run` on clean clones of commits 90cd3ee, 7a6a728 and 6f600ef, empty HOME |
 | CI wall time with the redesigned comparator, 8 cores | 4959 s (82.7 min) for the whole .ci/run of commit 277cdfc, exit 1: SIGNOFF FAIL on adc (lock passed, all three planted faults caught in 266 s, 18 of 20 spec items in 4682 s; calibration_trim missed at ss and was not on signoff/pending, residue_jump under its row), SIGNOFF PASS on sh_core. The sine started 46 minutes in, after the residue_jump runs, and ended last, 32 minutes later | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 277cdfc, empty HOME |
 | CI wall time with the model, staircase agreement and flow, 8 cores | 4984 s (83.1 min) for the whole .ci/run of commit 5c1eb08, exit 0: SIGNOFF OPEN on adc (lock and all three planted faults passed, 18 of 20 spec items, the two failures under their rows of signoff/pending), SIGNOFF PASS on sh_core; the adc spec check took 4658 s. The staircase now also runs the model's block runs (2262 to 2402 s of analysis a corner, the sum of its runs' `rusage all`), and the model bench and the flow are new | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 5c1eb08, empty HOME |
 | CI wall time, 8 cores | 3607 s (60.1 min) for the whole .ci/run of commit b50d9cf, exit 0: SIGNOFF OPEN on adc (lock and both planted faults passed, every failure under its row of signoff/pending), SIGNOFF PASS on sh_core (DRC, LVS, sh_linearity, layout fault caught); the adc spec check took 3563 s and 408 CPU-minutes of analysis, with the same figures as the run of ab405b4. That run of ab405b4, on the same netlists, took 4284 s (71.4 min, 466 CPU-minutes, spec check 4232 s), and its sh_core configuration failed: the build of the layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). The two runs set the spread of this machine: the 60-minute target is met at its edge in one and missed in the other; both lie within the 90-minute bound | 60 min (target), 90 min at most |  | `.ci/run` on clean clones of commits b50d9cf and ab405b4, empty HOME |

@@ -96,6 +96,11 @@ def link_logic(folder):
     place.symlink_to(logic)
 
 
+def trim_levels(trim):
+    """The ti4 to ti0 parameters of a deck that loads trim through trim_in."""
+    return {f"ti{bit}": (int(trim) >> bit) & 1 for bit in range(5)}
+
+
 def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.0),), supply=QUIET):
     """Fill the deck, run it in folder, and return its record and its analysis time in seconds.
 
@@ -110,7 +115,7 @@ def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.
         "tstart":         f"{TSTART:.6e}",
         "trelease":       f"{TRELEASE:.6e}",
         "skip":           int(skip),
-        **{f"ti{bit}": (int(trim) >> bit) & 1 for bit in range(5)},
+        **trim_levels(trim),
         "input_positive": positive,
         "input_negative": negative,
         "supply":         supply,

@@ -9,7 +9,8 @@ from pathlib import Path
 from string import Template
 
 from rawcurrent.conversion import CODE_BITS, TRIM_BITS, first_rise, read_record, word_at
-from rawcurrent.converter_run import PERIOD, TSTART, corner_files, cpu_seconds, link_logic, run_ngspice, simulate
+from rawcurrent.converter_run import (PERIOD, TSTART, corner_files, cpu_seconds, link_logic, run_ngspice, simulate,
+                                      trim_levels)
 
 RECORD     = "calibration.data"
 CAL_K_BITS = ["v(k2)", "v(k1)", "v(k0)"]
@@ -46,6 +47,5 @@ def run_trimmed(folder, vdd, template):
     trim = calibrated_trim(folder, vdd)
     link_logic(folder)
     deck = Path(folder) / Path(template).name
-    bits = {f"ti{bit}": (trim >> bit) & 1 for bit in range(5)}
-    deck.write_text(Template(Path(template).read_text()).substitute(corner_files(), **bits))
+    deck.write_text(Template(Path(template).read_text()).substitute(corner_files(), **trim_levels(trim)))
     return trim, seconds + cpu_seconds(run_ngspice(deck))

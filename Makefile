@@ -14,7 +14,7 @@ COSIM_BUILD := $(BUILD)/cosim
 LAYOUT_BUILD := $(BUILD)/layout
 MAGICRC     := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: test rtl-check logic-figures model-parameters cosim layout extraction layout-plot sine staircase model calibration ripple ripple_100mv \
+.PHONY: test rtl-check logic-figures model-parameters cosim layout extraction layout-plot sine staircase model ripple ripple_100mv \
         residue_jump sh_linearity comparator comparator_supply clkgen chain diode_step stage1_gain \
         calibration_minus2 calibration_plus2 cal_steps cal_steps_corners cal_steps_mismatch staircase_mismatch \
         decomposition latch_edges \
@@ -166,7 +166,7 @@ SEED   ?= 1
 JOBS   ?= 4
 SWEEPS := signoff/long/sweeps.toml
 
-sine staircase calibration ripple ripple_100mv residue_jump sh_linearity model: cosim extraction
+sine staircase ripple ripple_100mv residue_jump sh_linearity model: cosim extraction
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
 comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2 cal_steps: cosim extraction

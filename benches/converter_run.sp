@@ -2,8 +2,8 @@ Converter with the logic, one run of a command bench
 * ------------------------------------------------------------------------------
 * converter_run.sp   converter run filled in by rawcurrent.converter_run
 * ------------------------------------------------------------------------------
-* Used by the start-up calibration run, which the calibration, staircase and
-* sine benches share, and by the ripple benches' runs.
+* Used by the staircase bench's edge search, the ripple benches and the
+* calibration runs with an input offset.
 .include ${header}
 .include ${netlist}
 * kit cells for the buffers after the bridges; ngspice keeps the first copy of

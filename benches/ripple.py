@@ -2,11 +2,10 @@
 # ============================================================================
 # ripple.py: converter codes under a square on the supply
 # ============================================================================
-# A command bench. The replay of the start-up search on block runs of stage 1
-# and the back end (rawcurrent.prediction) gives the trim, which both converter
-# runs load through trim_in with cal_skip high. A quiet run with a staircase in
-# quarter codes finds the code nearest +1 uA and its centre; the rippled run
-# holds the input there with a square on both supplies and reads 64 codes.
+# A command bench. Both converter runs load the mid-scale trim through trim_in
+# with cal_skip high. A quiet run with a staircase in quarter codes finds the
+# code nearest +1 uA and its centre; the rippled run holds the input there with
+# a square on both supplies and reads 64 codes.
 
 import argparse
 import sys
@@ -20,7 +19,6 @@ sys.path.insert(0, str(ROOT / "python"))
 from rawcurrent.conversion import CODE_BITS, TRIM_BITS, word  # noqa: E402
 from rawcurrent.converter_run import PERIOD, SUPPLY_RAMP, TSTART, environment, pwl_text, simulate  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
-from rawcurrent.prediction import predict_in_run  # noqa: E402
 from rawcurrent.ripple import (  # noqa: E402
     codes_of_samples,
     nearest_code_span,
@@ -29,6 +27,7 @@ from rawcurrent.ripple import (  # noqa: E402
     staircase,
     step_points,
 )
+from rawcurrent.startup import MID_TRIM  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench timing
@@ -39,7 +38,7 @@ EDGE            = 1e-9
 HOLD_OFFSET     = 24e-9
 INPUT_OFFSET    = 32e-9
 
-# quiet run: the predicted trim loaded, then one conversion a staircase step
+# quiet run: the mid-scale trim loaded, then one conversion a staircase step
 # of 1/4 LSB from the period in which the rippled run's square starts, about
 # four periods after reset release, once trim_in is loaded. Each edge is placed
 # to within half a step, so the centre lies within 1/8 LSB of the code's
@@ -58,6 +57,10 @@ CONVERSIONS     = 64
 
 SIGNALS = ["v(clkl)", "v(valid)", *CODE_BITS, "v(done)", *TRIM_BITS, "v(vdd)", "v(vdig)"]
 
+# Near +1 uA stage 1 passes about 2 uA of residue, which the whole trim range
+# (about 8 % of gain) moves by 0.04 uA at the input, a fiftieth of a code, so
+# both runs load the mid-scale trim and the edge search runs at the same trim.
+
 
 # ----------------------------------------------------------------------------
 # Runs
@@ -69,13 +72,6 @@ def hold_instants(first_period, count):
 
 def trim_held(table, vdd):
     return int(word([[table[bit][-1]] for bit in TRIM_BITS], vdd / 2)[0])
-
-
-def predicted_trim(folder):
-    """Trim that the replay of the start-up search predicts from block runs at this corner."""
-    found = predict_in_run(folder, ends=False)
-    print(f"prediction: {found.cpu_seconds:.1f} s of analysis (rusage)", file=sys.stderr)
-    return found.trim
 
 
 def quiet_run(folder, vdd, trim):
@@ -124,7 +120,7 @@ def main():
 
     try:
         folder, vdd = environment()
-        trim = predicted_trim(folder)
+        trim = MID_TRIM
         span = quiet_run(folder, vdd, trim)
         print(f"edges of code {span.code} (uA): {span.lower_ua:g}, {span.upper_ua:g}", file=sys.stderr)
         codes = rippled_run(folder, vdd, span, trim, ripple)

@@ -2,23 +2,22 @@
 # ============================================================================
 # sine.py: SNDR, power and trim of the converter on a sine
 # ============================================================================
-# A command bench: the start-up calibration run gives the trim, and the sine
-# deck runs with it loaded. Given a folder, the script reads the record and log
-# already in it.
+# A command bench: one converter run through the start-up calibration into the
+# sine. Given a folder, the script reads the record and log already in it.
 
 import argparse
 import os
 import sys
 from pathlib import Path
+from string import Template
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from rawcurrent.conversion import (TRIM_BITS, codes_after_edges, last_valid, read_record,  # noqa: E402
                                    sine_amplitude, sndr_db, word)
-from rawcurrent.converter_run import environment, measured  # noqa: E402
+from rawcurrent.converter_run import corner_files, environment, link_logic, measured, run_ngspice  # noqa: E402
 from rawcurrent.linearity import MeasurementError  # noqa: E402
-from rawcurrent.startup import run_trimmed  # noqa: E402
 
 DECK        = ROOT / "benches" / "sine.sp"
 SINE_CYCLES = 3
@@ -37,16 +36,16 @@ def main():
     try:
         if arguments.folder:
             folder, vdd = arguments.folder, float(os.environ.get("SIGNOFF_VDD", "1.8"))
-            loaded = None
         else:
             folder, vdd = environment()
-            loaded, _ = run_trimmed(folder, vdd, DECK)
+            link_logic(folder)
+            deck = folder / DECK.name
+            deck.write_text(Template(DECK.read_text()).substitute(corner_files()))
+            run_ngspice(deck)
         table = read_record(folder / "sine.data", TRIM_BITS + ["v(done)"])
         codes, valid = codes_after_edges(table, vdd, READ_DELAY)
         record = last_valid(codes, valid, RECORD)
         trim = word([[table[name][-1]] for name in TRIM_BITS], vdd / 2)[0]
-        if loaded is not None and trim != loaded:
-            raise MeasurementError(f"the logic holds trim {trim}, not the calibrated {loaded} it was given")
         power = measured((folder / "sine.log").read_text(errors="replace"), "power_mw")
     except (MeasurementError, OSError) as error:
         sys.exit(f"sine: {error}")

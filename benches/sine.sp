@@ -1,19 +1,19 @@
-Converter on a 0.9375 MHz sine at 20 MS/s with the calibrated trim loaded
+Converter on a 0.9375 MHz sine at 20 MS/s after start-up calibration
 * ------------------------------------------------------------------------------
-* sine.sp   64 conversions of a sine, and power
+* sine.sp   calibration, then 64 conversions of a sine, and power
 * ------------------------------------------------------------------------------
-* Filled in by benches/sine.py with the corner's models and cells and the trim
-* that the start-up calibration run settled to at this corner.
+* Filled in by benches/sine.py with the corner's models and cells.
 .include ${header}
 .include ${netlist}
 * kit cells for the buffers after the bridges
 .include ${standard_cells}
 
-.param tstart=600n trelease=810n skip=1 ti4=${ti4} ti3=${ti3} ti2=${ti2} ti1=${ti1} ti0=${ti0}
+* The search starts from trim_in at mid-scale, as at power-up.
+.param tstart=600n trelease=810n skip=0 ti4=1 ti3=0 ti2=0 ti1=0 ti0=0
 * Reset is released 700 ns after the supply ramp, once the bias has settled
-* (design failure 27), and trim_in is loaded with it; the sine starts in
-* period 8, about four periods after release, as the staircase does
-.param tsine={tstart+8*50n}
+* (design failure 27). cal_done is due 101 periods after the clock starts, and
+* the sine starts in period 104, as the staircase does.
+.param tsine={tstart+104*50n}
 .param amplitude=30u
 .include ${root}/benches/include_logic.sp
 

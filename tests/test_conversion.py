@@ -16,7 +16,7 @@ from rawcurrent.conversion import (check_search_controls, code_centre, codes_aft
                                    staircase_pairs, staircase_record, steady_word, word, worst_code_error)
 from rawcurrent.converter_run import measured
 from rawcurrent.linearity import MeasurementError
-from rawcurrent.startup import calibrated_trim
+from rawcurrent.startup import trim_search
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "calibration_trim.txt"
@@ -396,12 +396,8 @@ def test_calibration_script_reads_cycles_and_sums(tmp_path):
     captured = np.where(digits == 2, 0b11, np.where(digits == 1, 0b01, 0b00))
     write_converter_record(tmp_path / "calibration.data", edges, outputs, captured, PERIOD * 3 + 10e-9)
 
-    # With no header and cells from signoff the trim can't be predicted: the
-    # measured figures are printed, and the script still fails
     result = run_script("calibration.py", tmp_path)
-    assert result.returncode != 0
-    assert "trim can't be predicted" in result.stderr
-    assert "trim_error_steps" not in result.stdout
+    assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert "cycles = 97" in lines
     assert "trim_code = 13" in lines
@@ -427,34 +423,16 @@ def test_staircase_record_missing_or_garbled_fails(tmp_path):
         staircase_record(tmp_path / "staircase.data", VDD, 64)
 
 
-def calibration_record(path, done_after=None, trim_at_done=21, edges=110, first=4):
-    """A calibration run record whose trim moves through the search and then holds."""
+def test_trim_search_needs_cal_done(tmp_path):
+    edges = 110
     period = np.arange(edges)
-    done = np.zeros(edges, dtype=bool) if done_after is None else period >= done_after
-    trims = np.where(done, trim_at_done, 16 - (period % 7))
-    outputs = logic_outputs(np.zeros(edges), np.zeros(edges), trims, done, ~done, np.zeros(edges),
-                            np.zeros(edges))
-    write_converter_record(path, edges, outputs, np.zeros(edges, dtype=int), PERIOD * first + 10e-9)
-
-
-@pytest.mark.parametrize("trim", [21, 6])
-def test_calibrated_trim_is_the_trim_held_after_cal_done(tmp_path, trim):
-    calibration_record(tmp_path / "calibration.data", done_after=99, trim_at_done=trim)
-    assert calibrated_trim(tmp_path, VDD) == trim
-
-
-def test_calibrated_trim_needs_cal_done(tmp_path):
-    calibration_record(tmp_path / "calibration.data", done_after=None)
-    with pytest.raises(MeasurementError):
-        calibrated_trim(tmp_path, VDD)
-
-
-def test_calibrated_trim_fails_on_a_missing_or_garbled_record(tmp_path):
-    with pytest.raises(MeasurementError):
-        calibrated_trim(tmp_path, VDD)
-    (tmp_path / "calibration.data").write_text("time v(clkl)\n0 1.8\nbroken line here\n")
-    with pytest.raises(MeasurementError):
-        calibrated_trim(tmp_path, VDD)
+    outputs = logic_outputs(np.zeros(edges), np.zeros(edges), 16 - (period % 7), np.zeros(edges, dtype=bool),
+                            np.ones(edges, dtype=bool), np.zeros(edges), np.zeros(edges))
+    write_converter_record(tmp_path / "calibration.data", edges, outputs, np.zeros(edges, dtype=int),
+                           PERIOD * 4 + 10e-9)
+    table = read_record(tmp_path / "calibration.data", NODES)
+    with pytest.raises(MeasurementError, match="cal_done"):
+        trim_search(table, VDD)
 
 
 def test_a_measure_is_read_from_its_log_line():

@@ -19,6 +19,7 @@ from rawcurrent.ripple import (
     square_points,
     staircase,
     step_points,
+    transitions,
 )
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -109,6 +110,59 @@ def test_unequal_steps_fail():
 def test_unequal_lengths_fail():
     with pytest.raises(MeasurementError):
         nearest_code_span(LEVELS, quantizer(0.0)[:-1], 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Transitions near the ends
+# ----------------------------------------------------------------------------
+
+TOP_LEVELS = staircase(47.5, 64.5, 0.25)
+TOP_CODES  = list(range(57, 64))
+
+
+def top_codes(edges_ua):
+    """Codes of a quantizer that enters code k at edges_ua[k - 57], ideal elsewhere."""
+    codes = np.clip(np.floor((TOP_LEVELS + 64.0) / 2.0).astype(int), 0, 63)
+    for code, edge in zip(TOP_CODES, edges_ua):
+        codes = np.where((TOP_LEVELS >= edge) & (codes < code), code, codes)
+        codes = np.where((TOP_LEVELS < edge) & (codes >= code), code - 1, codes)
+    return codes
+
+
+def test_ideal_transitions_sit_on_their_places():
+    ideal = 2.0 * np.array(TOP_CODES) - 64.0
+    found = transitions(TOP_LEVELS, top_codes(ideal + 0.1), TOP_CODES)
+    assert found == pytest.approx(ideal + 0.125, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [-1.1, 0.6])
+def test_a_shifted_top_keeps_its_sign_and_size(shift):
+    ideal = 2.0 * np.array(TOP_CODES) - 64.0
+    found = transitions(TOP_LEVELS, top_codes(ideal + shift), TOP_CODES) - ideal
+    assert found == pytest.approx(np.full(len(TOP_CODES), shift), abs=0.125)
+
+
+def test_unequal_transitions_keep_their_order():
+    ideal = 2.0 * np.array(TOP_CODES) - 64.0
+    shifts = np.array([0.0, -0.5, 0.0, 0.0, 0.0, -1.25, 0.5])
+    found = transitions(TOP_LEVELS, top_codes(ideal + shifts), TOP_CODES) - ideal
+    assert found == pytest.approx(shifts, abs=0.125)
+    assert found[5] < found[1] < found[0] < found[6]
+
+
+def test_a_transition_outside_the_staircase_fails():
+    codes = top_codes(2.0 * np.array(TOP_CODES) - 64.0)
+    with pytest.raises(MeasurementError, match="code 63"):
+        transitions(TOP_LEVELS[:-12], codes[:-12], TOP_CODES)
+    with pytest.raises(MeasurementError, match="code 57"):
+        transitions(TOP_LEVELS, np.maximum(codes, 57), TOP_CODES)
+
+
+def test_a_garbled_edge_staircase_fails():
+    with pytest.raises(MeasurementError):
+        transitions(TOP_LEVELS, top_codes([50.0] * 7)[:-1], TOP_CODES)
+    with pytest.raises(MeasurementError):
+        transitions(TOP_LEVELS, top_codes([50.0] * 7).astype(float), TOP_CODES)
 
 
 # ----------------------------------------------------------------------------

@@ -8,12 +8,10 @@
 import os
 import re
 import subprocess
-import sys
 from pathlib import Path
 from string import Template
 
 from rawcurrent.linearity import MeasurementError, read_table
-from rawcurrent.run_store import shared_run
 
 ROOT        = Path(__file__).resolve().parents[2]
 TEMPLATE    = ROOT / "benches" / "converter_run.sp"
@@ -91,6 +89,8 @@ def link_logic(folder):
     if not logic.is_file():
         raise MeasurementError(f"{LOGIC} is missing: run make cosim")
     place = folder / "$root" / LOGIC
+    if place.is_symlink() and place.resolve() == logic.resolve():
+        return
     place.parent.mkdir(parents=True, exist_ok=True)
     place.unlink(missing_ok=True)
     place.symlink_to(logic)
@@ -130,15 +130,6 @@ def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.
 
 
 def run_ngspice(deck):
-    """Text of the checked log of one deck in its own folder, simulated or read from the run store."""
-    text, origin = shared_run(deck, simulate_deck)
-    if origin:
-        print(f"{Path(deck).name}: the same run was simulated in {origin}, and its record is read here",
-              file=sys.stderr)
-    return text
-
-
-def simulate_deck(deck):
     """Simulate one deck in its own folder and return the text of its checked log."""
     log = deck.with_suffix(".log")
     with log.open("w") as output:

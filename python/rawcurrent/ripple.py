@@ -90,15 +90,8 @@ def codes_of_samples(table, vdd, instants):
 # Edge search
 # ----------------------------------------------------------------------------
 
-def nearest_code_span(levels_ua, codes, target_ua):
-    """The code whose centre lies nearest the target, with its two edges, from a fine staircase.
-
-    Codes flicker over a few steps near an edge, so each edge is placed by
-    counting: the lower edge of code c lies as many steps above the first level
-    as there are codes below c, less half a step. On a clean staircase this is
-    midway between the last step below c and the first step on it. The staircase
-    must start below the code and end above it.
-    """
+def checked_staircase(levels_ua, codes):
+    """Levels, codes and step of a fine staircase of equal rising steps, one code a level."""
     levels = np.asarray(levels_ua, dtype=float)
     codes = np.asarray(codes)
     if levels.ndim != 1 or levels.shape != codes.shape or levels.size < 3:
@@ -110,6 +103,37 @@ def nearest_code_span(levels_ua, codes, target_ua):
     step = (levels[-1] - levels[0]) / (levels.size - 1)
     if not np.allclose(np.diff(levels), step, rtol=1e-6, atol=0.0):
         raise MeasurementError("the staircase steps must be equal")
+    return levels, codes, step
+
+
+def transitions(levels_ua, codes, entered):
+    """Input in uA at which each code of entered is entered from below, from a fine staircase.
+
+    As for the code edges, each transition is placed by counting: it lies as
+    many steps above the first level as there are codes below it, less half a
+    step. The staircase must start below every transition and end above it.
+    """
+    levels, codes, step = checked_staircase(levels_ua, codes)
+    placed = []
+    for code in entered:
+        below = np.count_nonzero(codes < code)
+        if codes[0] >= code or codes[-1] < code or below == 0:
+            raise MeasurementError(f"the staircase from {levels[0]:g} to {levels[-1]:g} uA does not hold "
+                                   f"the transition into code {code}")
+        placed.append(levels[0] + step * (below - 0.5))
+    return np.array(placed)
+
+
+def nearest_code_span(levels_ua, codes, target_ua):
+    """The code whose centre lies nearest the target, with its two edges, from a fine staircase.
+
+    Codes flicker over a few steps near an edge, so each edge is placed by
+    counting: the lower edge of code c lies as many steps above the first level
+    as there are codes below c, less half a step. On a clean staircase this is
+    midway between the last step below c and the first step on it. The staircase
+    must start below the code and end above it.
+    """
+    levels, codes, step = checked_staircase(levels_ua, codes)
 
     def span(code):
         lower = levels[0] + step * (np.count_nonzero(codes < code) - 0.5)

@@ -26,22 +26,11 @@ XMP2   vcp   vcp   vdd   vdd   sky130_fd_pr__pfet_01v8      W=2    L=1    nf=1  
 XMP3   vcpl  vcpl  vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  W=3    L=1.2   nf=1  ad=0.87  as=0.87  pd=6.58  ps=6.58
 
 * ---- NMOS lines ----------------------------------------------------------------
-* vcn at 160 uA, eight times the other lines. At 20 uA it had not recovered
-* from the previous phase when stage 2 sampled, and the held copies, whose
-* drains follow it, read 0.25 uA high at 60 uA of signal (ff 125 C).
-XMP4   vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8      W=80   L=1    nf=40 ad=23.2  as=23.2  pd=183.2 ps=183.2
-* twice the S/H lvt cascodes over 0.3 V of poly, so diode and copy drains sit
-* near 0.3 V at every corner
-XMN4   vcn   vcn   cny   vss   sky130_fd_pr__nfet_01v8_lvt  W=48   L=0.5  nf=16 ad=13.92 as=13.92 pd=105.3 ps=105.3
-* eight of the 20 uA line's resistor in parallel
-XR4a   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
-XR4b   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
-XR4c   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
-XR4d   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
-XR4e   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
-XR4f   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
-XR4g   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
-XR4h   cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
+XMP4   vcn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8      W=10   L=1    nf=5  ad=2.9   as=2.9   pd=12.9  ps=12.9
+* quarter replica of the S/H lvt cascodes over 0.3 V of poly, so diode and copy
+* drains sit near 0.3 V at every corner
+XMN4   vcn   vcn   cny   vss   sky130_fd_pr__nfet_01v8_lvt  W=6    L=0.5  nf=2  ad=1.74  as=1.74  pd=13.2  ps=13.2
+XR4    cny   vss   vss   sky130_fd_pr__res_high_po_0p35  L=13
 XMP5   vbn   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8      W=10   L=1    nf=5  ad=2.9   as=2.9   pd=12.9  ps=12.9
 * vbn: 20 uA in this device, the unit for threshold sinks
 XMN5   vbn   vbn   vss   vss   sky130_fd_pr__nfet_01v8      W=2    L=1    nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58

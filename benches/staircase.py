@@ -104,7 +104,8 @@ def converter_run(folder, parts):
     deck = folder / "staircase.sp"
     deck.write_text(Template(DECK.read_text()).substitute(corner_files(), levels=stair_pwl(levels),
                                                           stop=f"{stop:.6e}"))
-    return cpu_seconds(run_ngspice(deck))
+    # The longest run of the sign-off, so it is the one that sets CI's wall time
+    return cpu_seconds(run_ngspice(deck, urgent=True))
 
 
 def block_runs(folder, corner, with_model):

@@ -129,12 +129,19 @@ def simulate(folder, name, signals, stop, skip=0, trim=0, input_points=((0.0, 0.
     return read_table(folder / f"{name}.data", ["time", *signals]), seconds
 
 
-def run_ngspice(deck):
-    """Simulate one deck in its own folder and return the text of its checked log."""
+def run_ngspice(deck, urgent=False):
+    """Simulate one deck in its own folder and return the text of its checked log.
+
+    An urgent run asks nice for a higher priority than the runs beside it.
+    Only root gets it, and nice runs the simulation either way; the priority
+    changes nothing that the run computes.
+    """
+    command = ["ngspice", "-b", deck.name]
+    if urgent:
+        command = ["nice", "-n", "-5", *command]
     log = deck.with_suffix(".log")
     with log.open("w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
-                              stderr=subprocess.STDOUT, check=False)
+        done = subprocess.run(command, cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT, check=False)
     if done.returncode != 0:
         raise MeasurementError(f"ngspice exited with {done.returncode} on {deck}")
     return check_log(log)

@@ -41,8 +41,8 @@ RECORD = "staircase.data"
 # every transition more than 48 uA from zero, 50 to 62 uA on either side
 END_CODES = {"top": range(57, 64), "bottom": range(1, 8)}
 # Half-LSB steps from 2.75 uA inside the innermost transition to 2.75 uA past
-# the outermost, so a transition up to 2.5 uA off still lies inside; each lies
-# a quarter step from its ideal place, which the counting puts at the middle.
+# the outermost, so a transition up to 2.5 uA off still lies inside. Every
+# ideal place lies midway between two levels.
 FINE_STEP_UA = 0.5
 END_LEVELS   = {"top": (47.25, 64.75), "bottom": (-64.75, -47.25)}
 # the first level is sampled in period 104, one level a period
@@ -70,7 +70,7 @@ def stair_pwl(levels):
     points = [(0.0, 0.0)]
     for index, level in enumerate(levels):
         points += [(index * LEVEL_TIME + EDGE, level), ((index + 1) * LEVEL_TIME, level)]
-    return "\n+ ".join(" ".join(f"{time * 1e9:.4g}n {level:.6g}" for time, level in points[row:row + 4])
+    return "\n+ ".join(" ".join(f"{time * 1e9:.1f}n {level:.6g}" for time, level in points[row:row + 4])
                         for row in range(0, len(points), 4))
 
 

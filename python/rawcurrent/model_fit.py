@@ -3,6 +3,7 @@
 # ============================================================================
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
 import numpy as np
@@ -374,11 +375,15 @@ def simulate_noise(run: Setup):
 def fit_corner(folder, header, netlist) -> "ModelFit":
     """Every block run of one corner in folder, and the parameters fitted from them."""
     run = setup(folder, header, netlist)
-    (stage1, trims), seconds1 = simulate_stage(run, True)
-    (stage2, residues), seconds2 = simulate_stage(run, False)
-    flash, seconds3 = simulate_flash(run)
-    tau, seconds4 = simulate_supply(run)
-    held, comparator = simulate_noise(run)
+
+    # stage 1 is the longest run, so the others share a second thread beside it
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(simulate_stage, run, True)
+        jobs = [pool.submit(simulate_stage, run, False), pool.submit(simulate_flash, run),
+                pool.submit(simulate_supply, run), pool.submit(simulate_noise, run)]
+        (stage1, trims), seconds1 = first.result()
+        ((stage2, residues), seconds2), (flash, seconds3), (tau, seconds4), (held, comparator) = \
+            [job.result() for job in jobs]
     return ModelFit(stage1, trims, stage2, residues[MID_TRIM], flash, tau * 1e9, held, comparator,
                     stage1["cal_base"], stage1["cal_step"], run.vdd, seconds1 + seconds2 + seconds3 + seconds4)
 

@@ -9,14 +9,16 @@ rawcurrent-adc start-up calibration
 1. What is compared
 ===================
 
-The calibration bench runs the converter with the logic in the loop from the
-supply ramp until ``cal_done`` (the same run whose trim the staircase and sine
-benches load), reads the 80 forced conversions back from the
-code register, and prints the five sums of back-end differences and each
-sum's distance from 128. It then replays the same search on block runs at
-the same corner (the stage-1 residue table and the back end near the forced
-points, rawcurrent.prediction) and prints the replay's sums beside them, with
-the predicted trim. The figures below are schematic.
+The staircase bench runs the converter with the logic in the loop from the
+supply ramp through ``cal_done`` into its staircase, reads the 80 forced
+conversions back from the code register, and prints the cycle count, the
+five sums of back-end differences and each sum's distance from 128. Beside
+that run it replays the same search on block runs at the same corner (the
+stage-1 residue table and the back end near the forced points,
+rawcurrent.prediction) and prints the replay's sums, its dead band and the
+predicted trim. Until the staircase took the search into its own run, a
+separate calibration bench made these figures, and the sections below name
+it where its runs are quoted. The figures below are schematic.
 
 2. Start-up
 ===========

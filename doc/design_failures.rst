@@ -578,3 +578,50 @@ carries an uncertainty of about 0.3 uA that the brackets do not show, about
 0.3 % of the residue_jump figure. Not mended: the 4 uA steps stay, because
 they take 10 back-end levels less a run (18 coarse levels fewer, 8 refined
 levels more) and neither sequence is the converter's own, and the residue_jump row stands in the pending list.
+
+40. Top codes lost at ff with the calibration in the staircase's own run
+=========================================================================
+
+With the start-up calibration in the same run as its staircase, the
+converter at ff 125 C 1.89 V ended the search at trim 21 and returned 63
+codes: the levels at +59 and +61 uA read 62 and 63, and code 61 never
+appeared (the staircase of the sign-off run of commit 0227c61, which then
+calibrated on its own). A fine staircase in
+0.25 uA steps with trim 21 loaded put the transitions into codes 62 and 63
+between 59.0 and 59.25 uA and between 61.0 and 61.25 uA, 0.75 to 1.0 uA
+below their ideal places, and the bottom of the range mirrored the top, so
+the error is one of gain. The model, fitted from block runs, put the same
+transitions only 0.2 to 0.5 uA low.
+
+Block runs of stage 1 into stage 2 at ff, with the held copies sensed, split
+the 62-to-63 error into four terms that add to about -0.9 uA at the input:
+
+- The S/H cascode line vcn had not recovered from the previous phase when
+  stage 2 sampled. The held copies, whose drains follow it, read 0.25 uA
+  high at 60 uA of signal and about none at 40 uA: the held copy at 60 uA
+  read 60.551 uA at a 50 ns period, 60.297 uA at 200 ns, and 60.297 uA at
+  50 ns with vcn held by an ideal source (a diagnostic run only). Doubling
+  the converter's period moved the top three transitions up by one 0.25 uA
+  step. The model's block runs hold the input steady and do not see it.
+- The trim ended at the top of the replay's dead band (15 to 20, converter
+  21), about -0.3 to -0.5 uA.
+- The held S/H copy gain is +0.50 % and linear from ±17 to ±60 uA, about
+  -0.31 uA, which the calibration cannot remove.
+- The stage-1 DAC units are 0.29 % high, about +0.18 uA.
+
+First attempt: vcn at 160 uA instead of 20 uA, from eight times the replica
+diode and eight of its resistors in parallel, so that its voltage stays
+where it was (bias cell). In the block run the held copy at 60 uA then read
+60.316 uA against 60.297 uA with vcn ideal. In the clean-clone ``.ci/run``
+of commit 99dbf0c the staircase returned 64 codes at tt, ss and ff with
+every transition more than 48 uA from zero within 0.5 uA of its place
+(0.5 uA steps), and residue_jump at tt read 0.0901 and 0.7059 % at seeds 1
+and 2 (2.14 and 1.08 % before). The same run moved the replay's dead band at
+ff from 15..20 to 14..19 while the converter's search still ended at 21: at
+bit 2 (trim 20) the third d1 = +1 point reads back-end code 8 in the
+converter and 7 in the replay, so the sums read 128 and 129, the searches
+part, and calibration_trim at ff went from 1 to 2 steps. A mend must keep
+every row where it holds, so the line went back to 20 uA (commit 86717da).
+Not mended: the staircase_codes row stands in the pending list at ff. The
+next attempt has to move the calibration's end and the replay's together,
+which the calibration's flat sums (design failure 37) do not allow today.

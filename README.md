@@ -57,17 +57,27 @@ integration at reltol 1e-3 and no device bypass (integration settings,
 sections 3 and 5). Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints, and in the datasheet's section 7.
 
+Since that run the benches share no runs (commit 7146333). The staircase
+bench calibrates in its own run and then places the transitions near both
+ends of the range, the sine bench calibrates in its own run, and the ripple
+benches load the mid-scale trim. At tt the sine then read 38.003 dB and
+8.2425 mW at trim 16 and the ripple bench 0 LSB at the mid-scale trim, as
+before (`signoff sim` of both at commit 7146333). At ff the staircase returns
+63 codes (staircase bench of the sign-off run of commit 0227c61, which
+calibrated in its own run; design failure 40). No sign-off run has been made
+on the present circuit with these benches.
+
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 0 | ≤ 1 LSB | transistors (extracted sh_core) |
-| staircase_codes | distinct codes of the staircase | 64 | 64 | 64 | ≥ 64 | same |
+| staircase_codes | distinct codes of the staircase | 64 | 64 | 64 with the trim of a separate calibration run; 63 (missed, pending) with the calibration in the staircase's own run, staircase bench of the sign-off run of commit 0227c61, which calibrated in its own run | ≥ 64 | same |
 | ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.1391, 1.0813, none | 0.9992, 0.5955, 0.6453 | 2.0353, 1.2487, 0.6805 | ≤ 1 % (missed, pending) | transistors, mismatch |
 | residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 3.8267, 0.5997, none | 1.8172, 2.3867, 2.7295 | 3.0649, 0.2087, 0.6802 | none (pending) | transistors, mismatch |
 | conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 38.003 dB | | | ≥ 32 dB | transistors |
 | power | supply power at 20 MS/s | 8.2424 mW | | | ≤ 15 mW | transistors |
-| calibration_cycles | reset release to calibration done | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
+| calibration_cycles | reset release to calibration done (calibration bench of that run; the staircase bench makes this figure since commit 7146333) | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
 | calibration_trim | trim against the trim predicted from block runs (steps) | 0 | 2 (missed, pending) | 1 | ≤ 1 step | same |
 | sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.0532 | 0.0558 | 0.0768 (0.0757 in the core's own configuration) | ≤ 0.5 uA | extracted sh_core (both configurations) |
 | linearity_missing, linearity_dnl, linearity_inl | missing codes, worst DNL and INL (LSB) on a full-scale ramp | 0, 0.097, 0.0813 | 0, 0.1457, 0.1318 | 0, 0.1105, 0.0749 | 0, ≤ 0.5, ≤ 1 | model |
@@ -86,7 +96,7 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 | Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.80 % (tt; codes 1 to 62, trim 16) in the runs of commits 277cdfc and 90cd3ee; 0.84 % (trim 17) in the sign-off run; over its budget in all | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
-| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) in the runs of commits 277cdfc and 90cd3ee; 17, 22, 21 in the sign-off run. Since commit 7a6a728 the staircase loads the trim that the start-up calibration run settled to, which the calibration bench judges |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
+| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) in the runs of commits 277cdfc and 90cd3ee; 17, 22, 21 in the sign-off run. From commit 7a6a728 to 7146333 the staircase loaded the trim of a separate calibration run; it now calibrates in its own run |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
 | Staircase with mismatch, two fixed draws, calibrated trim | tt 3 and 1 LSB, 61 and 63 codes, trims 13 and 21; ss -40 C 1.71 V 4 and 2 LSB, 55 and 54 codes, trims 18 and 31 (missed, pending; mismatch note, section 6). With the first-cut comparator (commit 0bf613e) ss read 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit ec95431 |
 | Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the runs of commits 277cdfc, 7a6a728 and 90cd3ee (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | calibration bench, `.ci/run` of commits 277cdfc, 7a6a728 and 90cd3ee and sign-off run (calibration note, section 5) |
 | residue_jump with the end windows of the back end at 4 uA steps | the trims and jumps of every draw are those of the 2 uA steps, and the first and last transitions moved by up to 0.36 uA (ss seed 2 last transition 69.92 to 70.27 uA), more than the 0.08 uA brackets: ss seeds 1 to 3 read 0.9992, 0.5955 and 0.6453 % against 1.019, 0.3366 and 0.3046 %, ff seed 3 0.6805 against 1.0064 %, tt seed 2 1.0813 against 0.9845 % (design failure 39) | 1 % | extracted core, the rest schematic, mismatch; block runs | `.ci/run` of commit 90cd3ee against that of b0624b3 (2 uA steps from -76.5 to -42.5 uA, spec check only) |
@@ -106,98 +116,39 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 
 ### Where the time goes
 
-Without device bypass, the converter benches cost 14 s of analysis a period
-with the machine full when they simulated signoff's extraction of the drawn
-core as it comes: 58 transistors where its schematic holds 10, in each of the
-five cores, and device evaluation is 80 % of the analysis time. Each bench was
-first run once at tt with `signoff sim` on commit 7f7e836, seven runs side by
-side, and its analysis time read from `rusage all`:
+Every bench simulates all the runs that its figures read, in its own folder,
+one ngspice thread a run, and keeps nothing for another bench. The converter
+runs include the drawn core as extracted, without device bypass. The table
+gives each bench's runs at a corner, in periods of 50 ns after the 600 ns in
+which the bias settles before the clock starts, and the analysis time that
+`rusage all` printed for them in the clean-clone `.ci/run` of commit 99dbf0c, eight
+or more runs sharing the eight cores (ngspice counts elapsed time, so a
+loaded machine lengthens it).
 
-| Bench | Runs, periods of 50 ns | Analysis time at tt, 7f7e836 | Sign-off run of 0227c61 (tt) | Sign-off run of ab405b4 (tt) |
-|---|---|---|---|---|
-| staircase | converter: 600 ns, then 172 periods | 2556 s | 2459 s | 1826 s |
-| sine | converter: 600 ns, then 176 periods | 2609 s | 2090 s | 1922 s |
-| calibration | converter: 600 ns, then 104 periods; replay: residue table and three back-end passes | 1555 + 682 s | 1364 + 350 s | 1150 + 406 s |
-| ripple, ripple_100mv | replay; quiet converter run, 29 periods (21 since b750399); rippled run, 82 periods | 696 + 455 + 1175 s | 689 + 292 + 1100 s (ripple) | 463 + 209 + 911 s (ripple) |
-| residue_jump, each seed | residue table and three back-end passes with the end windows | 1432, 1357, 1446 s | 1034, 913, 1087 s | 712, 717 s (seed 3 stopped at a window check, 402 s) |
+| Bench | Runs | Analysis time a corner (s), tt, ss, ff |
+|---|---|---|
+| staircase | converter: start-up calibration, 64 code centres and 72 fine levels near the ends (244 periods); beside it, the replay's block runs (residue table and three back-end passes) and the model's block runs | converter 5072, 5350, 5067; replay 1352, 1425, 1390; model 495, 465, 512 |
+| sine | converter: start-up calibration and 68 periods of sine (172 periods), tt only | 3777 |
+| ripple, ripple_100mv | converter at mid-scale trim: quiet staircase (21 periods), rippled run (82 periods) | ripple 726 + 1825, 738 + 1850, 718 + 1729; ripple_100mv 709 + 1832, 431 + 1732, 406 + 1491 |
+| residue_jump, each seed | residue table and three back-end passes with the end windows | 1475 to 1777 at tt, 1329 to 1678 at ss, 1621 at ff (seed 1) |
+| model | the model's block runs, then the model in Icarus | block runs 499, 442, 435 |
 
-Already in the second column: the clock starts four periods before reset
-release instead of at the supply ramp, 12 periods less in every converter run
-(commit 649c216). Cut before the run of 0227c61: the quiet staircase of the
-ripple benches steps a quarter code (9 levels instead of 17), which places the
-centre within 1/8 LSB; and the back-end block runs refine only the
-transitions that a figure reads (the part of each forced window between the
-points that bracket the forced residues, and the steps of the end windows
-that hold the first and the last transition, which start at 2 uA). At tt the
-same residue_jump seeds took 1086, 979 and 1095 s after that cut (commit
-b750399, same setup as the first column). At tt the replay's trims and sums
-and the calibration figures did not move; the residue_jump figures did,
-because the back end's transitions move with the levels simulated around them
-(design review, R12).
-
-Cut before the run of ab405b4: the benches simulate the extraction with its
-parallel fingers merged into one device of the finger's size multiplied by
-their count, and its six shorted dummies dropped (`make extraction`, design
-failure 32), 10 devices a core. Design failure 32 records how the merge was
-checked against the unmerged extraction, in runs made by hand and not kept as
-a target. In the sign-off run every
-figure of the staircase, sine, calibration, ripple and sh_linearity benches
-is the same as in the run of 0227c61; the residue_jump figures are not,
-because its mismatch draws changed (results table). The analysis time of
-the whole sign-off run fell from 621 to 466 CPU-minutes, and the wall time
-from 92.0 to 71.4 minutes.
-
-In the run of ab405b4 the whole `.ci/run` took 71.4 minutes; the run of
-b50d9cf, on the same netlists and with the same figures, took 60.1 minutes
-with 408 CPU-minutes of analysis (sine 23.9 against 32.0), so the machine's
-own speed moves the wall time by a sixth. What keeps the run near or over 60
-minutes is its order and its tail: signoff
-starts the benches in the order of the specification's rows, so in the run
-of ab405b4 the sine (32 CPU-min) and the three calibration runs (26 to 28)
-started only as the residue_jump runs ended, 35 to 43 minutes in (times of the
-run folders' files). The last residue_jump run ended at 49 minutes and the
-last ripple run at 53; from then on four runs or fewer shared the eight
-cores, the calibration runs ended at 57 to 62 minutes and the sine alone at
-70 (in the run of b50d9cf: 50 to 54 and 58). The converter periods
-left are the start-up calibration (104 periods in each of the staircase, sine
-and calibration runs), the 64 conversions that each row asks for, and the
-replays that the calibration and ripple benches need.
-
-Cut before the run of 7a6a728: identical runs are simulated once. A finished
-run is kept in `build/runs` under the hash of all that it reads (its deck,
-every file that it includes outside the kit, the logic image of the
-co-simulation, the run folder's `.spiceinit` and the ngspice binary), and a
-bench that fills the same deck copies the record and log from there instead
-of simulating it, and says so in its own log (`python/rawcurrent/run_store.py`).
-The calibration bench judges the start-up calibration run that the staircase
-bench of its corner makes, and the staircase and sine benches load the trim
-that this run settled to through `trim_in`, with `cal_skip` high, in a
-second run of their own. So the 104 periods of calibration are simulated
-once a corner instead of three times at tt and twice at ss and ff. The ripple
-and ripple_100mv benches of a corner share the trim prediction and the quiet
-run, each made by whichever of the two asks for it first, the calibration
-bench reads that prediction, and the model bench reads the staircase bench's
-block runs. The staircase and sine decks now set one
-ngspice thread, as every other deck does (design failure 38). Cut before the
-run of 90cd3ee: the end windows of the back-end block runs start at 4 uA
-steps split in seven twice, for brackets of 0.082 uA, instead of 2 uA steps
-split in five, 18 coarse levels fewer and 8 refined levels more in each
-residue_jump run. The forced windows' levels come first in each pass, so the
-trims do not move, but the end transitions moved by up to 0.36 uA with the
-levels around them (design failure 39). The sine
-run stops 68 periods after the sine starts instead of 72, and the drawn
-core's configuration runs on two cores beside the converter's.
-
-In the run of 90cd3ee the staircase runs ended 36 to 38 minutes in, the
-ripple runs 27 to 29 and the residue_jump runs 40 to 53 minutes in; the sine,
-the 19th run in the order of the specification's rows, started at 41 minutes
-once the eleventh run had ended, and ended last at 53 minutes, after which
-the planted faults took 4 minutes (times of the run folders' files). The
-calibration and model benches read every run from the store and took under
-a minute each. The two ripple_100mv runs at tt and ss wait for the trim
-prediction and quiet run that the ripple runs of their corners are making, so
-two of the eight cores have no converter run for the first 12 minutes; the
-drawn core's configuration runs on them.
+That run carried the S/H cascode line at 160 uA, since left out (design
+failure 40); the line changes no run's length. signoff starts the runs in the
+order of the specification's rows, eight at a time, so the three staircase runs
+start first beside the sine, the ripple runs and the first ripple_100mv run,
+and the residue_jump, model and block benches follow as runs end. With eight
+converter runs and the staircases' block runs on the eight cores a converter
+period took about 20 s of analysis, the staircase's converter runs ended about
+90 minutes in, and the whole `.ci/run` took 7313 s (121.9 minutes: spec check
+6734 s, planted faults 564 s, exit 0), over the 60-minute target and the
+90-minute bound and at the 120-minute limit of a landing (`signoff/pending`).
+A converter run of the staircase bench at ff shared the machine with its last
+31 minutes. Since then the staircase's converter run asks nice for priority -5,
+which root gets, so that it ends before the shorter runs; the model's block
+runs take two threads, stage 1 in one and the rest in the other; and `.ci/run`
+lets signoff start twelve runs at a time, so that the cores stay busy in the
+tail and the planted faults. No clean-clone run has been made on these.
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents, headroom, the step response of the cascoded
@@ -218,12 +169,10 @@ Verilog, Magic, OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with numpy and
 `signoff`, the project's sign-off command, which judges every row. Only a run of
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 
-Run the converter on a sine at the typical corner (the start-up calibration run
-with the logic in the loop, then a second run with the trim it settled to
-loaded and 64 conversions of the sine; one thread, 1007 and 617 s of
-analysis with three runs side by side before commit 90cd3ee shortened the
-sine run by 4 periods, the second alone when the calibration run of that
-corner is already in `build/runs`):
+Run the converter on a sine at the typical corner (one run with the logic in
+the loop from the supply ramp through the start-up calibration into 64
+conversions of the sine; one thread, 2650 s of analysis at commit 7146333
+with six other runs beside it):
 
     make sine
 

@@ -259,9 +259,10 @@ calibration_trim reads 2 steps against 1 at ss -40 C 1.71 V, and residue_jump
 exceeds 1 % at tt and ff and gives no figure at tt sample 3. Every other row
 is met in that run, as in the run of commit 277cdfc, the first with the
 redesigned comparator. Since then the staircase bench calibrates in its own
-run, as the chip does at power-up, and at ff 125 C 1.89 V it returns 63 codes,
-so staircase_codes fails there. No release can be cut while any row stands
-here.
+run, as the chip does at power-up. At ff 125 C 1.89 V it returns 64 codes with
+the outer transitions 1.0 uA inside their places, at the edge of the row
+(commit d65c503; design failure 40). No release can be cut while any row
+stands here.
 
 .. list-table::
    :header-rows: 1
@@ -269,19 +270,6 @@ here.
 
    * - Item
      - Reason
-   * - staircase_codes at ff
-     - Missed. With the start-up calibration in its own run the search ends at
-       trim 21 at ff 125 C 1.89 V and the staircase returns 63 codes
-       (staircase bench of the sign-off run of commit 0227c61, which
-       calibrated in its own run). With trim 21 loaded the transitions into
-       codes 62 and 63 lie 0.75 to 1.0 uA low and the
-       bottom of the range mirrors the top. Four terms add up at the 62-to-63
-       transition: the S/H cascode line vcn, which has not recovered when
-       stage 2 samples (-0.25 uA), the trim at the top of its dead band (-0.3
-       to -0.5 uA), the held S/H copy gain of +0.50 % (-0.31 uA) and the DAC
-       units at +0.29 % (+0.18 uA). A vcn line at 160 uA returned 64 codes at
-       every corner but put calibration_trim at ff at 2 steps, so it was left
-       out (design failure 40).
    * - residue_jump, residue_jump_uncalibrated
      - Missed. In the sign-off run of commit 90cd3ee tt seeds 1 and 2 read
        2.14 and 1.08 % (trims 9 and 18), ss seeds 1 to 3 0.999, 0.60 and

@@ -622,6 +622,9 @@ bit 2 (trim 20) the third d1 = +1 point reads back-end code 8 in the
 converter and 7 in the replay, so the sums read 128 and 129, the searches
 part, and calibration_trim at ff went from 1 to 2 steps. A mend must keep
 every row where it holds, so the line went back to 20 uA (commit 86717da).
-Not mended: the staircase_codes row stands in the pending list at ff. The
-next attempt has to move the calibration's end and the replay's together,
-which the calibration's flat sums (design failure 37) do not allow today.
+Not mended. On the present circuit the staircase bench of commit d65c503
+returns 64 codes at ff at trim 21 (replay 20), with the transitions from 58
+to 62 uA placed 1.0 uA low and from -62 to -58 uA 1.0 uA high in 0.5 uA
+steps, so the row holds there at its edge. A mend has to move the
+calibration's end and the replay's together, which the calibration's flat
+sums (design failure 37) do not allow today.

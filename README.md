@@ -62,15 +62,17 @@ bench calibrates in its own run and then places the transitions near both
 ends of the range, the sine bench calibrates in its own run, and the ripple
 benches load the mid-scale trim. At tt the sine then read 38.003 dB and
 8.2425 mW at trim 16 and the ripple bench 0 LSB at the mid-scale trim, as
-before (`signoff sim` of both at commit 7146333). At ff the staircase returns
-63 codes (staircase bench of the sign-off run of commit 0227c61, which
-calibrated in its own run; design failure 40). No sign-off run has been made
-on the present circuit with these benches.
+before (`signoff sim` of both at commit 7146333). At ff 125 C 1.89 V the
+staircase bench of commit d65c503 returns 64 codes at trim 21 (replay 20),
+with the transitions from 58 to 62 uA placed 1.0 uA low and those from -62 to
+-58 uA 1.0 uA high (0.5 uA steps), at the edge of the row; the sign-off run of
+commit 0227c61 read 63 codes there (design failure 40). No sign-off run has
+been made on the present circuit with these benches.
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 0 | ≤ 1 LSB | transistors (extracted sh_core) |
-| staircase_codes | distinct codes of the staircase | 64 | 64 | 64 with the trim of a separate calibration run; 63 (missed, pending) with the calibration in the staircase's own run, staircase bench of the sign-off run of commit 0227c61, which calibrated in its own run | ≥ 64 | same |
+| staircase_codes | distinct codes of the staircase | 64 | 64 | 64; 64 with the calibration in the staircase's own run (commit d65c503, top transitions 1.0 uA low) | ≥ 64 | same |
 | ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.1391, 1.0813, none | 0.9992, 0.5955, 0.6453 | 2.0353, 1.2487, 0.6805 | ≤ 1 % (missed, pending) | transistors, mismatch |

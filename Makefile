@@ -166,7 +166,7 @@ SEED   ?= 1
 JOBS   ?= 4
 SWEEPS := signoff/long/sweeps.toml
 
-sine staircase ripple ripple_100mv residue_jump sh_linearity model: cosim extraction
+sine staircase ripple ripple_100mv sh_linearity model: cosim extraction
 	signoff sim signoff/adc.toml $@ --corner $(CORNER)
 
 comparator comparator_supply clkgen chain diode_step stage1_gain calibration_minus2 calibration_plus2 cal_steps: cosim extraction
@@ -185,6 +185,12 @@ cal_steps_corners: extraction
 # 20 fixed mismatch draws of the calibration currents at tt, two at a time
 cal_steps_mismatch: extraction
 	signoff sim $(SWEEPS) cal_steps --corner tt_027C_1v80 --samples 20 -j 2 --out $(BUILD)/signoff/cal_steps_mismatch
+
+# the residue_jump rows, kept out of CI: three fixed mismatch draws at each
+# sign-off corner, JOBS runs at a time (4 unless given)
+RESIDUE_JUMP_OUT := $(BUILD)/signoff/residue_jump
+residue_jump: extraction
+	signoff sim $(SWEEPS) $@ -j $(JOBS) --out $(RESIDUE_JUMP_OUT)
 
 # two fixed mismatch draws at tt and at ss -40 C 1.71 V, all four runs at a
 # time, one folder a corner

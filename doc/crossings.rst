@@ -85,8 +85,9 @@ target); flash comparator offset 2 uA (design target).
 ==========
 
 The diode step and comparator supply benches were run at their own points
-(pipeline operating data, sections 5 and 6), not at the RC points. The
-converter benches were not run at the crossings.
+(pipeline operating data, sections 5 and 6), not at the RC points. Of the
+converter benches only the staircase bench was run at a crossing, ff 125 C
+1.71 V (rawcurrent-adc datasheet, section 6); the others were not.
 
 5. Earlier table
 ================

@@ -247,22 +247,25 @@ rows of the specification, miss in that run.
   threshold, under the flash's 2 uA target, and does not follow the bench's
   ±1 uA steps about that threshold.
 
-The converter benches were not run at the crossings.
+Of the converter benches only the staircase bench was run at a crossing,
+ff 125 C 1.71 V, on the circuit of commit e1f8d38. It returns 64 codes at
+0 LSB in 97 cycles, with every transition more than 48 uA from zero within
+0.5 uA of its place. The converter's search ends at trim 22 and the replay's
+at 19, so calibration_trim misses there by 3 steps (section 7).
 
 7. Open items
 =============
 
 The rows and parts below stand in the pending list of the sign-off
 configuration, with the reasons that the list gives, shortened. In the
-sign-off run of commit 90cd3ee two rows of the specification miss.
+clean-clone CI run of commit e1f8d38 two rows of the specification miss.
 calibration_trim reads 2 steps against 1 at ss -40 C 1.71 V, and residue_jump
-exceeds 1 % at tt and ff and gives no figure at tt sample 3. Every other row
-is met in that run, as in the run of commit 277cdfc, the first with the
-redesigned comparator. Since then the staircase bench calibrates in its own
-run, as the chip does at power-up. At ff 125 C 1.89 V it returns 64 codes with
-the outer transitions 1.0 uA inside their places, at the edge of the row
-(commit d65c503; design failure 40). No release can be cut while any row
-stands here.
+has no bench in the sign-off; ``make residue_jump`` runs it outside CI and
+reads over 1 % in some draws. Every other row is met in that run. The
+staircase bench calibrates in its own run, as the chip does at power-up, and
+at ff 125 C 1.89 V it returns 64 codes with the transitions from ±58 to
+±62 uA 1.0 uA inside their places, at the edge of the row (design failure
+40). No release can be cut while any row stands here.
 
 .. list-table::
    :header-rows: 1
@@ -271,11 +274,14 @@ stands here.
    * - Item
      - Reason
    * - residue_jump, residue_jump_uncalibrated
-     - Missed. In the sign-off run of commit 90cd3ee tt seeds 1 and 2 read
-       2.14 and 1.08 % (trims 9 and 18), ss seeds 1 to 3 0.999, 0.60 and
-       0.65 % (trims 12, 25 and 26) and ff seeds 1 to 3 2.04, 1.25 and 0.68 %
-       (trims 12, 20 and 21). tt seed 3 gives no figure, its transition 24
-       reading out of order over 0.111 uA. With the end windows at 2 uA
+     - Missed, and not run in CI for the length of its nine mismatch runs.
+       ``make residue_jump`` at commit e1f8d38 reads, as the sign-off run of
+       commit 90cd3ee did, 2.14 and 1.08 % at tt seeds 1 and 2 (trims 9 and
+       18), 0.999, 0.60 and 0.65 % at ss seeds 1 to 3 (trims 12, 25 and 26)
+       and 2.04, 1.25 and 0.68 % at ff seeds 1 to 3 (trims 12, 20 and 21).
+       tt seed 3 gives no figure, its transition 24 reading out of order over
+       0.111 uA.
+       With the end windows at 2 uA
        steps instead of 4 (the run of commit b0624b3) the trims and jumps
        were the same, and the end transitions lay up to 0.36 uA away, so ss
        seeds 2 and 3 read 0.34 and 0.30 % and ff seed 3 1.01 % (design
@@ -286,9 +292,12 @@ stands here.
        the copy gains cannot be mended by area within the S/H loop's settling
        (rawcurrent-adc mismatch, sections 1 to 3; design review, R12).
    * - calibration_trim
-     - Missed at ss -40 C 1.71 V in the sign-off runs of commits 277cdfc and
-       90cd3ee: the converter ends at trim 21 and the replay on block runs at 23 (2
-       steps); tt reads 0 and ff 1 step. One of the 40 forced conversions
+     - Missed at ss -40 C 1.71 V in the staircase bench's own run (CI run of
+       commit e1f8d38) as in the sign-off runs of commits 277cdfc and 90cd3ee:
+       the converter ends at trim 21 and the replay on block runs at 23 (2
+       steps); tt reads 0 and ff 1 step. At the crossing ff 125 C 1.71 V
+       the converter ends at 22 and the replay at 19 (3 steps). At ss one of
+       the 40 forced conversions
        differs (bit 1, trim 22, d1 = 0, fourth point: converter 24, replay
        23), so the sums read 129 and 128 and the searches part. The sums
        stay within 127 to 129 from trim 20 to 23, so one conversion on a
@@ -310,14 +319,14 @@ stands here.
        comparators read 3.2 to 5.5 uA at a stage and 4.0 to 4.5 uA at the
        flash after their redesign (rawcurrent-adc mismatch, sections 1 to 4).
    * - CI wall time
-     - The 60-minute target is met in two clean-clone runs (59.8 min at
-       commit 7a6a728, 57.5 min at 90cd3ee) and missed in a third on the
-       same benches (66.3 min at 6f600ef), in which the machine ran about
-       15 % slower. The sine starts once eleven runs have ended, in the
-       order of the specification's rows, and ends last.
+     - The 60-minute target and the 90-minute bound are missed. The
+       clean-clone run of commit e1f8d38 took 95.0 min, eight runs sharing
+       the eight cores, with each bench simulating its own runs and the
+       residue_jump runs outside CI. The staircase runs (244 periods) and the
+       sine (172 periods) take 75 to 80 minutes each.
    * - Full-scale budget
      - The 0.3 % budget of the design review is missed. The sine fit at tt
-       reads 0.80 % (sign-off runs of commits 277cdfc and 90cd3ee, codes 1
+       reads 0.80 % (runs of commits 277cdfc, 90cd3ee and e1f8d38, codes 1
        to 62; 0.84 % at
        commit b50d9cf), and the
        stage-1 jump at ss -40 C 1.71 V with the passives low reads 0.318 %
@@ -331,8 +340,8 @@ stands here.
 8. Plots
 ========
 
-The plots are made by doc/plot_results.py from the sign-off run of commit
-90cd3ee, whose name each carries above its axes.
+The plots are made by doc/plot_results.py from the clean-clone CI run of
+commit e1f8d38, whose name each carries above its axes.
 
 .. figure:: staircase.png
 

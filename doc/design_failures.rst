@@ -627,4 +627,48 @@ returns 64 codes at ff at trim 21 (replay 20), with the transitions from 58
 to 62 uA placed 1.0 uA low and from -62 to -58 uA 1.0 uA high in 0.5 uA
 steps, so the row holds there at its edge. A mend has to move the
 calibration's end and the replay's together, which the calibration's flat
-sums (design failure 37) do not allow today.
+sums (design failure 37) do not allow today. The clean-clone CI run of
+commit e1f8d38 reads the same at ff, and at the crossing ff 125 C 1.71 V
+the same bench returns 64 codes with every outer transition within 0.5 uA,
+while the searches end at 22 and 19.
+
+A second look, with block runs of stage 1 tracking into stage 2 at ss -40 C
+1.71 V, tt, ff 125 C 1.89 V and ff 125 C 1.71 V (held current fitted against
+the input, as the model's block runs do), found what sets the held gain. The
+copy cascodes' drains sit on the next stage's input, 0.21, 0.53, 0.89 and
+0.72 V above the diode cascodes' drains on the pins. The L=0.5 cascodes pass
+about 1 % of that to their sources, so the memory drain sits 3.6 to 8.3 mV
+above the diode drain, and at ff 125 C the memory works near the edge of
+saturation. The held gain reads 1.0001, 1.0020, 1.0072 and 1.0057. Holding
+the stage-1 outputs at the pin voltage (a diagnostic deck only) takes ff 125 C
+1.89 V from 1.0072 to 0.9992. The other terms are small there: vcn +0.10 %,
+the switch charge +0.04 %, the Ie sources -0.02 % and the gate junctions
+none.
+
+Second attempt (commit d6e34ba, taken out again in ddca307): an upper cascode above each copy cascode in the
+S/H output cell, its gate from one Ie finger into a 1/20 replica of the I-V
+diode and the upper cascode, so that the copy cascode's drain stays within
+about 20 mV of the pin voltage. The same block runs read held gains of
+0.9989, 0.9992, 0.9989 and 0.9983, with settling at ss unchanged.
+In the staircase bench (``signoff sim`` on that commit's circuit) every
+transition more than 48 uA from zero then lies on its place at ff 125 C
+1.89 V (0.0 uA in 0.5 uA steps; 1.0 uA before) and within 0.5 uA at tt and
+ss, with 64 codes at 0 LSB at all three. The searches end at 22 against the
+replay's 23 at ss (1 step, 2 before), at 22 against 20 at ff (2 steps, 1
+before) and at 18 against 16 at tt (2 steps, 0 before). At ff the replay's
+dead band shrinks to trim 20 alone, and at bits 2 and 1 the third d1 = +1
+point reads back-end code 8 in the converter and 7 in the replay; at tt the
+converter ends two steps above the top of the replay's band (12 to 16).
+calibration_trim goes from met to missed at tt and ff, so the change is left
+out, as the first was. At tt and ff the converter's search ends above the
+top of the replay's band, which points at the replay: its residue table
+settles each setting with no clock, so it does not see what
+the clocked S/H and the vcn line (still -0.12 % at ff) add to the forced
+conversions.
+
+``make residue_jump`` on the same circuit read 0.92, 0.68 and 0.21 % at tt
+seeds 1 to 3, 0.21, 1.33 and 0.81 % at ss and 0.09, 0.83 and 0.85 % at ff,
+against 2.14, 1.08 and none, 0.999, 0.60 and 0.65, and 2.04, 1.25 and
+0.68 % on the sign-off circuit. A further attempt has to keep these upper
+cascodes and make the replay follow the clocked converter, or move the
+calibration off its flat sums.

@@ -447,6 +447,7 @@ stay in ``signoff/pending`` with their figures.
      - Staircase calibrating in its own run: 63 codes at ff (0227c61), top
        transitions 0.75 to 1.0 uA low.
      - high
-     - vcn at 160 uA mended it but put calibration_trim at ff at 2 steps;
-       left out (design failure 40).
+     - Cause: copy cascode drains on the next stage's input (held gain
+       1.0072 at ff). vcn at 160 uA and upper copy cascodes each mended it
+       but missed calibration_trim; both left out (design failure 40).
      - Staircase transitions: 64 codes at ff, outer ones 1.0 uA in.

@@ -189,16 +189,21 @@ def read_samples(run, bench, corner, count):
 
 
 def fill(row, runs, corners):
-    """Figures of a row, per sample from the run's logs or from the first values.csv that has them."""
+    """Figures of a row, per sample from the first run whose logs hold them, or from the first values.csv that has them."""
     spec = row.spec
     bench, _, figure = spec["figure"].partition(".")
 
     for corner in spec.get("corners", corners):
         if "samples" in spec:
-            samples = read_samples(runs[0], bench, corner, int(spec["samples"]))
+            samples, mark = [], ""
+            for run in runs:
+                samples = read_samples(run, bench, corner, int(spec["samples"]))
+                if samples:
+                    mark = run.mark
+                    break
             row.samples += samples
             row.cells[corner] = (" / ".join(format(sample.figures[figure], "g") if figure in sample.figures
-                                            else "none" for sample in samples), "")
+                                            else "none" for sample in samples), mark)
             continue
         row.cells[corner] = ("", "")
         for run in runs:

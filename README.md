@@ -47,9 +47,12 @@ source and the run that made it. `doc/results_table.py` generates that table fro
 sign-off run folder, and `make plots` draws the datasheet's plots from it.
 The headline figures below are the same numbers. They come from `signoff run
 signoff/adc.toml` and `signoff run signoff/sh_core.toml` inside the
-clean-clone `.ci/run` of commit 90cd3ee (empty HOME, 8 cores, 3447 s, exit
+clean-clone `.ci/run` of commit e1f8d38 (empty HOME, 8 cores, 5702 s, exit
 0: SIGNOFF OPEN on adc with calibration_trim and residue_jump under their
-pending rows, SIGNOFF PASS on sh_core). Every converter bench simulates the drawn stage-1 S/H core as
+pending rows, SIGNOFF PASS on sh_core). The residue_jump rows have no bench in
+the sign-off, for their run time, and their figures come from `make
+residue_jump` at commit e1f8d38, which reads the figures of the sign-off run
+of commit 90cd3ee on the same circuit. Every converter bench simulates the drawn stage-1 S/H core as
 extracted from its layout, with its parallel fingers merged into multiplied
 devices and its shorted dummies dropped (design failure 32), and the other
 cells as schematics, with the logic in Icarus inside ngspice (d_cosim), gear
@@ -57,30 +60,31 @@ integration at reltol 1e-3 and no device bypass (integration settings,
 sections 3 and 5). Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints, and in the datasheet's section 7.
 
-Since that run the benches share no runs (commit 7146333). The staircase
-bench calibrates in its own run and then places the transitions near both
-ends of the range, the sine bench calibrates in its own run, and the ripple
-benches load the mid-scale trim. At tt the sine then read 38.003 dB and
-8.2425 mW at trim 16 and the ripple bench 0 LSB at the mid-scale trim, as
-before (`signoff sim` of both at commit 7146333). At ff 125 C 1.89 V the
-staircase bench of commit d65c503 returns 64 codes at trim 21 (replay 20),
-with the transitions from 58 to 62 uA placed 1.0 uA low and those from -62 to
--58 uA 1.0 uA high (0.5 uA steps), at the edge of the row; the sign-off run of
-commit 0227c61 read 63 codes there (design failure 40). No sign-off run has
-been made on the present circuit with these benches.
+Each bench simulates every run that its figures read. The staircase bench
+calibrates in its own run from the supply ramp, as the chip does at power-up,
+and then places the transitions near both ends of the range in 0.5 uA steps.
+Those more than 48 uA from zero lie within 0.5 uA of their places at tt and
+ss. At ff 125 C 1.89 V the transitions from 58 to 62 uA lie 1.0 uA low and
+those from -62 to -58 uA 1.0 uA high, so the staircase row holds there at its
+edge (design failure 40). At the crossing ff 125 C
+1.71 V (`signoff sim signoff/adc.toml staircase --corner ff_125C_1v89 --at
+vdd=1.71` at commit a828155, whose circuit and staircase bench are those of
+e1f8d38) the staircase returns 64 codes at 0 LSB, every transition more than
+48 uA from zero lies within 0.5 uA of its place, and the converter ends at
+trim 22 against 19 from the replay (3 steps, calibration_trim missed there).
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 0 | ≤ 1 LSB | transistors (extracted sh_core) |
-| staircase_codes | distinct codes of the staircase | 64 | 64 | 64; 64 with the calibration in the staircase's own run (commit d65c503, top transitions 1.0 uA low) | ≥ 64 | same |
+| staircase_codes | distinct codes of the staircase | 64 | 64 | 64 (transitions from ±58 to ±62 uA 1.0 uA inside their places) | ≥ 64 | same |
 | ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
-| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.1391, 1.0813, none | 0.9992, 0.5955, 0.6453 | 2.0353, 1.2487, 0.6805 | ≤ 1 % (missed, pending) | transistors, mismatch |
-| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 3.8267, 0.5997, none | 1.8172, 2.3867, 2.7295 | 3.0649, 0.2087, 0.6802 | none (pending) | transistors, mismatch |
+| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.1391, 1.0813, none | 0.9992, 0.5955, 0.6453 | 2.0353, 1.2487, 0.6805 | ≤ 1 % (missed, pending) | transistors, mismatch (`make residue_jump` at e1f8d38) |
+| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 3.8267, 0.5997, none | 1.8172, 2.3867, 2.7295 | 3.0649, 0.2087, 0.6802 | none (pending) | same |
 | conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 38.003 dB | | | ≥ 32 dB | transistors |
-| power | supply power at 20 MS/s | 8.2424 mW | | | ≤ 15 mW | transistors |
-| calibration_cycles | reset release to calibration done (calibration bench of that run; the staircase bench makes this figure since commit 7146333) | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
-| calibration_trim | trim against the trim predicted from block runs (steps) | 0 | 2 (missed, pending) | 1 | ≤ 1 step | same |
+| power | supply power at 20 MS/s | 8.2425 mW | | | ≤ 15 mW | transistors |
+| calibration_cycles | reset release to calibration done, in the staircase run | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
+| calibration_trim | trim against the trim predicted from block runs (steps); converter trims 16, 21, 21 | 0 | 2 (missed, pending) | 1 | ≤ 1 step | same |
 | sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.0532 | 0.0558 | 0.0768 (0.0757 in the core's own configuration) | ≤ 0.5 uA | extracted sh_core (both configurations) |
 | linearity_missing, linearity_dnl, linearity_inl | missing codes, worst DNL and INL (LSB) on a full-scale ramp | 0, 0.097, 0.0813 | 0, 0.1457, 0.1318 | 0, 0.1105, 0.0749 | 0, ≤ 0.5, ≤ 1 | model |
 | sndr, sndr_stretch | SNDR near 1 MHz, 4096 points | 36.717 dB | 36.901 dB | 36.721 dB | ≥ 34 dB, ≥ 36 dB | model |
@@ -95,25 +99,19 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.80 % (tt; codes 1 to 62, trim 16) in the runs of commits 277cdfc and 90cd3ee; 0.84 % (trim 17) in the sign-off run; over its budget in all | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.80 % (tt; codes 1 to 62, trim 16) in the runs of commits 277cdfc, 90cd3ee and e1f8d38; 0.84 % (trim 17) in the sign-off run; over its budget in all | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, `.ci/run` of commits 277cdfc, 90cd3ee and e1f8d38 and sign-off run |
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
-| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) in the runs of commits 277cdfc and 90cd3ee; 17, 22, 21 in the sign-off run. From commit 7a6a728 to 7146333 the staircase loaded the trim of a separate calibration run; it now calibrates in its own run |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commits 277cdfc and 90cd3ee and sign-off run |
+| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) with the calibration in the staircase's own run (commit e1f8d38), as in the runs of commits 277cdfc and 90cd3ee, where the staircase loaded the trim of a separate calibration run; 17, 22, 21 in the sign-off run |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commits e1f8d38, 277cdfc and 90cd3ee and sign-off run |
 | Staircase with mismatch, two fixed draws, calibrated trim | tt 3 and 1 LSB, 61 and 63 codes, trims 13 and 21; ss -40 C 1.71 V 4 and 2 LSB, 55 and 54 codes, trims 18 and 31 (missed, pending; mismatch note, section 6). With the first-cut comparator (commit 0bf613e) ss read 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit ec95431 |
-| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the runs of commits 277cdfc, 7a6a728 and 90cd3ee (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | calibration bench, `.ci/run` of commits 277cdfc, 7a6a728 and 90cd3ee and sign-off run (calibration note, section 5) |
+| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the runs of commits e1f8d38, 277cdfc, 7a6a728 and 90cd3ee (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | staircase bench (e1f8d38) and calibration bench (earlier), `.ci/run` of those commits and sign-off run (calibration note, section 5) |
 | residue_jump with the end windows of the back end at 4 uA steps | the trims and jumps of every draw are those of the 2 uA steps, and the first and last transitions moved by up to 0.36 uA (ss seed 2 last transition 69.92 to 70.27 uA), more than the 0.08 uA brackets: ss seeds 1 to 3 read 0.9992, 0.5955 and 0.6453 % against 1.019, 0.3366 and 0.3046 %, ff seed 3 0.6805 against 1.0064 %, tt seed 2 1.0813 against 0.9845 % (design failure 39) | 1 % | extracted core, the rest schematic, mismatch; block runs | `.ci/run` of commit 90cd3ee against that of b0624b3 (2 uA steps from -76.5 to -42.5 uA, spec check only) |
 | Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic |  | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
 | Comparator decisions with slow latch edges (0.1, 1 and 3 ns) | no decision more than 1 uA from the comparator's own trip is wrong in any of the six runs; the trip of one comparator in four moved by one 0.5 uA step of the ramp; decision delay 0.50 to 0.66 ns (ff 125 C 1.89 V), 1.17 to 1.50 ns (ss -40 C 1.71 V) |  | schematic, nominal devices, comparator on held gates | `make latch_edges` at commit 5a39549 (design failure 34) |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 |  | schematic | chain bench, `make chain` |
 | Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
-| Converter speed, converter and logic, one thread | 11.1 to 11.7 s of analysis per 50 ns period in the calibration runs (1194 to 1254 s for 600 ns and 104 periods) and 10.7 to 10.9 s in the staircase runs (848 to 864 s for 600 ns and 76 periods) as `rusage all` reports it, with 8 runs sharing the 8 cores. Before commit 7a6a728 the staircase and sine decks ran on two threads (design failure 38), and their figures of 10.6 to 12.0 s a period were those of two threads | 4 (target) | extracted core, the rest schematic | calibration and staircase runs, `.ci/run` of commit 90cd3ee (`rusage all`) |
-| Analysis time of each bench a corner, 8 runs sharing the 8 cores, commit 90cd3ee | CPU-minutes of the runs that each bench simulated itself, tt, ss, ff: staircase 36.3, 37.2, 36.1 (calibration run, staircase run, model block runs); ripple 15.8, 24.0, 26.4 and ripple_100mv 27.0, 20.8, 14.1 (the trim prediction and quiet run are made by whichever of the two asks first); residue_jump 11.2 to 14.7 a seed; sine 12.0 (tt); calibration and model 0 (every run read from the store); sh_linearity 0.4; 364 CPU-minutes in all, against 543 in the run of commit 277cdfc |  | extracted core, the rest schematic | `.ci/run` of commit 90cd3ee; sums of each run's `rusage all` |
-| Analysis time of each bench a corner, 8 runs sharing the 8 cores | CPU-minutes of analysis at tt, ss, ff: staircase 30.4, 34.3, 31.2; calibration 26.0, 27.7, 26.5; ripple 26.4, 27.9, 26.1; ripple_100mv 25.8, 29.2, 27.1; residue_jump 10.9 to 13.2 a seed that runs to its end, 6.7 to 7.7 where a window check stops it; sine 32.0 (tt); sh_linearity 0.5; 466 CPU-minutes in all |  | extracted core, the rest schematic | sign-off run; sums of each run's `rusage all` |
-| CI wall time with shared runs, 8 cores | 3447 s (57.5 min) for the whole .ci/run of commit 90cd3ee, exit 0: SIGNOFF OPEN on adc (lock passed, all three planted faults caught in 253 s, 18 of 20 spec items in 3182 s, calibration_trim and residue_jump under their pending rows), SIGNOFF PASS on sh_core. The run of commit 7a6a728, before the end windows' 4 uA steps and the sine's shorter record, took 3588 s (59.8 min; spec check 3337 s, faults 240 s) with the same verdicts. The run of commit 6f600ef, whose benches are those of 90cd3ee, took 3978 s (66.3 min; spec check 3717 s, faults 249 s) with the same verdicts and figures, its analysis 419 CPU-minutes against 364: the machine ran about 15 % slower, and the sine started at 46 minutes instead of 41 | 60 min (target; met in two runs of three, pending), 90 min at most |  | `.ci/run` on clean clones of commits 90cd3ee, 7a6a728 and 6f600ef, empty HOME |
-| CI wall time with the redesigned comparator, 8 cores | 4959 s (82.7 min) for the whole .ci/run of commit 277cdfc, exit 1: SIGNOFF FAIL on adc (lock passed, all three planted faults caught in 266 s, 18 of 20 spec items in 4682 s; calibration_trim missed at ss and was not on signoff/pending, residue_jump under its row), SIGNOFF PASS on sh_core. The sine started 46 minutes in, after the residue_jump runs, and ended last, 32 minutes later | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 277cdfc, empty HOME |
-| CI wall time with the model, staircase agreement and flow, 8 cores | 4984 s (83.1 min) for the whole .ci/run of commit 5c1eb08, exit 0: SIGNOFF OPEN on adc (lock and all three planted faults passed, 18 of 20 spec items, the two failures under their rows of signoff/pending), SIGNOFF PASS on sh_core; the adc spec check took 4658 s. The staircase now also runs the model's block runs (2262 to 2402 s of analysis a corner, the sum of its runs' `rusage all`), and the model bench and the flow are new | 60 min (target, missed), 90 min at most |  | `.ci/run` on a clean clone of commit 5c1eb08, empty HOME |
-| CI wall time, 8 cores | 3607 s (60.1 min) for the whole .ci/run of commit b50d9cf, exit 0: SIGNOFF OPEN on adc (lock and both planted faults passed, every failure under its row of signoff/pending), SIGNOFF PASS on sh_core (DRC, LVS, sh_linearity, layout fault caught); the adc spec check took 3563 s and 408 CPU-minutes of analysis, with the same figures as the run of ab405b4. That run of ab405b4, on the same netlists, took 4284 s (71.4 min, 466 CPU-minutes, spec check 4232 s), and its sh_core configuration failed: the build of the layout fault ran the extraction, which refused the faulty layout before LVS could judge it (mended in commit 0bf613e: `make extraction` is a target of its own). The two runs set the spread of this machine: the 60-minute target is met at its edge in one and missed in the other; both lie within the 90-minute bound | 60 min (target), 90 min at most |  | `.ci/run` on clean clones of commits b50d9cf and ab405b4, empty HOME |
+| Converter speed, converter and logic, one thread | 14.5 s of analysis per 50 ns period in the staircase run at ff 125 C 1.89 V (3544 s for 600 ns and 244 periods) with three other runs on the machine; 18.5 to 19.7 s in the staircase runs and 26.3 s in the sine run of the clean-clone `.ci/run` of commit e1f8d38, eight runs sharing the eight cores, as `rusage all` reports it | 4 (target) | extracted core, the rest schematic | staircase bench at commit d65c503; staircase and sine runs of the `.ci/run` of commit e1f8d38 |
 | Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it |  | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
 
 ### Where the time goes
@@ -123,34 +121,34 @@ one ngspice thread a run, and keeps nothing for another bench. The converter
 runs include the drawn core as extracted, without device bypass. The table
 gives each bench's runs at a corner, in periods of 50 ns after the 600 ns in
 which the bias settles before the clock starts, and the analysis time that
-`rusage all` printed for them in the clean-clone `.ci/run` of commit 99dbf0c, eight
-or more runs sharing the eight cores (ngspice counts elapsed time, so a
-loaded machine lengthens it).
+`rusage all` printed for them in the clean-clone `.ci/run` of commit e1f8d38,
+eight runs sharing the eight cores (ngspice counts elapsed time, so a loaded
+machine lengthens it).
 
 | Bench | Runs | Analysis time a corner (s), tt, ss, ff |
 |---|---|---|
-| staircase | converter: start-up calibration, 64 code centres and 72 fine levels near the ends (244 periods); beside it, the replay's block runs (residue table and three back-end passes) and the model's block runs | converter 5072, 5350, 5067; replay 1352, 1425, 1390; model 495, 465, 512 |
-| sine | converter: start-up calibration and 68 periods of sine (172 periods), tt only | 3777 |
-| ripple, ripple_100mv | converter at mid-scale trim: quiet staircase (21 periods), rippled run (82 periods) | ripple 726 + 1825, 738 + 1850, 718 + 1729; ripple_100mv 709 + 1832, 431 + 1732, 406 + 1491 |
-| residue_jump, each seed | residue table and three back-end passes with the end windows | 1475 to 1777 at tt, 1329 to 1678 at ss, 1621 at ff (seed 1) |
-| model | the model's block runs, then the model in Icarus | block runs 499, 442, 435 |
+| staircase | converter: start-up calibration, 64 code centres and 72 fine levels near the ends (244 periods); beside it, the replay's block runs (residue table and three back-end passes) and the model's block runs | converter 4561, 4797, 4517; replay 1633, 1778, 1704; model 803, 751, 824 |
+| sine | converter: start-up calibration and 68 periods of sine (172 periods), tt only | 4519 |
+| ripple, ripple_100mv | converter at mid-scale trim: quiet staircase (21 periods), rippled run (82 periods) | ripple 780 + 2274, 822 + 2327, 774 + 2218; ripple_100mv 777 + 2244, 493 + 1753, 454 + 1630 |
+| model | the model's block runs, then the model in Icarus | block runs 473, 481, 591 |
 
-That run carried the S/H cascode line at 160 uA, since left out (design
-failure 40); the line changes no run's length. signoff starts the runs in the
-order of the specification's rows, eight at a time, so the three staircase runs
-start first beside the sine, the ripple runs and the first ripple_100mv run,
-and the residue_jump, model and block benches follow as runs end. With eight
-converter runs and the staircases' block runs on the eight cores a converter
-period took about 20 s of analysis, the staircase's converter runs ended about
-90 minutes in, and the whole `.ci/run` took 7313 s (121.9 minutes: spec check
-6734 s, planted faults 564 s, exit 0), over the 60-minute target and the
-90-minute bound and at the 120-minute limit of a landing (`signoff/pending`).
-A converter run of the staircase bench at ff shared the machine with its last
-31 minutes. Since then the staircase's converter run asks nice for priority -5,
-which root gets, so that it ends before the shorter runs; the model's block
-runs take two threads, stage 1 in one and the rest in the other; and `.ci/run`
-lets signoff start twelve runs at a time, so that the cores stay busy in the
-tail and the planted faults. No clean-clone run has been made on these.
+signoff starts the runs in the order of the specification's rows, eight at a
+time. The three staircase runs start first beside the sine, the ripple runs
+and the first ripple_100mv run; their converter runs ask nice for priority -5,
+which root gets, so that the longest runs of the check are never the ones
+left waiting. The other two ripple_100mv runs and the model and block benches
+follow as runs end. The whole `.ci/run` took 5702 s (95.0 minutes: spec check
+5268 s, planted faults 421 s, exit 0), over the 60-minute target and the
+90-minute bound (`signoff/pending`). The ripple_100mv runs at ss and ff ended
+last, and for the last 10 minutes of the spec check only two to four runs
+were left. A staircase run at ff 125 C 1.71 V, at nice 19, shared the machine
+for the last 24 minutes.
+
+The residue_jump rows' nine mismatch runs (residue table and three back-end
+passes a draw) are not in CI: `make residue_jump` runs them from
+`signoff/long/sweeps.toml`. At commit e1f8d38 they took 1669 to 2184 s of
+analysis each, three at a time beside four other runs, and the target ended
+after about 100 minutes with exit status 1, because tt seed 3 gives no figure.
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents, headroom, the step response of the cascoded

@@ -35,12 +35,12 @@ the README asks for that delay.
 3. Resolution of the search
 ===========================
 
-One trim step (0.25 %) moves the sum of the 8 differences by 128 x 0.0025 =
-0.32 of a count, and the sum is a whole number, so one count spans about three
-trim steps. Over those steps the sums sit at 127 to 129, and which trim the
-search ends on depends on where the back end's transitions fall against the
-forced residues to a few hundredths of a uA. At tt with reset released late
-(calibration bench, release moved by hand, device bypass in the converter and
+One trim step (about 0.24 % at tt) moves the sum of the 8 differences by
+128 x 0.0024 = 0.31 of a count, and the sum is a whole number, so one count
+spans about three trim steps. Over those steps the sums sit at 127 to 129, and
+which trim the search ends on depends on where the back end's transitions fall
+against the forced residues to a few hundredths of a uA. At tt with reset
+released late (calibration bench, release moved by hand, device bypass in the converter and
 in the back end), the converter's sums were 129, 127, 128, 128 and 128 (trim
 15) and the replay's 129, 128, 129, 128 and 128 (trim 11): one count apart at
 two bits, four steps apart in trim. This is case 4 of the second review. A

@@ -12,9 +12,11 @@ rawcurrent-adc datasheet
 rawcurrent-adc is a 6-bit pipelined ADC for SKY130 that converts a
 differential current at 20 MS/s. It digitizes the inductor-current sense
 signal of a buck controller for the digital current loop that runs beside the
-DPWM and compensator logic. The input is i = i(inp) - i(inn), with both
-currents flowing into the pins, and full scale is ±64 uA, so one LSB is 2 uA.
-Every device is a 1.8 V device.
+DPWM and compensator logic. The input is i = i(inp) - i(inn), applied as +i/2
+into inp and -i/2 into inn with no common-mode current, through 1 Mohm ||
+0.5 pF on each pin, as in every bench. With both currents flowing into the
+pins, the common-mode current moves the top codes and the staircase row fails.
+Full scale is ±64 uA, so one LSB is 2 uA. Every device is a 1.8 V device.
 
 The signal stays a pair of currents from the pins to the last comparator.
 Four 1.5-bit switched-current stages each sample their input on a
@@ -37,8 +39,10 @@ Comparator offsets up to ±16 uA at a stage input are absorbed by the
 redundancy of the 1.5-bit stages. The flash has no redundancy, so its offsets
 go straight into DNL.
 
-Only the gain of stage 1 is trimmed, by a 5-bit current DAC that spans ±4 % in
-0.25 % steps (code 16 is the nominal gain of 2). The trim is found at power-up
+Only the gain of stage 1 is trimmed, by a 5-bit current DAC in 31 equal steps,
+which spans -3.8 to +3.6 % of the code-16 gain at tt, -3.5 to +3.2 % at ss and
+-4.2 to +3.9 % at ff (rawcurrent-adc pipeline operating data, section 7.3).
+Code 16 is the nominal gain of 2. The trim is found at power-up
 by the logic. With the input at rest it binary-searches the trim code, most
 significant bit first. For each bit it runs 16 conversions, in which the
 calibration DAC steers eight currents (15.15 + 0.32 k uA at tt, k = 0 to 7)
@@ -91,9 +95,9 @@ replica. Stage 1 adds the trim DAC and the inputs that force its digit during
 calibration. Stages 2 to 4 complete their gain of 2 with the same legs held at
 code 16. The table lists every block with its source.
 
-===================  ============  ========================  ===============================================
+===================  ============  ========================  ===================================================
 Block                Cell          File                      Function
-===================  ============  ========================  ===============================================
+===================  ============  ========================  ===================================================
 Top level            adc           spice/adc.spice           bias, clocks, four stages, flash, DACs
 Bias                 bias          spice/bias.spice          reference mirrors and cascode gate lines
 Clock generator      clkgen        spice/clkgen.spice        non-overlapping phases and the logic clock
@@ -104,14 +108,14 @@ S/H core             sh_core       spice/sh_core.spice       differential curren
 S/H output           sh_out        spice/sh_out.spice        cascoded copies of the held currents
 Comparator           comparator    spice/comparator.spice    latched current comparator
 Residue              residue       spice/residue.spice       DAC, subtraction and gain-2 mirror
-Trim DAC             trim_dac      spice/trim_dac.spice      5-bit stage-1 gain trim, 0.25 % a step
+Trim DAC             trim_dac      spice/trim_dac.spice      5-bit stage-1 gain trim, about 0.24 % a step at tt
 Fixed gain legs      trim_fixed    spice/trim_fixed.spice    gain-2 completion for stages 2 to 4
 Flash                flash         spice/flash.spice         2-bit flash after stage 4
 Gates                gate_inv,     spice/gate_inv.spice,     minimum-size CMOS gates of the DAC selects
                      gate_nand2,   spice/gate_nand2.spice,
                      gate_nand3    spice/gate_nand3.spice
 Logic                adc_digital   rtl/adc_digital.sv        digit alignment, correction, calibration
-===================  ============  ========================  ===============================================
+===================  ============  ========================  ===================================================
 
 3. Pins
 =======
@@ -119,12 +123,12 @@ Logic                adc_digital   rtl/adc_digital.sv        digit alignment, co
 The top cell ``adc`` has the ports below. Digital levels swing between vss
 and vdd.
 
-===========================  =========  ======================================================  ====================
+===========================  =========  ======================================================  ===============================================
 Pin                          Direction  Description                                             Level
-===========================  =========  ======================================================  ====================
+===========================  =========  ======================================================  ===============================================
 vdd                          supply     supply of every block                                   1.71 to 1.89 V
 vss                          ground     ground and substrate                                    0 V
-inp, inn                     input      differential current input, i = i(inp) - i(inn)         ±64 uA full scale
+inp, inn                     input      differential current input, i = i(inp) - i(inn)         ±64 uA full scale, ±i/2 a pin, zero common mode
 iref                         input      reference current, sets full scale                      20 uA into the pin
 clk                          input      conversion clock                                        20 MHz, CMOS
 t0 to t4                     input      stage-1 trim code (t4 most significant)                 CMOS
@@ -136,7 +140,7 @@ s1a to s4a                   output     stage comparator, high above +16 uA     
 s1b to s4b                   output     stage comparator, high above -16 uA                     CMOS
 f1, f2, f3                   output     flash comparators, their count is the flash code        CMOS
 clkl                         output     buffered clock for the logic                            CMOS
-===========================  =========  ======================================================  ====================
+===========================  =========  ======================================================  ===============================================
 
 The logic ``adc_digital`` has the ports below. Its comparator inputs connect
 to the pins of the same name, and its clock to ``clkl``.

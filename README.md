@@ -7,9 +7,9 @@ compensator logic. The signal path is current-mode from the pins to the last
 comparator: four 1.5-bit switched-current stages and a 2-bit flash. The
 sample-and-hold is a differential current memory, so the switch charge lands on
 both memory gates alike and cancels in the difference. Stage 1's gain mirror is
-trimmed at power-up by a 5-bit current DAC (±4 % in 0.25 % steps), found by an
-on-chip binary search over eight calibration currents. Supply is 1.71 to 1.89 V
-over -40 to 125 C.
+trimmed at power-up by a 5-bit current DAC (-3.8 to +3.6 % at tt in 31 steps),
+found by an on-chip binary search over eight calibration currents. Supply is
+1.71 to 1.89 V over -40 to 125 C.
 
 ## 1. Block diagram
 

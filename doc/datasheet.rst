@@ -252,7 +252,8 @@ rows of the specification, miss in that run.
   ±1 uA steps about that threshold.
 
 Of the converter benches only the staircase bench was run at a crossing,
-ff 125 C 1.71 V, on the circuit of commit e1f8d38. It returns 64 codes at
+ff 125 C 1.71 V, on the circuit of commit e1f8d38 with the kit's standard
+cells as plain SPICE. It returns 64 codes at
 0 LSB in 97 cycles, with every transition more than 48 uA from zero within
 0.5 uA of its place. The converter's search ends at trim 22 and the replay's
 at 19, so calibration_trim misses there by 3 steps (section 7).
@@ -266,10 +267,11 @@ clean-clone CI run of commit e1f8d38 two rows of the specification miss.
 calibration_trim reads 2 steps against 1 at ss -40 C 1.71 V, and residue_jump
 has no bench in the sign-off; ``make residue_jump`` runs it outside CI and
 reads over 1 % in some draws. Every other row is met in that run. The
-staircase bench calibrates in its own run, as the chip does at power-up, and
-at ff 125 C 1.89 V it returns 64 codes with the transitions from ±58 to
-±62 uA 1.0 uA inside their places, at the edge of the row (design failure
-40). No release can be cut while any row stands here.
+staircase bench calibrates in its own run, as the chip does at power-up.
+With the kit's standard cells simulated as extracted from the kit's layouts
+(``signoff sim`` at commit 9545fbb) it returns 63 codes at ff 125 C 1.89 V,
+so staircase_codes fails there (design failure 40). No release can be cut
+while any row stands here.
 
 .. list-table::
    :header-rows: 1
@@ -295,6 +297,14 @@ at ff 125 C 1.89 V it returns 64 codes with the transitions from ±58 to
        gains and the flash's outer offsets set the error, about 1.4 % σ, and
        the copy gains cannot be mended by area within the S/H loop's settling
        (rawcurrent-adc mismatch, sections 1 to 3; design review, R12).
+   * - staircase_codes
+     - Missed at ff 125 C 1.89 V with the kit's standard cells extracted
+       from their layouts (``signoff sim`` at commit 9545fbb): 63 codes
+       against 64, +59 uA reads 62 and code 61 is never returned, with a
+       worst error of 1 LSB. The transitions from 58 to 62 uA lie 1.0 uA low
+       and from -62 to -58 uA 1.0 uA high; the search ends at trim 21
+       against the replay's 20. The held S/H copy gain at ff, 1.0072, sets
+       the error (design failure 40).
    * - calibration_trim
      - Missed at ss -40 C 1.71 V in the staircase bench's own run (CI run of
        commit e1f8d38) as in the sign-off runs of commits 277cdfc and 90cd3ee:

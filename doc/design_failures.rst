@@ -666,6 +666,13 @@ settles each setting with no clock, so it does not see what
 the clocked S/H and the vcn line (still -0.12 % at ff) add to the forced
 conversions.
 
+With the kit's standard cells simulated as extracted from the kit's layouts,
+with their junction areas and wiring, instead of as their plain SPICE, the
+staircase bench (``signoff sim`` at commit 9545fbb) returns 63 codes at ff
+125 C 1.89 V: +59 uA reads 62 and code 61 never appears. The transitions
+from 58 to 62 uA still lie 1.0 uA low in 0.5 uA steps, and the search ends
+at trim 21 against the replay's 20. The row had held only by about 0.1 uA.
+
 ``make residue_jump`` on the same circuit read 0.92, 0.68 and 0.21 % at tt
 seeds 1 to 3, 0.21, 1.33 and 0.81 % at ss and 0.09, 0.83 and 0.85 % at ff,
 against 2.14, 1.08 and none, 0.999, 0.60 and 0.65, and 2.04, 1.25 and

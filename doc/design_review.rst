@@ -445,9 +445,11 @@ stay in ``signoff/pending`` with their figures.
        tt and ss. Sign-off run: every forced point reads one of two neighbouring back-end codes, the converter's sums lie within 2 of 128 at every bit, and the replay's sum stays at 128 over trims 11 to 18 at tt, 18 to 23 at ss and 15 to 20 at ff (start-up calibration note, section 5). That band is 6 to 8 trims wide because a d1 = 0 and a d1 = +1 point cross their transitions at the same trim; at ff the search ended at the top of it and the staircase lost code 62. Open as to the band.
    * - R18
      - Staircase calibrating in its own run: 63 codes at ff (0227c61), top
-       transitions 0.75 to 1.0 uA low.
+       transitions 0.75 to 1.0 uA low; 63 codes again with the kit cells
+       extracted (9545fbb).
      - high
      - Cause: copy cascode drains on the next stage's input (held gain
        1.0072 at ff). vcn at 160 uA and upper copy cascodes each mended it
        but missed calibration_trim; both left out (design failure 40).
-     - Staircase transitions: 64 codes at ff, outer ones 1.0 uA in.
+     - Staircase transitions: 63 codes at ff with the kit cells extracted,
+       outer ones 1.0 uA in.

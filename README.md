@@ -65,8 +65,10 @@ calibrates in its own run from the supply ramp, as the chip does at power-up,
 and then places the transitions near both ends of the range in 0.5 uA steps.
 Those more than 48 uA from zero lie within 0.5 uA of their places at tt and
 ss. At ff 125 C 1.89 V the transitions from 58 to 62 uA lie 1.0 uA low and
-those from -62 to -58 uA 1.0 uA high, so the staircase row holds there at its
-edge (design failure 40). At the crossing ff 125 C
+those from -62 to -58 uA 1.0 uA high. With the kit's standard cells simulated
+as extracted from their layouts (`signoff sim` at commit 9545fbb) +59 uA
+reads 62 there, so the staircase returns 63 codes and the staircase row fails
+at ff (design failure 40). At the crossing ff 125 C
 1.71 V (`signoff sim signoff/adc.toml staircase --corner ff_125C_1v89 --at
 vdd=1.71` at commit a828155, whose circuit and staircase bench are those of
 e1f8d38) the staircase returns 64 codes at 0 LSB, every transition more than
@@ -76,7 +78,7 @@ trim 22 against 19 from the replay (3 steps, calibration_trim missed there).
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 0 | ≤ 1 LSB | transistors (extracted sh_core) |
-| staircase_codes | distinct codes of the staircase | 64 | 64 | 64 (transitions from ±58 to ±62 uA 1.0 uA inside their places) | ≥ 64 | same |
+| staircase_codes | distinct codes of the staircase | 64 | 64 | 63 with the kit cells extracted (`signoff sim` at 9545fbb; missed, pending); 64 with their plain SPICE | ≥ 64 | same |
 | ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.1391, 1.0813, none | 0.9992, 0.5955, 0.6453 | 2.0353, 1.2487, 0.6805 | ≤ 1 % (missed, pending) | transistors, mismatch (`make residue_jump` at e1f8d38) |

@@ -19,7 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from rawcurrent.calibration import dead_band, forced_codes, sums_over_trims  # noqa: E402
+from rawcurrent.calibration import dead_band, sums_over_trims  # noqa: E402
 from rawcurrent.conversion import (CODES, FULL_SCALE_UA, LSB_UA, code_centre, distinct_codes,  # noqa: E402
                                    read_record, staircase_record, worst_code_error)
 from rawcurrent.converter_run import (PERIOD, TSTART, corner_files, cpu_seconds, environment,  # noqa: E402
@@ -119,13 +119,17 @@ def block_runs(folder, corner, with_model):
 
 
 def print_replay(prediction):
-    code, residue = prediction.backend.code, prediction.table.residue
-    replayed = [forced_codes(code, residue, trial).reshape(-1) for trial in prediction.trials]
     print_sums(prediction.sums, "replay_")
-    print_forced(prediction.trials, replayed, "replay")
+    print_forced(prediction.trials, prediction.forced, "replay")
+
+    # every trim's sum from the back end's measured transitions, for the band around the search's end
+    code, residue = prediction.backend.code, prediction.table.residue
     sums = sums_over_trims(code, residue)
     band = dead_band(sums)
-    print("replay sums, trim 0 to 31: " + " ".join(str(total) for total in sums), file=sys.stderr)
+    print("replay sums from the back-end transitions, trim 0 to 31: " + " ".join(str(total) for total in sums),
+          file=sys.stderr)
+    shift = residue - prediction.table.settled
+    print(f"replay hold shift, clocked less settled: {shift.min():.4f} to {shift.max():.4f} uA", file=sys.stderr)
     print(f"replay_dead_band_low = {band.low}")
     print(f"replay_dead_band_high = {band.high}")
 

@@ -248,6 +248,133 @@ def test_schedule_reads_every_trim_of_every_point_once():
 
 
 # ----------------------------------------------------------------------------
+# Clocked residue table
+# ----------------------------------------------------------------------------
+
+def search_paths():
+    """Every trial sequence of the five-bit search, one per pattern of kept and cleared bits."""
+    for pattern in range(32):
+        trim, trials = 0, []
+        for bit in reversed(range(5)):
+            trial = trim | (1 << bit)
+            trials.append(trial)
+            trim = trial if (pattern >> bit) & 1 else trial & ~(1 << bit)
+        yield trials
+
+
+def test_predecessor_is_the_trial_before_in_every_search():
+    for trials in search_paths():
+        assert prediction.predecessor(trials[0]) == 16
+        for before, trial in zip(trials, trials[1:]):
+            assert prediction.predecessor(trial) == before
+
+
+@pytest.mark.parametrize("trim", [-1, 32])
+def test_predecessor_refuses_a_trim_outside_the_range(trim):
+    with pytest.raises(MeasurementError):
+        prediction.predecessor(trim)
+
+
+def test_clocked_schedule_leads_each_trim_with_its_predecessor():
+    schedule = prediction.clocked_schedule()
+    per_trim = prediction.CLOCKED_LEAD + 16
+    assert len(schedule) == per_trim * len(prediction.CLOCKED_TRIMS)
+    for index, trim in enumerate(prediction.CLOCKED_TRIMS):
+        block = schedule[index * per_trim:(index + 1) * per_trim]
+        assert [held for _, held, read in block if not read] == [prediction.predecessor(trim)] * prediction.CLOCKED_LEAD
+        read = [(row["k0"] + 2 * row["k1"] + 4 * row["k2"], row["fhi"], held) for row, held, flag in block if flag]
+        assert read == [(k, digit, trim) for k in range(8) for digit in range(2)]
+
+
+def write_clocked_record(path, values, fall_after=50.8e-9, skip=None):
+    """ph2 falls fall_after each read period's start; the residue holds values[i] before it."""
+    periods = prediction.CLOCK_START + prediction.PERIOD * np.arange(len(values))
+    rows = []
+    for number, (start, value) in enumerate(zip(periods, values)):
+        fall = start + fall_after
+        high = 0.0 if number == skip else VDD
+        rows += [(start + 30e-9, high, value), (fall - 0.1e-9, high, value), (fall + 0.1e-9, 0.0, value + 5.0)]
+    path.write_text("time v(ph2) residue_ua\n" + "\n".join(f"{t:.6e} {p:.4f} {v:.9e}" for t, p, v in rows) + "\n")
+    return periods
+
+
+def test_clocked_table_is_read_before_each_fall_in_trim_then_point_order(tmp_path):
+    count = 16 * len(prediction.CLOCKED_TRIMS)
+    values = np.arange(count, dtype=float) - 7.5
+    periods = write_clocked_record(tmp_path / "clocked.data", values)
+    table = prediction.parse_clocked_table(tmp_path / "clocked.data", periods, VDD)
+    assert table.shape == (8, 2, len(prediction.CLOCKED_TRIMS))
+    assert table[3, 1, 2] == pytest.approx(values[2 * 16 + 2 * 3 + 1])
+    assert table[0, 0, 1] == pytest.approx(values[16])
+
+
+def test_clocked_table_refuses_a_missing_fall_or_record(tmp_path):
+    values = np.zeros(16 * len(prediction.CLOCKED_TRIMS))
+    periods = write_clocked_record(tmp_path / "clocked.data", values, skip=5)
+    with pytest.raises(MeasurementError):
+        prediction.parse_clocked_table(tmp_path / "clocked.data", periods, VDD)
+    with pytest.raises(MeasurementError):
+        prediction.parse_clocked_table(tmp_path / "absent.data", periods, VDD)
+    periods = write_clocked_record(tmp_path / "short.data", values[:20])
+    with pytest.raises(MeasurementError):
+        prediction.parse_clocked_table(tmp_path / "short.data", periods, VDD)
+
+
+def test_search_levels_follow_the_converter_order_after_the_lead():
+    residue = np.arange(8 * 2 * 32, dtype=float).reshape(8, 2, 32)
+    first = prediction.search_levels(residue, 16)
+    assert first[:3] == [residue[0, 0, 16]] * 3
+    later = prediction.search_levels(residue, 20)
+    assert later[:3] == [residue[0, 0, 24], residue[0, 1, 24], residue[1, 0, 24]]
+    assert later[3:] == [residue[k, digit, 20] for k in range(8) for digit in range(2)]
+
+
+def test_bit_sum_takes_d1_zero_less_d1_plus_one():
+    codes = [24, 8] * 8
+    assert prediction.bit_sum(codes) == 128
+    codes[1] = 7
+    assert prediction.bit_sum(codes) == 129
+    codes[0] = 23
+    assert prediction.bit_sum(codes) == 128
+    with pytest.raises(MeasurementError):
+        prediction.bit_sum(codes[:15])
+
+
+def test_replay_search_runs_each_bit_on_its_own_levels(monkeypatch):
+    table = standin_table(0.013)
+    names = []
+
+    def backend(run, name, levels):
+        names.append((name, len(levels)))
+        return standin_backend(run, name, levels)
+
+    monkeypatch.setattr(prediction, "simulate_backend", backend)
+    found, forced, seconds = prediction.replay_search(None, table.residue)
+    assert names == [(f"search_bit{bit}", 19) for bit in range(4, -1, -1)]
+    assert found == predict_trim(lambda x2: ideal_code(0.995 * x2), table.residue)
+    assert len(forced) == 5 and seconds == 5.0
+
+
+def test_held_residue_moves_the_settled_table_by_the_interpolated_shift():
+    settled = np.zeros((8, 2, 32))
+    settled[:, 1, :] = -32.0
+    clocked = settled[:, :, list(prediction.CLOCKED_TRIMS)].copy()
+    clocked[:, 0, :] += [0.02, 0.04, 0.10]
+    clocked[:, 1, :] -= [0.02, 0.04, 0.10]
+    moved = prediction.held_residue(settled, clocked)
+    assert moved[2, 0, 0] == pytest.approx(0.02)
+    assert moved[2, 0, 8] == pytest.approx(0.03)
+    assert moved[2, 0, 31] == pytest.approx(0.10)
+    assert moved[5, 1, 8] == pytest.approx(-32.03)
+    # a period read off by one lands on the other digit, 32 uA away
+    clocked[4, 1, 1] += 32.0
+    with pytest.raises(MeasurementError):
+        prediction.held_residue(settled, clocked)
+    with pytest.raises(MeasurementError):
+        prediction.held_residue(settled, clocked[:, :, :2])
+
+
+# ----------------------------------------------------------------------------
 # Runs and inputs
 # ----------------------------------------------------------------------------
 
@@ -325,19 +452,22 @@ def standin_backend(run, name, levels):
 @pytest.mark.parametrize("gain_error", [-0.02, 0.0, 0.015])
 def test_prediction_matches_the_replay_on_ideal_blocks(tmp_path, monkeypatch, gain_error):
     table = standin_table(gain_error)
-    monkeypatch.setattr(prediction, "simulate_residue_table", lambda run: (table, 2.0))
+    monkeypatch.setattr(prediction, "residue_tables", lambda run: (table, 2.0))
     monkeypatch.setattr(prediction, "simulate_backend", standin_backend)
     result = prediction.predict(*corner_files(tmp_path))
 
-    # transitions are found to 0.06 uA, so a point that close may count once more or less
-    expected = predict_trim(ideal_code, table.residue)
+    # the search is replayed on the stand-in back end's own codes
+    expected = predict_trim(lambda x2: ideal_code(0.995 * x2), table.residue)
     assert result.trim == expected.trim
-    assert np.max(np.abs(np.subtract(result.sums, expected.sums))) <= 1
+    assert result.trials == expected.trials
+    assert result.sums == expected.sums
+    assert [prediction.bit_sum(codes) for codes in result.forced] == list(expected.sums)
     # each end transition is found to half a fine step, 0.05 uA
     assert result.backend.span == pytest.approx(128.0, abs=0.15)
-    assert result.cpu_seconds == 2.0 + len(prediction.PASSES)
+    assert result.cpu_seconds == 2.0 + len(prediction.PASSES) + 5
+    # the search ends within one count of 128 (0.78 %) and one trim step (0.25 %)
     half = result.backend.span / 2
-    assert jump_error_pct([table.jump_high(result.trim), table.jump_low(result.trim)], half) < 1.0
+    assert jump_error_pct([table.jump_high(result.trim), table.jump_low(result.trim)], half) < 1.05
 
 
 def test_prediction_fails_when_the_back_end_misses_its_end_codes(tmp_path, monkeypatch):
@@ -345,7 +475,7 @@ def test_prediction_fails_when_the_back_end_misses_its_end_codes(tmp_path, monke
         currents = np.asarray(levels, dtype=float)
         return currents, np.array([ideal_code(x + 20.0) for x in currents]), 1.0
 
-    monkeypatch.setattr(prediction, "simulate_residue_table", lambda run: (standin_table(0.0), 2.0))
+    monkeypatch.setattr(prediction, "residue_tables", lambda run: (standin_table(0.0), 2.0))
     monkeypatch.setattr(prediction, "simulate_backend", offset_backend)
     with pytest.raises(MeasurementError):
         prediction.predict(*corner_files(tmp_path))
@@ -362,7 +492,7 @@ def test_prediction_without_ends_gives_the_same_trim_on_fewer_levels(tmp_path, m
             return standin_backend(run, name, levels)
         return simulate
 
-    monkeypatch.setattr(prediction, "simulate_residue_table", lambda run: (table, 2.0))
+    monkeypatch.setattr(prediction, "residue_tables", lambda run: (table, 2.0))
     results = {}
     for ends in (True, False):
         monkeypatch.setattr(prediction, "simulate_backend", counting_backend(ends))

@@ -10,8 +10,8 @@ from string import Template
 
 import numpy as np
 
-from rawcurrent.calibration import (BACKEND_CODES, CAL_STEPS, FORCED_DIGITS, TRIM_CODES, TrimPrediction,
-                                    checked_residue, predict_trim)
+from rawcurrent.calibration import (BACKEND_CODES, CAL_STEPS, FORCED_DIGITS, SUM_TARGET, TRIM_BITS, TRIM_CODES,
+                                    TrimPrediction, checked_residue)
 from rawcurrent.converter_run import PERIOD, cpu_seconds, run_ngspice
 from rawcurrent.linearity import MeasurementError, read_table, sample
 
@@ -71,6 +71,21 @@ TABLE_DRIFT     = 0.005
 # digital settings change 1 ns after the clock edge, as the logic's do
 CONTROL_DELAY   = 1e-9
 CONTROL_EDGE    = 0.1e-9
+
+# The clocked runs take each of these trims as the search does: the last
+# three conversions at the trim held before it, then the sixteen forced
+# conversions. A clocked period costs about 200 settled dwells, so the hold's
+# shift is taken at three trims and interpolated between them.
+CLOCKED_TRIMS   = (0, 16, 31)
+CLOCKED_LEAD    = 3
+CLOCKED_STEP    = "0.5n"
+# Before the first trial the logic holds the first forced conversion through
+# reset; before every other trial it has run three conversions past the sum.
+FIRST_TRIAL     = TRIM_CODES // 2
+FIRST_LEAD      = (0, 0, 0)
+LATER_LEAD      = (0, 1, 2)
+# A sample read one period off lies 30 uA or more from the settled value
+CLOCKED_LIMIT   = 1.0
 
 # rows of the jump block of the residue table
 JUMP_POINTS     = 4
@@ -141,6 +156,7 @@ def pwl(points):
 class ResidueTable:
     residue: np.ndarray
     jumps: np.ndarray
+    settled: np.ndarray = None
 
     def jump_high(self, trim):
         """Residue at +16 uA with d1 = 0 minus with d1 = +1."""
@@ -221,6 +237,119 @@ def simulate_residue_table(run: Setup):
     seconds = run_deck(run, "residue_table", text)
     ends = starts[[read for _, _, read in schedule]] + TABLE_DWELL
     return parse_residue_table(run.folder / "residue_table.data", ends), seconds
+
+
+# ----------------------------------------------------------------------------
+# Clocked residue table
+# ----------------------------------------------------------------------------
+
+def predecessor(trim):
+    """Trim that the search holds just before it tries trim.
+
+    A trial sets the bit below the one just decided, so the trim before it
+    differs by its lowest set bit, up where the bit above was cleared and down
+    where it was kept. The first trial, 16, follows reset at 16, and trim 0,
+    never tried, follows 1.
+    """
+    if not 0 <= trim < TRIM_CODES:
+        raise MeasurementError(f"trim {trim} lies outside 0..{TRIM_CODES - 1}")
+    if trim in (0, TRIM_CODES // 2):
+        return 1 if trim == 0 else trim
+    lowest = trim & -trim
+    return trim - lowest if trim & (lowest << 1) else trim + lowest
+
+
+def forced_point(point):
+    """Settings of calibration point point = 2 k + forced digit."""
+    return dict(cal_en=1, k0=(point >> 1) & 1, k1=(point >> 2) & 1, k2=(point >> 3) & 1, fen=1,
+                fhi=point & 1, a=0, b=1, level=0.0)
+
+
+def lead_points(trim):
+    """Calibration points of the conversions just before the search tries trim."""
+    return FIRST_LEAD if trim == FIRST_TRIAL else LATER_LEAD
+
+
+def clocked_schedule():
+    """Settings, trim and read flag of every clock period, trim outer, in the search's order within a trim."""
+    schedule = []
+    for trim in CLOCKED_TRIMS:
+        schedule += [(forced_point(point), predecessor(trim), False) for point in lead_points(trim)]
+        schedule += [(forced_point(point), trim, True) for point in range(CAL_STEPS * FORCED_DIGITS)]
+    return schedule
+
+
+def parse_clocked_table(path, periods, vdd):
+    """Residue [k, forced digit, clocked trim] that stage 2 holds at the end of each read period.
+
+    periods are the start times of the read periods' clock edges. Stage 2
+    samples when ph2 falls near the end of the period, and the current is read
+    SAMPLE_LEAD before that, as the back end's record is.
+    """
+    record = read_table(path, ["time", "v(ph2)", "residue_ua"])
+    periods = np.asarray(periods, dtype=float)
+    expected = CAL_STEPS * FORCED_DIGITS * len(CLOCKED_TRIMS)
+    if periods.size != expected:
+        raise MeasurementError(f"{periods.size} clocked reads, expected {expected}")
+    falls = crossings(record["time"], record["v(ph2)"], vdd / 2, False)
+    reads = []
+    for start in periods:
+        held = falls[(falls > start + 0.75 * PERIOD) & (falls < start + 1.25 * PERIOD)]
+        if held.size != 1:
+            raise MeasurementError(f"{path}: {held.size} ph2 falls at the end of the period from {start * 1e9:.1f} ns")
+        reads.append(held[0] - SAMPLE_LEAD)
+    values = sample(record["time"], record["residue_ua"], np.array(reads))
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{path}: a clocked residue is not a number")
+    grid = values.reshape(len(CLOCKED_TRIMS), CAL_STEPS, FORCED_DIGITS)
+    return np.transpose(grid, (1, 2, 0))
+
+
+def simulate_clocked_table(run: Setup):
+    """Clocked residue [k, forced digit, clocked trim] and the run's analysis time."""
+    schedule = clocked_schedule()
+    edges = CLOCK_START + PERIOD * np.arange(len(schedule))
+    starts = edges + CONTROL_DELAY
+    lines = setting_lines([row for row, _, _ in schedule], starts, run.vdd)
+    for bit in range(5):
+        lines[f"t{bit}"] = step_pwl([(trim >> bit) & 1 for _, trim, _ in schedule], starts, run.vdd)
+    lines.pop("level")
+    stop = edges[-1] + PERIOD + 0.5 * PERIOD
+    text = render("residue_clocked.sp", header=run.header, netlist=run.netlist, root=ROOT,
+                  clock_start=f"{CLOCK_START * 1e9:g}n", step=CLOCKED_STEP, stop=f"{stop * 1e9:.4f}n", **lines)
+    seconds = run_deck(run, "residue_clocked", text)
+    periods = edges[[read for _, _, read in schedule]]
+    return parse_clocked_table(run.folder / "residue_clocked.data", periods, run.vdd), seconds
+
+
+def held_residue(settled, clocked):
+    """Settled table [k, forced digit, trim] moved by the hold's shift, interpolated over trim.
+
+    clocked holds the residue at CLOCKED_TRIMS. The shift is the clocked less
+    the settled value at those trims, linear in trim between them.
+    """
+    settled = checked_residue(settled)
+    clocked = np.asarray(clocked, dtype=float)
+    if clocked.shape != (CAL_STEPS, FORCED_DIGITS, len(CLOCKED_TRIMS)) or not np.all(np.isfinite(clocked)):
+        raise MeasurementError(f"the clocked table has shape {clocked.shape} or a value that is not a number")
+    shift = clocked - settled[:, :, list(CLOCKED_TRIMS)]
+    worst = float(np.max(np.abs(shift)))
+    if worst > CLOCKED_LIMIT:
+        raise MeasurementError(f"the clocked table departs from the settled one by {worst:.3f} uA")
+    trims = np.arange(TRIM_CODES)
+    moved = np.empty_like(settled)
+    for k in range(CAL_STEPS):
+        for digit in range(FORCED_DIGITS):
+            moved[k, digit] = settled[k, digit] + np.interp(trims, CLOCKED_TRIMS, shift[k, digit])
+    return checked_residue(moved)
+
+
+def residue_tables(run: Setup):
+    """Residue of the forced points as stage 2 holds it, with the settled table's jumps and residues beside it."""
+    settled, settled_seconds = simulate_residue_table(run)
+    clocked, clocked_seconds = simulate_clocked_table(run)
+    residue = held_residue(settled.residue, clocked)
+    return ResidueTable(residue, settled.jumps, settled.residue), settled_seconds + clocked_seconds
 
 
 # ----------------------------------------------------------------------------
@@ -506,6 +635,51 @@ def measure_backend(run: Setup, residue, ends=True):
 
 
 # ----------------------------------------------------------------------------
+# Search replayed on the back end
+# ----------------------------------------------------------------------------
+
+def search_levels(residue, trial):
+    """Back-end levels of one bit, in the converter's order: its lead at the trim before, then the 16 forced points."""
+    table = checked_residue(residue)
+    before = predecessor(trial)
+    lead = [table[point >> 1, point & 1, before] for point in lead_points(trial)]
+    return lead + [table[point >> 1, point & 1, trial] for point in range(CAL_STEPS * FORCED_DIGITS)]
+
+
+def bit_sum(codes):
+    """Sum over k of the d1 = 0 code less the d1 = +1 code, from the 16 codes of one bit in conversion order."""
+    codes = np.asarray(codes, dtype=int)
+    if codes.shape != (CAL_STEPS * FORCED_DIGITS,):
+        raise MeasurementError(f"{codes.size} forced codes for a bit, expected {CAL_STEPS * FORCED_DIGITS}")
+    return int(codes[0::2].sum() - codes[1::2].sum())
+
+
+def replay_search(run: Setup, residue):
+    """Trim search replayed bit by bit, each bit's forced residues run through the back end in order.
+
+    The back end's transitions move by up to about 0.1 uA with the levels
+    simulated before them, so each bit is a run of its own that presents the
+    forced residues in the order and after the lead that the converter gives
+    them. Returns the prediction, each bit's 16 codes and the analysis time.
+    """
+    trim, trials, sums, forced, seconds = 0, [], [], [], 0.0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = trim | (1 << bit)
+        levels = search_levels(residue, trial)
+        _, codes, run_seconds = simulate_backend(run, f"search_bit{bit}", levels)
+        codes = np.asarray(codes[len(levels) - CAL_STEPS * FORCED_DIGITS:], dtype=int)
+        total = bit_sum(codes)
+        trials.append(trial)
+        sums.append(total)
+        forced.append(codes)
+        seconds += run_seconds
+
+        # A sum of exactly 128 keeps the bit, as in the logic
+        trim = trial & ~(1 << bit) if total > SUM_TARGET else trial
+    return TrimPrediction(trim=trim, trials=tuple(trials), sums=tuple(sums)), tuple(forced), seconds
+
+
+# ----------------------------------------------------------------------------
 # Predicted trim
 # ----------------------------------------------------------------------------
 
@@ -514,6 +688,7 @@ class Prediction:
     trim: int
     trials: tuple
     sums: tuple
+    forced: tuple
     table: ResidueTable
     backend: Backend
     cpu_seconds: float
@@ -524,14 +699,15 @@ def predict(folder, header, netlist, ends=True) -> Prediction:
 
     folder is the corner's run folder, and header and netlist are the files that
     signoff gives a command bench (models, seed, temperature, vdd; the cells).
-    Without ends the back end's end windows are not run, so its span is not
-    known; the trim is the same.
+    The back end's windows give its transitions, and its span with ends; the
+    trim comes from the search replayed on the back end.
     """
     run = setup(folder, header, netlist)
-    table, table_seconds = simulate_residue_table(run)
+    table, table_seconds = residue_tables(run)
     backend, backend_seconds = measure_backend(run, table.residue, ends)
-    replay: TrimPrediction = predict_trim(backend.code, table.residue)
-    return Prediction(replay.trim, replay.trials, replay.sums, table, backend, table_seconds + backend_seconds)
+    replay, forced, search_seconds = replay_search(run, table.residue)
+    return Prediction(replay.trim, replay.trials, replay.sums, forced, table, backend,
+                      table_seconds + backend_seconds + search_seconds)
 
 
 def predict_in_run(folder, ends=True) -> Prediction:

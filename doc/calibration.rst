@@ -13,10 +13,9 @@ The staircase bench runs the converter with the logic in the loop from the
 supply ramp through ``cal_done`` into its staircase, reads the 80 forced
 conversions back from the code register, and prints the cycle count, the
 five sums of back-end differences and each sum's distance from 128. Beside
-that run it replays the same search on block runs at the same corner (the
-stage-1 residue table and the back end near the forced points,
-rawcurrent.prediction) and prints the replay's sums, its dead band and the
-predicted trim. Until the staircase took the search into its own run, a
+that run it replays the same search on block runs at the same corner
+(rawcurrent.prediction, section 8) and prints the replay's sums and forced
+codes, the band of trims whose sums are 128, and the predicted trim. Until the staircase took the search into its own run, a
 separate calibration bench made these figures, and the sections below name
 it where its runs are quoted. The figures below are schematic.
 
@@ -268,7 +267,57 @@ budget (comparator offset 3 uA σ at a stage, 1 uA at the flash), and their
 analysis and repair are planned, not done. The rows stand in
 ``signoff/pending`` under the sweeps configuration.
 
-8. Not run
+8. Replay of the search
+=======================
+
+The prediction is made from block runs at the corner, in four steps.
+
+1. A settled table of the stage-1 residue into stage 2, over every trim and
+   calibration point, with no clock.
+2. Clocked runs of stage 1 into stage 2 at trims 0, 16 and 31. Each trim
+   follows the conversions that the search makes just before it (the first
+   forced conversion three times before trim 16, as through reset, and
+   otherwise the last three of the bit before, at the trim the search then
+   holds). The clocked residue, read 2 ns before ph2 falls, less the settled
+   one is interpolated over trim and added to the table.
+3. Back-end runs around the forced residues, in three passes, which place
+   its transitions to 0.11 uA and give the band of trims whose sums are 128.
+4. The search itself. For each bit the sixteen held residues of its trial
+   trim run through the back end in the converter's order, after the same
+   lead as in step 2, and the bit is kept or cleared on their sum as the
+   logic does.
+
+Step 4 is needed because the back end's transitions move with the levels
+before them. At ff 125 C 1.89 V the 7-to-8 transition reads -32.293 uA in
+the interleaved passes of step 3 and -32.385 uA with each level after a
++31 uA one. Step 2 is needed because the held residues lie 0.013 to 0.017 uA
+(tt) and 0.052 to 0.076 uA (ff) above the settled ones.
+
+The table gives the staircase benches of the clean-clone CI run of commit
+57cf3d5 (kit cells extracted) at tt, ss and ff. The row at ff 125 C 1.71 V
+takes the converter from ``signoff sim`` at commit f168fee, the same
+circuit, and the replay from that bench's block runs, with the clocked runs
+of step 2 made beside them (the first lead of trim 16 then taken from the
+bit before) and step 4 run with the code of commit 57cf3d5.
+
+===============  =========  ========================  =========  ========================
+Corner           Converter  Converter sums,           Replay     Replay sums,
+                 trim       bit 4 to bit 0            trim       bit 4 to bit 0
+===============  =========  ========================  =========  ========================
+tt               18         128, 130, 130, 128, 130   18         128, 130, 129, 128, 129
+ss               22         127, 129, 128, 128, 129   24         127, 128, 130, 129, 129
+ff               22         127, 129, 127, 128, 129   22         127, 129, 127, 128, 129
+ff 125 C 1.71 V  24         126, 128, 129, 129, 129   26         126, 128, 129, 128, 129
+===============  =========  ========================  =========  ========================
+
+At ff the replay reads every one of the 80 forced codes of the converter. At
+tt it reads two d1 = 0 points one code low (trims 20 and 19) and still ends
+at the converter's trim. The hold shift of step 2 reads 0.0133 to 0.0173 uA
+at tt, -0.0038 to 0.0010 uA at ss and 0.0518 to 0.0756 uA at ff. At ss the fourth d1 = 0 point of trim 24 (31.99 uA)
+and at ff 125 C 1.71 V the third of trim 26 (32.21 uA) read 23 in the replay
+and 24 in the converter, so the searches part and end 2 steps apart.
+
+9. Not run
 ==========
 
 The offset runs of section 6 were not repeated with the present currents,

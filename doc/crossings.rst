@@ -15,8 +15,11 @@ below, through ``signoff sim signoff/long/sweeps.toml`` with ``--corner`` and
 merged, design failure 32) and the other cells as schematics. The figures
 here come from that target at commit 0bf613e, with the segmented trim DAC,
 the calibration steps of design failure 29 and the redrawn core of design
-failure 28. The earlier table, from commit 209e26f on the schematic core, is
-kept in section 5 for comparison.
+failure 28. After the upper copy cascodes were added to the S/H output cell
+(design failure 40), sh_linearity and stage1_gain were run again at every
+point at commit 57cf3d5 (``signoff sim`` with the target's arguments), and
+their columns come from that run. The comparator and clock columns are those
+of commit 0bf613e. The earlier tables are kept in section 5 for comparison.
 
 - sh_linearity: stage-1 S/H with its bias, loaded by sh_out, the residue cell
   with its trim DAC at code 16 and both comparators;
@@ -43,12 +46,12 @@ Point                  S/H dev   S/H      Residue  Full    Comp.    Comp.  Comp.
                        (uA)      gain     gain     scale   offset   delay  misses  (uA)   gap
                                                    (%)     (uA)     (ns)                  (ns)
 =====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
-ss -40 C 1.71 V        0.0599    0.99874  1.9901   0.233   1.945    1.049  3       45.3   1.551
-ff 125 C 1.71 V        0.0602    1.0035   1.9835   0.172   0.555    0.489  0       48.3   1.113
-ss 125 C 1.71 V        0.0674    1.0003   1.9968   0.241   0.445    0.684  0       46.3   1.530
-ff -40 C 1.71 V        0.0597    1.0004   2.0076   -0.064  0.945    0.518  0       46.4   1.113
-ss -40 C, RC low       0.0606    0.99981  1.9899   0.318   1.945    1.049  3       45.3   1.551
-ff 125 C 1.89 V,       0.0975    1.0024   1.9934   -0.267  0.555    0.403  0       49.7   1.001
+ss -40 C 1.71 V        0.0463    0.99868  1.9901   0.159   1.945    1.049  3       45.3   1.551
+ff 125 C 1.71 V        0.0595    0.99659  1.9837   -0.485  0.555    0.489  0       48.3   1.113
+ss 125 C 1.71 V        0.0861    0.99831  1.9968   0.008   0.445    0.684  0       46.3   1.530
+ff -40 C 1.71 V        0.0392    0.99786  2.0075   -0.280  0.945    0.518  0       46.4   1.113
+ss -40 C, RC low       0.0471    0.99890  1.9899   0.182   1.945    1.049  3       45.3   1.551
+ff 125 C 1.89 V,       0.1149    0.99737  1.9936   -0.591  0.555    0.403  0       49.7   1.001
 RC high
 =====================  ========  =======  =======  ======  =======  =====  ======  =====  =====
 
@@ -59,20 +62,21 @@ target); flash comparator offset 2 uA (design target).
 3. What the table shows
 =======================
 
-- The S/H row holds everywhere with a margin of five or more.
-- Full scale misses its 0.3 % budget at ss -40 C with the passives low
-  (0.318 %) and holds at the other five points (-0.267 % with fast
-  transistors and high resistors and capacitors). On the schematic core with
-  the earlier trim DAC the same point read 0.247 %. Full scale is what the
-  stage-1 DAC jump and S/H gain give at trim 16; the start-up calibration
-  trims stage 1's gain against the back end, not the jump referred to the
-  input, so this is a budget miss, not a row of the specification. Not
-  mended yet.
+- The S/H row holds everywhere with a margin of four or more.
+- Full scale misses its 0.3 % budget at ff 125 C 1.71 V (-0.485 %) and at
+  ff 125 C 1.89 V with the passives high (-0.591 %), and holds at the other
+  four points (0.182 % at ss -40 C with the passives low, 0.318 % before the
+  upper copy cascodes). The upper cascodes take the S/H gain at ff 125 C
+  1.71 V from 1.0035 to 0.99659, and the jump referred to the input grows
+  with it. Full scale is what the stage-1 DAC jump and S/H gain give at trim
+  16; the start-up calibration trims stage 1's gain against the back end, not
+  the jump referred to the input, so this is a budget miss, not a row of the
+  specification. Not mended.
 - The residue gain of stages 2 to 4 misses its 0.5 % target at ff 125 C
-  1.71 V (-0.83 %), and ss -40 C 1.71 V reads -0.50 % (-0.51 % with the
-  passives low), at the edge of it; ff -40 C 1.71 V reads +0.38 %, inside it
-  (+0.69 % in the earlier table). This is review item R8 and is open; stage 1
-  is trimmed and does not carry it.
+  1.71 V (-0.82 %), and ss -40 C 1.71 V reads -0.50 % (-0.51 % with the
+  passives low), at the edge of it; ff -40 C 1.71 V reads +0.38 %, inside it.
+  This is review item R8 and is open; stage 1 is trimmed and does not carry
+  it.
 - The comparator at ss -40 C 1.71 V has an offset of 1.945 uA at its +32 uA
   threshold, under the flash's 2 uA target by 0.055 uA, and so does not
   follow the bench's +/-1 uA steps about that threshold (the three misses).
@@ -85,12 +89,31 @@ target); flash comparator offset 2 uA (design target).
 ==========
 
 The diode step and comparator supply benches were run at their own points
-(pipeline operating data, sections 5 and 6), not at the RC points. Of the
-converter benches only the staircase bench was run at a crossing, ff 125 C
-1.71 V (rawcurrent-adc datasheet, section 6); the others were not.
+(pipeline operating data, sections 5 and 6), not at the RC points. The
+comparator and clock generator benches were not run again with the kit's
+standard cells extracted. Of the converter benches only the staircase bench
+was run at a crossing, ff 125 C 1.71 V (rawcurrent-adc datasheet, section 6);
+the others were not.
 
-5. Earlier table
-================
+5. Earlier tables
+=================
+
+The S/H, residue and full-scale columns from ``make crossings`` at commit
+0bf613e, before the upper copy cascodes:
+
+=====================  ========  =======  =======  ======
+Point                  S/H dev   S/H      Residue  Full
+                       (uA)      gain     gain     scale
+                                                   (%)
+=====================  ========  =======  =======  ======
+ss -40 C 1.71 V        0.0599    0.99874  1.9901   0.233
+ff 125 C 1.71 V        0.0602    1.0035   1.9835   0.172
+ss 125 C 1.71 V        0.0674    1.0003   1.9968   0.241
+ff -40 C 1.71 V        0.0597    1.0004   2.0076   -0.064
+ss -40 C, RC low       0.0606    0.99981  1.9899   0.318
+ff 125 C 1.89 V,       0.0975    1.0024   1.9934   -0.267
+RC high
+=====================  ========  =======  =======  ======
 
 From ``make crossings`` at commit 209e26f, on the schematic core, after the
 DAC and mirror repairs of design failures 22 and 23 and before the segmented

@@ -673,9 +673,42 @@ staircase bench (``signoff sim`` at commit 9545fbb) returns 63 codes at ff
 from 58 to 62 uA still lie 1.0 uA low in 0.5 uA steps, and the search ends
 at trim 21 against the replay's 20. The row had held only by about 0.1 uA.
 
-``make residue_jump`` on the same circuit read 0.92, 0.68 and 0.21 % at tt
+``make residue_jump`` on the circuit of the second attempt read 0.92, 0.68 and 0.21 % at tt
 seeds 1 to 3, 0.21, 1.33 and 0.81 % at ss and 0.09, 0.83 and 0.85 % at ff,
 against 2.14, 1.08 and none, 0.999, 0.60 and 0.65, and 2.04, 1.25 and
-0.68 % on the sign-off circuit. A further attempt has to keep these upper
-cascodes and make the replay follow the clocked converter, or move the
-calibration off its flat sums.
+0.68 % on the sign-off circuit, with the replay of that time.
+
+Third attempt (commits d23c446 and 57cf3d5): the same upper cascodes, and a
+replay that follows the clocked converter. Two terms had parted the replay
+from the converter, and the block runs of neither saw them.
+
+- The residue table settles each setting with no clock. Stage 1 clocked into
+  stage 2, read 2 ns before ph2 falls, holds the forced residues 0.013 to
+  0.017 uA higher at tt and 0.052 to 0.076 uA higher at ff. The replay now
+  takes that shift from clocked runs at trims 0, 16 and 31, each after the
+  three conversions that the search makes before it, and interpolates it
+  over trim.
+- The back end's transitions move with the levels before them. At ff the
+  7-to-8 transition read -32.293 uA in the interleaved window passes and
+  -32.385 uA with each level after a +31 uA one. The replay now runs each
+  bit's sixteen held residues through the back end in the converter's order,
+  after the same lead, and decides each bit as the logic does.
+
+In the clean-clone CI run of commit 57cf3d5, with the kit cells extracted,
+the staircase returns 64 codes at 0 LSB at tt, ss and ff in 97 cycles, every
+transition more than 48 uA from zero lies on its place at ff and within
+0.5 uA at tt and ss (0.5 uA steps), and the searches end at 18, 22 and 22
+against 18, 24 and 22 from the replay. At ff the replay reads all 80 forced
+codes of the converter, so calibration_trim holds at tt and ff (0 steps). At
+ss one d1 = 0 point of trim 24 reads one code lower in the replay than in the
+converter, and the search ends 2 steps apart, as it did before (21 against
+23). At ff 125 C 1.71 V (``signoff sim`` at commit f168fee, same circuit)
+the staircase returns 64 codes with every outer transition on its place, the
+converter ends at 24 and the replay, on that bench's block runs, at 26 (3
+steps before). The sine reads 37.662 dB with a full-scale error of 0.70 %
+(0.80 % before). At the crossings the S/H gain at ff 125 C 1.71 V goes from
+1.0035 to 0.99659, so the full-scale error from the stage-1 jump at trim 16
+reads -0.485 % there and -0.591 % at ff 125 C 1.89 V with the passives high
+(0.172 and -0.267 % before), over its 0.3 % budget (corner crossings,
+section 3). ``make residue_jump`` has not been run on this circuit and
+replay. The staircase row is mended; calibration_trim stays open at ss.

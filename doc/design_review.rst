@@ -449,7 +449,7 @@ stay in ``signoff/pending`` with their figures.
        extracted (9545fbb).
      - high
      - Cause: copy cascode drains on the next stage's input (held gain
-       1.0072 at ff). vcn at 160 uA and upper copy cascodes each mended it
-       but missed calibration_trim; both left out (design failure 40).
-     - Staircase transitions: 63 codes at ff with the kit cells extracted,
-       outer ones 1.0 uA in.
+       1.0072 at ff). Upper copy cascodes hold them at the pin voltage; the
+       replay follows the clocked converter (design failure 40).
+     - Staircase transitions: 64 codes at every corner and at ff 125 C
+       1.71 V, outer ones on place at ff (f168fee).

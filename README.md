@@ -47,15 +47,15 @@ source and the run that made it. `doc/results_table.py` generates that table fro
 sign-off run folder, and `make plots` draws the datasheet's plots from it.
 The headline figures below are the same numbers. They come from `signoff run
 signoff/adc.toml` and `signoff run signoff/sh_core.toml` inside the
-clean-clone `.ci/run` of commit e1f8d38 (empty HOME, 8 cores, 5702 s, exit
+clean-clone `.ci/run` of commit 57cf3d5 (empty HOME, 8 cores, 5181 s, exit
 0: SIGNOFF OPEN on adc with calibration_trim and residue_jump under their
 pending rows, SIGNOFF PASS on sh_core). The residue_jump rows have no bench in
-the sign-off, for their run time, and their figures come from `make
-residue_jump` at commit e1f8d38, which reads the figures of the sign-off run
-of commit 90cd3ee on the same circuit. Every converter bench simulates the drawn stage-1 S/H core as
+the sign-off, for their run time, and `make residue_jump` has not been run on
+the present circuit. Every converter bench simulates the drawn stage-1 S/H core as
 extracted from its layout, with its parallel fingers merged into multiplied
-devices and its shorted dummies dropped (design failure 32), and the other
-cells as schematics, with the logic in Icarus inside ngspice (d_cosim), gear
+devices and its shorted dummies dropped (design failure 32), the kit's
+standard cells as extracted from the kit's layouts, and the other cells as
+schematics, with the logic in Icarus inside ngspice (d_cosim), gear
 integration at reltol 1e-3 and no device bypass (integration settings,
 sections 3 and 5). Rows that are not met or not built yet are listed in
 `signoff/pending`, which CI prints, and in the datasheet's section 7.
@@ -63,33 +63,31 @@ sections 3 and 5). Rows that are not met or not built yet are listed in
 Each bench simulates every run that its figures read. The staircase bench
 calibrates in its own run from the supply ramp, as the chip does at power-up,
 and then places the transitions near both ends of the range in 0.5 uA steps.
-Those more than 48 uA from zero lie within 0.5 uA of their places at tt and
-ss. At ff 125 C 1.89 V the transitions from 58 to 62 uA lie 1.0 uA low and
-those from -62 to -58 uA 1.0 uA high. With the kit's standard cells simulated
-as extracted from their layouts (`signoff sim` at commit 9545fbb) +59 uA
-reads 62 there, so the staircase returns 63 codes and the staircase row fails
-at ff (design failure 40). At the crossing ff 125 C
-1.71 V (`signoff sim signoff/adc.toml staircase --corner ff_125C_1v89 --at
-vdd=1.71` at commit a828155, whose circuit and staircase bench are those of
-e1f8d38) the staircase returns 64 codes at 0 LSB, every transition more than
-48 uA from zero lies within 0.5 uA of its place, and the converter ends at
-trim 22 against 19 from the replay (3 steps, calibration_trim missed there).
+Those more than 48 uA from zero lie on their places at ff 125 C 1.89 V and
+within 0.5 uA at tt and ss. The replay that predicts the trim runs the
+search bit by bit on block runs of the back end, fed with stage 1's held
+residues in the converter's order (start-up calibration note, section 8). At
+the crossing ff 125 C 1.71 V (`signoff sim signoff/adc.toml staircase
+--corner ff_125C_1v89 --at vdd=1.71` at commit f168fee, the present circuit)
+the staircase returns 64 codes at 0 LSB with every transition more than
+48 uA from zero on its place, and the converter ends at trim 24 against 26
+from the replay (2 steps, calibration_trim missed there).
 
 | Row | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|---|
 | staircase_error | worst code error, 64-step staircase, calibrated trim | 0 | 0 | 0 | ≤ 1 LSB | transistors (extracted sh_core) |
-| staircase_codes | distinct codes of the staircase | 64 | 64 | 63 with the kit cells extracted (`signoff sim` at 9545fbb; missed, pending); 64 with their plain SPICE | ≥ 64 | same |
+| staircase_codes | distinct codes of the staircase | 64 | 64 | 64 (transitions from ±50 to ±62 uA on their places) | ≥ 64 | same |
 | ripple_deviation, ripple_sigma | 50 mV p-p 3.7 MHz on the supply, worst deviation and standard deviation of 64 codes (LSB) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
 | ripple_100mv_deviation, ripple_100mv_sigma | the same at 100 mV p-p (stretch) | 0, 0 | 0, 0 | 0, 0 | ≤ 1 LSB, ≤ 0.35 LSB | same |
-| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | 2.1391, 1.0813, none | 0.9992, 0.5955, 0.6453 | 2.0353, 1.2487, 0.6805 | ≤ 1 % (missed, pending) | transistors, mismatch (`make residue_jump` at e1f8d38) |
-| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | 3.8267, 0.5997, none | 1.8172, 2.3867, 2.7295 | 3.0649, 0.2087, 0.6802 | none (pending) | same |
-| conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 38.003 dB | | | ≥ 32 dB | transistors |
-| power | supply power at 20 MS/s | 8.2425 mW | | | ≤ 15 mW | transistors |
+| residue_jump | stage-1 residue jump against half the back end's span, calibrated trim, samples 1 to 3 (%) | not run on the present circuit | | | ≤ 1 % (missed before, pending) | transistors, mismatch (`make residue_jump`) |
+| residue_jump_uncalibrated | the same at trim 16 before calibration (printed only) | not run on the present circuit | | | none (pending) | same |
+| conversion_tt | SNDR, 0.9375 MHz sine, 64 points | 37.662 dB | | | ≥ 32 dB | transistors |
+| power | supply power at 20 MS/s | 8.2948 mW | | | ≤ 15 mW | transistors |
 | calibration_cycles | reset release to calibration done, in the staircase run | 97 | 97 | 97 | ≤ 100 cycles | transistors with the logic |
-| calibration_trim | trim against the trim predicted from block runs (steps); converter trims 16, 21, 21 | 0 | 2 (missed, pending) | 1 | ≤ 1 step | same |
-| sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.0532 | 0.0558 | 0.0768 (0.0757 in the core's own configuration) | ≤ 0.5 uA | extracted sh_core (both configurations) |
-| linearity_missing, linearity_dnl, linearity_inl | missing codes, worst DNL and INL (LSB) on a full-scale ramp | 0, 0.097, 0.0813 | 0, 0.1457, 0.1318 | 0, 0.1105, 0.0749 | 0, ≤ 0.5, ≤ 1 | model |
-| sndr, sndr_stretch | SNDR near 1 MHz, 4096 points | 36.717 dB | 36.901 dB | 36.721 dB | ≥ 34 dB, ≥ 36 dB | model |
+| calibration_trim | trim against the trim predicted from block runs (steps); converter trims 18, 22, 22 | 0 | 2 (missed, pending) | 0 | ≤ 1 step | same |
+| sh_linearity | stage-1 S/H deviation from a best-fit line over ±64 uA (uA) | 0.047 | 0.0463 | 0.0482 (0.0472 in the core's own configuration) | ≤ 0.5 uA | extracted sh_core (both configurations) |
+| linearity_missing, linearity_dnl, linearity_inl | missing codes, worst DNL and INL (LSB) on a full-scale ramp | 0, 0.1163, 0.0967 | 0, 0.1808, 0.1401 | 0, 0.1202, 0.1505 | 0, ≤ 0.5, ≤ 1 | model |
+| sndr, sndr_stretch | SNDR near 1 MHz, 4096 points | 37.049 dB | 36.791 dB | 37.245 dB | ≥ 34 dB, ≥ 36 dB | model |
 | model_agreement | worst code difference, model against transistors, staircase | 0 | 0 | 0 | ≤ 1 LSB | model and transistors |
 | logic_bench, logic_reset | bench failures, unknown outputs in the reset test | 0, 0 | | | 0, 0 | logic (Icarus) |
 | flow_violations, flow_setup, flow_hold | violations, worst setup and hold slack (ns) | 0, 9.9718, 0.2237 | | | 0, ≥ 0, ≥ 0 | logic, OpenROAD flow |
@@ -101,19 +99,19 @@ run, and "sign-off run" here is `signoff run` inside the clean-clone
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.80 % (tt; codes 1 to 62, trim 16) in the runs of commits 277cdfc, 90cd3ee and e1f8d38; 0.84 % (trim 17) in the sign-off run; over its budget in all | 0.3 % budget (design review) | extracted core, the rest schematic, with the logic | sine bench, `.ci/run` of commits 277cdfc, 90cd3ee and e1f8d38 and sign-off run |
+| Full-scale error, amplitude of a sine fit against 30.00 codes for ±60 uA | 0.70 % (tt; codes 1 to 62, trim 18) in the clean-clone `.ci/run` of commit 57cf3d5; 0.80 % (trim 16) in the runs of commits 277cdfc, 90cd3ee and e1f8d38, before the upper copy cascodes; over its budget in all | 0.3 % budget (design review) | extracted core, kit cells extracted (57cf3d5), the rest schematic, with the logic | sine bench, `.ci/run` of commits 57cf3d5, 277cdfc, 90cd3ee and e1f8d38 |
 | Full-scale error from the stage-1 DAC jump referred to the input | 0.00, 0.20, 0.17 % (tt, ss, ff); 0.233, 0.172, 0.241, -0.064 % at ss -40 C 1.71 V, ff 125 C 1.71 V, ss 125 C 1.71 V, ff -40 C 1.71 V; 0.318 % (over its budget) and -0.267 % with the passives against the transistors | 0.3 % budget (design review) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
 | Residue gain of a stage at trim 16 | 2.016, 1.999, 1.990 (tt, ss, ff); 1.990 to 2.008 at the crossings, 1.9835 at ff 125 C 1.71 V | 2 ± 0.5 % (design target) | stage 1 tracking into stage 2: schematic at the corners, extracted core at the crossings | `make stage1_gain` at commit 4dc2af7 (corners); `make crossings` at commit 0bf613e (corner crossings, section 2) |
-| Calibrated trim code, staircase | 16, 21, 21 (tt, ss, ff) with the calibration in the staircase's own run (commit e1f8d38), as in the runs of commits 277cdfc and 90cd3ee, where the staircase loaded the trim of a separate calibration run; 17, 22, 21 in the sign-off run |  | extracted core, the rest schematic, with the logic | staircase bench, `.ci/run` of commits e1f8d38, 277cdfc and 90cd3ee and sign-off run |
+| Calibrated trim code, staircase | 18, 22, 22 (tt, ss, ff) and 24 at ff 125 C 1.71 V with the calibration in the staircase's own run (commit 57cf3d5; `signoff sim` at f168fee for the crossing); 16, 21, 21 before the upper copy cascodes (commit e1f8d38) |  | extracted core, kit cells extracted, the rest schematic, with the logic | staircase bench, `.ci/run` of commits 57cf3d5 and e1f8d38 |
 | Staircase with mismatch, two fixed draws, calibrated trim | tt 3 and 1 LSB, 61 and 63 codes, trims 13 and 21; ss -40 C 1.71 V 4 and 2 LSB, 55 and 54 codes, trims 18 and 31 (missed, pending; mismatch note, section 6). With the first-cut comparator (commit 0bf613e) ss read 4 and 2 LSB, 54 and 50 codes, trims 20 and 31 | 1 LSB, 64 codes | extracted core, the rest schematic, with the logic | `make staircase_mismatch` at commit ec95431 |
-| Trim against the trim predicted from block runs at the same corner | converter 16, 21, 21 against predicted 16, 23, 20 (tt, ss, ff): 0, 2, 1 step in the runs of commits e1f8d38, 277cdfc, 7a6a728 and 90cd3ee (ss missed, pending); 17, 22, 21 against 18, 23, 20 in the sign-off run | 1 step | extracted core, the rest schematic, with the logic; prediction from block runs | staircase bench (e1f8d38) and calibration bench (earlier), `.ci/run` of those commits and sign-off run (calibration note, section 5) |
+| Trim against the trim predicted from block runs at the same corner | converter 18, 22, 22 against predicted 18, 24, 22 (tt, ss, ff): 0, 2, 0 steps (ss missed, pending); 24 against 26 at ff 125 C 1.71 V (converter from `signoff sim` at f168fee, replay run on its block runs with the code of 57cf3d5). Before the upper copy cascodes and the replay of the search: 16, 21, 21 against 16, 23, 20 (e1f8d38) | 1 step | extracted core, kit cells extracted, the rest schematic, with the logic; prediction from block runs | staircase bench, `.ci/run` of commits 57cf3d5 and e1f8d38 (calibration note, sections 5 and 8) |
 | residue_jump with the end windows of the back end at 4 uA steps | the trims and jumps of every draw are those of the 2 uA steps, and the first and last transitions moved by up to 0.36 uA (ss seed 2 last transition 69.92 to 70.27 uA), more than the 0.08 uA brackets: ss seeds 1 to 3 read 0.9992, 0.5955 and 0.6453 % against 1.019, 0.3366 and 0.3046 %, ff seed 3 0.6805 against 1.0064 %, tt seed 2 1.0813 against 0.9845 % (design failure 39) | 1 % | extracted core, the rest schematic, mismatch; block runs | `.ci/run` of commit 90cd3ee against that of b0624b3 (2 uA steps from -76.5 to -42.5 uA, spec check only) |
 | Held value kicked by a 64 uA input step right after the hold edge, a stage into the next | gate -0.113/+0.111 mV and output -0.208/+0.208 uA at tt (-0.528/+0.522 mV and -0.973/+0.979 uA before the redraw); 0 on the schematic |  | extracted core against its schematic | `make hold_kick` at commit 8617fd0 (design failure 28) |
 | Comparator decisions with slow latch edges (0.1, 1 and 3 ns) | no decision more than 1 uA from the comparator's own trip is wrong in any of the six runs; the trip of one comparator in four moved by one 0.5 uA step of the ramp; decision delay 0.50 to 0.66 ns (ff 125 C 1.89 V), 1.17 to 1.50 ns (ss -40 C 1.71 V) |  | schematic, nominal devices, comparator on held gates | `make latch_edges` at commit 5a39549 (design failure 34) |
 | Supply current by block, total | 4609 uA at tt (4392 ss -40 C 1.71 V, 4999 ff 125 C 1.71 V), before the repairs of design failures 22 and 23 |  | schematic | chain bench, `make chain` |
 | Stage-1 trim DAC steps, 20 fixed draws at tt | 0.729 to 1.162 nominal steps, largest standard deviation 0.119 (code 23 to 24); 0.689 to 1.232 at ss, 0.815 to 1.168 at ff | every step within 0.5 of a nominal step at 3 sigma | schematic, block run | `make trim_steps` at commit bdbe07e (trim DAC matching, operating data section 7) |
 | Settling after a full-scale step, residue sampled by stage 2 | within 0.03 % of a 200 ns-period run (tt), before the same repairs | 0.1 % | schematic | chain bench, `--at period=200n` |
-| Converter speed, converter and logic, one thread | 14.5 s of analysis per 50 ns period in the staircase run at ff 125 C 1.89 V (3544 s for 600 ns and 244 periods) with three other runs on the machine; 18.5 to 19.7 s in the staircase runs and 26.3 s in the sine run of the clean-clone `.ci/run` of commit e1f8d38, eight runs sharing the eight cores, as `rusage all` reports it | 4 (target) | extracted core, the rest schematic | staircase bench at commit d65c503; staircase and sine runs of the `.ci/run` of commit e1f8d38 |
+| Converter speed, converter and logic, one thread | 14.5 s of analysis per 50 ns period in the staircase run at ff 125 C 1.89 V (3544 s for 600 ns and 244 periods) with three other runs on the machine (commit d65c503); 15.6 to 17.0 s in the staircase runs and 25.7 s in the sine run of the clean-clone `.ci/run` of commit 57cf3d5, eight runs sharing the eight cores, as `rusage all` reports it | 4 (target) | extracted core, the rest schematic | staircase bench at commit d65c503; staircase and sine runs of the `.ci/run` of commit 57cf3d5 |
 | Integration settings, 16-level staircase at tt | gear at reltol 1e-3 is the cheapest setting that reads every level right (507.8 s); device bypass read the same codes in 0.60 of the time but moved the trim and a code elsewhere, so no sign-off bench uses it |  | schematic with the logic | `make integration`, `make integration_bypass` (integration settings) |
 
 ### Where the time goes
@@ -123,34 +121,34 @@ one ngspice thread a run, and keeps nothing for another bench. The converter
 runs include the drawn core as extracted, without device bypass. The table
 gives each bench's runs at a corner, in periods of 50 ns after the 600 ns in
 which the bias settles before the clock starts, and the analysis time that
-`rusage all` printed for them in the clean-clone `.ci/run` of commit e1f8d38,
+`rusage all` printed for them in the clean-clone `.ci/run` of commit 57cf3d5,
 eight runs sharing the eight cores (ngspice counts elapsed time, so a loaded
 machine lengthens it).
 
 | Bench | Runs | Analysis time a corner (s), tt, ss, ff |
 |---|---|---|
-| staircase | converter: start-up calibration, 64 code centres and 72 fine levels near the ends (244 periods); beside it, the replay's block runs (residue table and three back-end passes) and the model's block runs | converter 4561, 4797, 4517; replay 1633, 1778, 1704; model 803, 751, 824 |
-| sine | converter: start-up calibration and 68 periods of sine (172 periods), tt only | 4519 |
-| ripple, ripple_100mv | converter at mid-scale trim: quiet staircase (21 periods), rippled run (82 periods) | ripple 780 + 2274, 822 + 2327, 774 + 2218; ripple_100mv 777 + 2244, 493 + 1753, 454 + 1630 |
-| model | the model's block runs, then the model in Icarus | block runs 473, 481, 591 |
+| staircase | converter: start-up calibration, 64 code centres and 72 fine levels near the ends (244 periods); beside it, one after another, the replay's block runs (settled residue table, clocked stage 1 at three trims, 57 periods, three back-end passes, and five search runs of 23 periods) and the model's block runs | converter 3913, 4139, 3813; residue table 114, 110, 123; clocked 711, 738, 682; passes 1171, 1177, 1068; search 2326, 2346, 2243; model blocks 219, 202, 232 |
+| sine | converter: start-up calibration and 68 periods of sine (172 periods), tt only | 4417 |
+| ripple, ripple_100mv | converter at mid-scale trim: quiet staircase (21 periods), rippled run (82 periods) | ripple 684 + 2200, 700 + 2216, 638 + 2069; ripple_100mv 672 + 2169, 676 + 1474, 655 + 1360 |
+| model | the model's block runs, then the model in Icarus | 527, 515, 520 |
 
 signoff starts the runs in the order of the specification's rows, eight at a
 time. The three staircase runs start first beside the sine, the ripple runs
 and the first ripple_100mv run; their converter runs ask nice for priority -5,
 which root gets, so that the longest runs of the check are never the ones
 left waiting. The other two ripple_100mv runs and the model and block benches
-follow as runs end. The whole `.ci/run` took 5702 s (95.0 minutes: spec check
-5268 s, planted faults 421 s, exit 0), over the 60-minute target and the
-90-minute bound (`signoff/pending`). The ripple_100mv runs at ss and ff ended
-last, and for the last 10 minutes of the spec check only two to four runs
-were left. A staircase run at ff 125 C 1.71 V, at nice 19, shared the machine
-for the last 24 minutes.
+follow as runs end. The staircase's block runs took about as long as its
+converter run. The whole `.ci/run` took 5181 s (86.4 minutes: spec check
+4903 s, planted faults 266 s, exit 0), within the 90-minute bound and over
+the 60-minute target (`signoff/pending`). Twelve block runs of the corner
+crossings (`signoff sim`, three points at a time) shared the machine for
+about 2 minutes, 3 minutes before the spec check ended.
 
-The residue_jump rows' nine mismatch runs (residue table and three back-end
-passes a draw) are not in CI: `make residue_jump` runs them from
-`signoff/long/sweeps.toml`. At commit e1f8d38 they took 1669 to 2184 s of
-analysis each, three at a time beside four other runs, and the target ended
-after about 100 minutes with exit status 1, because tt seed 3 gives no figure.
+The residue_jump rows' nine mismatch runs (residue table, clocked stage 1,
+three back-end passes and the search a draw) are not in CI: `make
+residue_jump` runs them from `signoff/long/sweeps.toml`. At commit e1f8d38,
+before the clocked runs and the search were added, they took 1669 to 2184 s
+of analysis each, three at a time beside four other runs.
 
 Corners: tt 27 C 1.80 V; ss -40 C 1.71 V; ff 125 C 1.89 V. Supply current by
 block, settling, branch currents, headroom, the step response of the cascoded

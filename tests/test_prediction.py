@@ -277,11 +277,11 @@ def test_predecessor_refuses_a_trim_outside_the_range(trim):
 
 def test_clocked_schedule_leads_each_trim_with_its_predecessor():
     schedule = prediction.clocked_schedule()
-    per_trim = prediction.CLOCKED_LEAD + 16
+    per_trim = len(prediction.LATER_LEAD) + 16
     assert len(schedule) == per_trim * len(prediction.CLOCKED_TRIMS)
     for index, trim in enumerate(prediction.CLOCKED_TRIMS):
         block = schedule[index * per_trim:(index + 1) * per_trim]
-        assert [held for _, held, read in block if not read] == [prediction.predecessor(trim)] * prediction.CLOCKED_LEAD
+        assert [held for _, held, read in block if not read] == [prediction.predecessor(trim)] * len(prediction.LATER_LEAD)
         read = [(row["k0"] + 2 * row["k1"] + 4 * row["k2"], row["fhi"], held) for row, held, flag in block if flag]
         assert read == [(k, digit, trim) for k in range(8) for digit in range(2)]
 

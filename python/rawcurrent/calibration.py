@@ -107,17 +107,14 @@ def difference_sum(backend: BackendCode, residue, trim: int) -> int:
     return total
 
 
-def predict_trim(backend: BackendCode, residue) -> TrimPrediction:
-    """Trim code that the logic settles to, with each bit's trial and sum."""
-    code = _backend_callable(backend)
-    table = checked_residue(residue)
-
+def search_trim(sum_at: Callable[[int], int]) -> TrimPrediction:
+    """Trim code that the logic settles to, given the difference sum of each trial, bit by bit."""
     trim = 0
     trials = []
     sums = []
     for bit in reversed(range(TRIM_BITS)):
         trial = trim | (1 << bit)
-        total = difference_sum(code, table, trial)
+        total = sum_at(trial)
         trials.append(trial)
         sums.append(total)
 
@@ -125,6 +122,13 @@ def predict_trim(backend: BackendCode, residue) -> TrimPrediction:
         trim = trial & ~(1 << bit) if total > SUM_TARGET else trial
 
     return TrimPrediction(trim=trim, trials=tuple(trials), sums=tuple(sums))
+
+
+def predict_trim(backend: BackendCode, residue) -> TrimPrediction:
+    """Trim code that the logic settles to, with each bit's trial and sum."""
+    code = _backend_callable(backend)
+    table = checked_residue(residue)
+    return search_trim(lambda trial: difference_sum(code, table, trial))
 
 
 # ----------------------------------------------------------------------------

@@ -10,8 +10,7 @@ from string import Template
 
 import numpy as np
 
-from rawcurrent.calibration import (BACKEND_CODES, CAL_STEPS, FORCED_DIGITS, SUM_TARGET, TRIM_BITS, TRIM_CODES,
-                                    TrimPrediction, checked_residue)
+from rawcurrent.calibration import BACKEND_CODES, CAL_STEPS, FORCED_DIGITS, TRIM_CODES, checked_residue, search_trim
 from rawcurrent.converter_run import PERIOD, cpu_seconds, run_ngspice
 from rawcurrent.linearity import MeasurementError, read_table, sample
 
@@ -77,7 +76,6 @@ CONTROL_EDGE    = 0.1e-9
 # conversions. A clocked period costs about 200 settled dwells, so the hold's
 # shift is taken at three trims and interpolated between them.
 CLOCKED_TRIMS   = (0, 16, 31)
-CLOCKED_LEAD    = 3
 CLOCKED_STEP    = "0.5n"
 # Before the first trial the logic holds the first forced conversion through
 # reset; before every other trial it has run three conversions past the sum.
@@ -253,8 +251,10 @@ def predecessor(trim):
     """
     if not 0 <= trim < TRIM_CODES:
         raise MeasurementError(f"trim {trim} lies outside 0..{TRIM_CODES - 1}")
-    if trim in (0, TRIM_CODES // 2):
-        return 1 if trim == 0 else trim
+    if trim == FIRST_TRIAL:
+        return trim
+    if trim == 0:
+        return 1
     lowest = trim & -trim
     return trim - lowest if trim & (lowest << 1) else trim + lowest
 
@@ -662,21 +662,18 @@ def replay_search(run: Setup, residue):
     forced residues in the order and after the lead that the converter gives
     them. Returns the prediction, each bit's 16 codes and the analysis time.
     """
-    trim, trials, sums, forced, seconds = 0, [], [], [], 0.0
-    for bit in reversed(range(TRIM_BITS)):
-        trial = trim | (1 << bit)
+    forced, seconds = [], []
+
+    def run_bit(trial):
         levels = search_levels(residue, trial)
+        bit = (trial & -trial).bit_length() - 1
         _, codes, run_seconds = simulate_backend(run, f"search_bit{bit}", levels)
         codes = np.asarray(codes[len(levels) - CAL_STEPS * FORCED_DIGITS:], dtype=int)
-        total = bit_sum(codes)
-        trials.append(trial)
-        sums.append(total)
         forced.append(codes)
-        seconds += run_seconds
+        seconds.append(run_seconds)
+        return bit_sum(codes)
 
-        # A sum of exactly 128 keeps the bit, as in the logic
-        trim = trial & ~(1 << bit) if total > SUM_TARGET else trial
-    return TrimPrediction(trim=trim, trials=tuple(trials), sums=tuple(sums)), tuple(forced), seconds
+    return search_trim(run_bit), tuple(forced), float(sum(seconds))
 
 
 # ----------------------------------------------------------------------------
